@@ -1,0 +1,37 @@
+# wadtia build, tests and sign-off
+PYTHON_SYSTEM ?= /usr/bin/python3
+VENV := build/venv
+PY := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+CONFIG := signoff/wadtia.toml
+VVP := build/rtl/wadtia_seq.vvp
+
+.PHONY: all setup test signoff burst clean
+
+all: setup $(VVP)
+
+setup: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON_SYSTEM) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+$(VVP): rtl/wadtia_seq.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
+test: all
+	$(PY) -m pytest -q tests
+
+signoff: all
+	signoff run $(CONFIG)
+
+# main job: a 100-cell burst at the typical corner, and its plot
+burst: all
+	signoff sim $(CONFIG) burst --corner tt
+	$(PY) -m wadtia.plot build/signoff/wadtia.sim.burst/spec/burst/tt/burst.raw doc/plots/burst_tt.png
+
+clean:
+	rm -rf build

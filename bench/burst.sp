@@ -1,0 +1,16 @@
+* wadtia burst: whole channel, 100 fired cells at 2 us
+.include ip/wadtia_top.spice
+.include bench/sipm.spice
+.param cells=100 tfire=2u
+.include bench/channel.inc
+xtop vdd 0 pd t2 t1 t0 inj vtest in out out wadtia_top
+vdd vdd 0 {vdd}
+rpd 0 pd 1k
+rinj 0 inj 1k
+
+.control
+save v(out)
+tran 0.2n 4u
+write burst.raw v(out)
+.endc
+.end

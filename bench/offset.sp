@@ -1,0 +1,19 @@
+* wadtia offset: untrimmed baseline against vg, and the pair's bulk-source bias at rest
+.include ip/wadtia_top.spice
+.include bench/sipm.spice
+.param cells=0 tfire=1u
+.include bench/channel.inc
+xtop vdd 0 pd t2 t1 t0 inj vtest in out out wadtia_top
+vdd vdd 0 {vdd}
+rpd 0 pd 1k
+rinj 0 inj 1k
+
+.control
+op
+let vos_mv = (v(out) - v(xtop.vg))*1e3
+let fwd_in = v(xtop.xcore.cs) - v(in)
+let fwd_vg = v(xtop.xcore.cs) - v(xtop.vg)
+let vsb_fwd_v = (fwd_in + fwd_vg + abs(fwd_in - fwd_vg))/2
+print vos_mv vsb_fwd_v
+.endc
+.end

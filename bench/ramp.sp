@@ -1,0 +1,16 @@
+* wadtia ramp: start-up from a 1 us supply ramp beginning at 0 V at t = 0
+.include ip/wadtia_top.spice
+.include bench/sipm.spice
+.param cells=0 tfire=1u
+.include bench/channel.inc
+xtop vdd 0 pd t2 t1 t0 inj vtest in out out wadtia_top
+vdd vdd 0 pwl(0 0 1u {vdd})
+rpd 0 pd 1k
+rinj 0 inj 1k
+
+.control
+save v(out) BIASPROBE
+tran 1n 8u
+write ramp.raw v(out) BIASPROBE
+.endc
+.end

@@ -1,0 +1,60 @@
+* wadtia_core: bulk-driven two-stage Miller OTA with replica gate bias and trimmed feedback
+.subckt wadtia_core vdd vss pd nbias pbias vg trim[2] trim[1] trim[0] in fb out
+
+* power-down control
+xmpdp pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpdn pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* tail, 60 units of the 10 uA pbias device
+xmt cs pbias vdd vdd sg13_lv_pmos w=240u l=1u ng=60 as=43.2p ad=40.8p ps=373u pd=366u
+
+* input pair, bulk driven; M1 bulk is the inverting input, each in its own n-well
+xm1 d1 vgate cs in sg13_lv_pmos w=300u l=0.2u ng=30 as=54p ad=51p ps=419u pd=410u
+xm2 n1 vgate cs vg sg13_lv_pmos w=300u l=0.2u ng=30 as=54p ad=51p ps=419u pd=410u
+
+* replica at the pair's current density: source and bulk on vg, so the pair's common source sits on vg
+xmr vgate vgate vg vg sg13_lv_pmos w=10u l=0.2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmrs vgate nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* mirror load, long and wide to keep Vgs low for the pair's headroom
+xm3 d1 d1 vss vss sg13_lv_nmos w=60u l=1u ng=12 as=10.8p ad=10.2p ps=84u pd=82u
+xm4 n1 d1 vss vss sg13_lv_nmos w=60u l=1u ng=12 as=10.8p ad=10.2p ps=84u pd=82u
+
+* second stage at the mirror's current density, 36 pbias units
+xm6 out n1 vss vss sg13_lv_nmos w=72u l=1u ng=12 as=13p ad=12.2p ps=100u pd=98u
+xm7 out pbias vdd vdd sg13_lv_pmos w=144u l=1u ng=36 as=25.9p ad=24.5p ps=223u pd=220u
+
+* Miller compensation with nulling resistor
+xcc ncc n1 cap_cmim w=45u l=45u
+xrz out ncc vss rppd w=1u l=1.2u b=0
+
+* feedback: Cf and the untrimmed part of Rf
+xcf in fb cap_cmim w=68u l=68u
+xrf in fb vss rppd w=1u l=22.75u b=0
+
+* trim branches, binary weighted in conductance, switched on the fb side
+xrt0 in t0 vss rppd w=0.5u l=267.6u b=0
+xrt1 in t1 vss rppd w=0.5u l=133.8u b=0
+xrt2 in t2 vss rppd w=0.5u l=66.8u b=0
+xtg0 t0 fb trim[0] vdd vss wadtia_core_tg
+xtg1 t1 fb trim[1] vdd vss wadtia_core_tg
+xtg2 t2 fb trim[2] vdd vss wadtia_core_tg
+
+* power-down parking: out and pair gates to vdd, second-stage gate to vss
+xmpo out pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpg vgate pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpn n1 pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* estimated wire loads, dropped once the core is drawn
+cwcs cs vss 0.1p
+cwd1 d1 vss 0.05p
+cwn1 n1 vss 0.1p
+cwgate vgate vss 0.05p
+.ends wadtia_core
+
+.subckt wadtia_core_tg a b en vdd vss
+xinvp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xinvn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmn a en b vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmp a enb b vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+.ends wadtia_core_tg

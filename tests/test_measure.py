@@ -1,0 +1,263 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from wadtia import measure  # noqa: E402
+from wadtia.measure import MeasureError  # noqa: E402
+
+
+def gaussian(t, amplitude, center, sigma=100e-9):
+    return amplitude * np.exp(-((t - center) ** 2) / (2 * sigma**2))
+
+
+T = np.linspace(0, 5e-6, 5001)
+BASE = 0.6
+
+
+# pulses
+
+@pytest.mark.parametrize("amplitude", [0.3, -0.3])
+def test_gaussian_peak_and_area(amplitude):
+    v = BASE + gaussian(T, amplitude, 2e-6)
+    height, when = measure.peak(T, v, BASE, int(np.sign(amplitude)))
+    assert height == pytest.approx(amplitude, rel=1e-9)
+    assert when == pytest.approx(2e-6, abs=1e-12)
+    area = measure.pulse_integral(T, v, BASE, 1e-6, 3e-6)
+    assert area == pytest.approx(amplitude * 100e-9 * np.sqrt(2 * np.pi), rel=1e-6)
+
+
+@pytest.mark.parametrize("amplitude", [0.2, -0.2])
+def test_double_exponential_on_uneven_steps(amplitude):
+    slow, fast, start = 200e-9, 20e-9, 1e-6
+    rng = np.random.default_rng(7)
+    t = np.sort(np.concatenate(([0.0, 4e-6], rng.uniform(0, 4e-6, 6000))))
+    shape = np.exp(-(t - start) / slow) - np.exp(-(t - start) / fast)
+    v = BASE + amplitude * np.where(t > start, shape, 0.0)
+
+    at = slow * fast / (slow - fast) * np.log(slow / fast)
+    top = np.exp(-at / slow) - np.exp(-at / fast)
+    height, when = measure.peak(t, v, BASE, int(np.sign(amplitude)))
+    assert height == pytest.approx(amplitude * top, rel=1e-3)
+    assert when == pytest.approx(start + at, abs=5e-9)
+    area = measure.pulse_integral(t, v, BASE, 0.5e-6, 4e-6)
+    assert area == pytest.approx(amplitude * (slow - fast), rel=1e-3)
+
+
+def test_peak_ignores_the_other_sign():
+    v = BASE + gaussian(T, 0.3, 2e-6) - gaussian(T, 0.1, 3.5e-6)
+    assert measure.peak(T, v, BASE, -1) == pytest.approx((-0.1, 3.5e-6))
+    assert measure.peak(T, v, BASE, +1) == pytest.approx((0.3, 2e-6))
+    with pytest.raises(MeasureError, match="negative"):
+        measure.peak(T, BASE + gaussian(T, 0.3, 2e-6), BASE, -1)
+
+
+@pytest.mark.parametrize("first, second", [(0.2, 0.4), (0.4, 0.2)])
+def test_peak_takes_the_larger_of_two_pulses(first, second):
+    v = BASE - gaussian(T, first, 1e-6) - gaussian(T, second, 3e-6)
+    height, when = measure.peak(T, v, BASE, -1)
+    assert height == pytest.approx(-max(first, second))
+    assert when == pytest.approx(1e-6 if first > second else 3e-6)
+
+
+# windows
+
+def test_baseline_and_integral_weight_uneven_steps():
+    t = np.array([0, 1, 1.1, 1.2, 1.3, 4, 10]) * 1e-6
+    v = 2 + t * 1e6
+    assert measure.baseline(t, v, 0.5e-6, 3.5e-6) == pytest.approx(4.0)
+    assert measure.pulse_integral(t, v, 2, 0.5e-6, 3.5e-6) == pytest.approx(6e-6)
+
+
+@pytest.mark.parametrize("window", [(2e-6, 3e-6), (-1e-6, 1e-6), (1e-6, 11e-6), (3e-6, 2e-6)])
+def test_baseline_rejects_bad_windows(window):
+    t = np.array([0, 1, 4, 10]) * 1e-6
+    with pytest.raises(MeasureError):
+        measure.baseline(t, np.ones(4), *window)
+
+
+# noise
+
+@pytest.mark.parametrize(
+    "density, expected",
+    [
+        (lambda f: np.full_like(f, 20e-9), 20e-9 * np.sqrt(20e6 - 1.5e3)),
+        (lambda f: np.sqrt(1e-12 / f), np.sqrt(1e-12 * np.log(20e6 / 1.5e3))),
+        (lambda f: 1e-3 / f, 1e-3 * np.sqrt(1 / 1.5e3 - 1 / 20e6)),
+    ],
+    ids=["flat", "1/f", "1/f^2"],
+)
+def test_noise_rms_known_answers(density, expected):
+    f = np.logspace(0, 9, 46)
+    assert measure.noise_rms(f, density(f), 1.5e3, 20e6) == pytest.approx(expected, rel=1e-9)
+
+
+def test_noise_rms_needs_the_whole_band():
+    f = np.logspace(3, 7, 41)
+    with pytest.raises(MeasureError, match="span"):
+        measure.noise_rms(f, np.full_like(f, 1e-9), 1e3, 20e6)
+    f[-1] = 20e6 * (1 - 1e-12)
+    assert measure.noise_rms(f, np.full_like(f, 1e-9), 1e3, 20e6) > 0
+
+
+# settling
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settle_time_of_an_exponential(sign):
+    t = np.linspace(0, 10e-6, 10001)
+    v = np.where(t < 1e-6, 0.0, 0.8 + sign * 0.2 * np.exp(-(t - 1e-6) / 0.5e-6))
+    expected = 0.5e-6 * np.log(0.2 / 0.005)
+    assert measure.settle_time(t, v, 0.8, 0.005, 1e-6) == pytest.approx(expected, rel=1e-3)
+
+
+def test_settle_time_counts_a_late_excursion():
+    t = np.linspace(0, 10e-6, 1001)
+    v = np.where((t > 2e-6) & (t < 6e-6), 0.05, 0.0)
+    assert measure.settle_time(t, v, 0.0, 0.005, 1e-6) == pytest.approx(5e-6, abs=1e-8)
+    assert measure.settle_time(t, np.zeros_like(t), 0.0, 0.005, 1e-6) == 0.0
+
+
+def test_settle_time_fails_when_the_record_ends_too_soon():
+    t = np.linspace(0, 10e-6, 101)
+    with pytest.raises(MeasureError, match="never"):
+        measure.settle_time(t, 0.1 * np.sin(t * 2e6), 0.0, 0.005, 0.0)
+    v = np.full_like(t, 0.1)
+    v[-1] = 0.0
+    with pytest.raises(MeasureError, match="last sample"):
+        measure.settle_time(t, v, 0.0, 0.005, 0.0)
+
+
+# crossings
+
+@pytest.mark.parametrize("first, second", [(1.0, 2.0), (2.0, 1.0)])
+def test_crossing_takes_the_first_edge(first, second):
+    t = np.arange(5) * 1e-6
+    v = np.array([0, first, 0, second, 0])
+    assert measure.crossing(t, v, 0.5, "rise") == pytest.approx(0.5e-6 / first)
+    assert measure.crossing(t, v, 0.5, "fall") == pytest.approx((2 - 0.5 / first) * 1e-6)
+    assert measure.crossing(t, v, 0.5, "rise", after=1.5e-6) == pytest.approx((2 + 0.5 / second) * 1e-6)
+
+
+def test_crossing_fails_without_an_edge():
+    t = np.arange(5) * 1e-6
+    with pytest.raises(MeasureError, match="never crosses"):
+        measure.crossing(t, np.array([0, 1, 0, 1, 0]), 1.5, "rise")
+    with pytest.raises(MeasureError, match="never crosses"):
+        measure.crossing(t, np.array([0, 1, 0, 0, 0]), 0.5, "rise", after=2e-6)
+    with pytest.raises(MeasureError):
+        measure.crossing(t, np.zeros(5), 0.5, "up")
+
+
+# worst of a set
+
+@pytest.mark.parametrize(
+    "values, sense, expected",
+    [([1, 3], "max", (3, 1)), ([3, 1], "max", (3, 0)), ([1, 3], "min", (1, 0)), ([3, 1], "min", (1, 1))],
+)
+def test_worst(values, sense, expected):
+    assert measure.worst(values, sense) == expected
+
+
+@pytest.mark.parametrize("values, sense", [([], "max"), ([1, float("nan")], "min"), ([1, 2], "mean")])
+def test_worst_rejects(values, sense):
+    with pytest.raises(MeasureError):
+        measure.worst(values, sense)
+
+
+# bandwidth
+
+def test_f3db_single_pole():
+    f = np.logspace(3, 9, 121)
+    magnitude = 5000 / np.sqrt(1 + (f / 7e6) ** 2)
+    assert measure.f3db(f, magnitude, 5000) == pytest.approx(7e6, rel=1e-3)
+
+
+def test_f3db_takes_the_first_dip():
+    f = np.logspace(3, 9, 121)
+    magnitude = 1 / np.sqrt(1 + (f / 50e6) ** 2)
+    magnitude[(f > 1e6) & (f < 2e6)] = 0.5
+    assert 0.9e6 < measure.f3db(f, magnitude, 1.0) < 1.1e6
+    with pytest.raises(MeasureError, match="never"):
+        measure.f3db(f, np.ones_like(f), 1.0)
+    with pytest.raises(MeasureError, match="already"):
+        measure.f3db(f, np.full_like(f, 0.5), 1.0)
+
+
+# loop stability
+
+F = np.logspace(0, 10, 201)
+
+
+def test_phase_margin_single_pole():
+    gain, pole = 1000, 1e4
+    unity, margin = measure.phase_margin(F, gain / (1 + 1j * F / pole))
+    crossover = np.sqrt(gain**2 - 1)
+    assert unity == pytest.approx(pole * crossover, rel=1e-3)
+    assert margin == pytest.approx(180 - np.degrees(np.arctan(crossover)), abs=0.05)
+
+
+def test_phase_margin_two_poles():
+    gain, first, second = 1e4, 1e3, 20e6
+    loop = gain / ((1 + 1j * F / first) * (1 + 1j * F / second))
+
+    # |T| = 1 is a quadratic in f^2
+    a, b, c = 1 / (first * second) ** 2, 1 / first**2 + 1 / second**2, 1 - gain**2
+    crossover = np.sqrt((-b + np.sqrt(b * b - 4 * a * c)) / (2 * a))
+    expected = 180 - np.degrees(np.arctan(crossover / first) + np.arctan(crossover / second))
+
+    unity, margin = measure.phase_margin(F, loop)
+    assert unity == pytest.approx(crossover, rel=2e-3)
+    assert margin == pytest.approx(expected, abs=0.2)
+    assert 60 < margin < 70
+
+
+def test_phase_margin_unwraps_past_180():
+    pole = 1e5
+    unity, margin = measure.phase_margin(F, 10 / (1 + 1j * F / pole) ** 3)
+    crossover = np.sqrt(10 ** (2 / 3) - 1)
+    assert unity == pytest.approx(pole * crossover, rel=2e-3)
+    assert margin == pytest.approx(180 - 3 * np.degrees(np.arctan(crossover)), abs=0.2)
+    assert margin < 0
+
+
+@pytest.mark.parametrize(
+    "phases, expected",
+    [([0, -100, -100, -150, -150], (1e8, 30)), ([0, -150, -150, -100, -100], (1e4, 30))],
+)
+def test_phase_margin_reports_the_worst_crossing(phases, expected):
+    f = np.logspace(3, 9, 61)
+    knots = [3, 4, 6, 8, 9]
+    magnitude = 10 ** np.interp(np.log10(f), [3, 5, 7, 9], [2, -2, 2, -2])
+    phase = np.radians(np.interp(np.log10(f), knots, phases))
+    unity, margin = measure.phase_margin(f, magnitude * np.exp(1j * phase))
+    assert unity == pytest.approx(expected[0], rel=1e-6)
+    assert margin == pytest.approx(expected[1], abs=1e-6)
+
+
+def test_phase_margin_fails_cleanly():
+    with pytest.raises(MeasureError, match="never crosses"):
+        measure.phase_margin(F, 0.5 / (1 + 1j * F / 1e4))
+    with pytest.raises(MeasureError, match="not positive"):
+        measure.phase_margin(F, -1000 / (1 + 1j * F / 1e4))
+
+
+# input checks
+
+@pytest.mark.parametrize(
+    "call",
+    [
+        lambda: measure.baseline([0, 1, 2], [1, 1], 0, 2),
+        lambda: measure.baseline([], [], 0, 1),
+        lambda: measure.baseline([0, 2, 1, 3], [1, 1, 1, 1], 0, 3),
+        lambda: measure.pulse_integral([0, 1, 2], [0, np.nan, 0], 0, 0, 2),
+        lambda: measure.crossing([0, 1, 2], [0, 1j, 2], 0.5, "rise"),
+        lambda: measure.noise_rms([1, 1, 10], [1, 1, 1], 1, 10),
+        lambda: measure.f3db([1, 10, 100], [1, 1], 1),
+    ],
+    ids=["mismatched", "empty", "time-backwards", "nan", "complex", "repeated-frequency", "short"],
+)
+def test_bad_input_raises(call):
+    with pytest.raises(MeasureError):
+        call()

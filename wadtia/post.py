@@ -1,0 +1,135 @@
+"""Figures of the wadtia benches from the raw files that their decks write."""
+
+import os
+import sys
+
+import numpy as np
+
+from wadtia.measure import (MeasureError, baseline, f3db, noise_rms, peak, phase_margin, pulse_integral,
+                            settle_time, worst)
+from wadtia.rawfile import RawFileError, read_raw
+
+# fired cells, charge a cell and fire time, as in bench/burst.sp and bench/sipm.spice
+BURST_CELLS = 100
+CELL_CHARGE = 50e-15
+BURST_FIRE = 2e-6
+
+# release of power-down in bench/wake.sp
+WAKE_RELEASE = 1e-6
+
+# band of the noise row
+NOISE_BAND = (1e3, 20e6)
+
+
+def _plot(folder, name):
+    plots = read_raw(os.path.join(folder, name))
+    return plots[-1]
+
+
+def _real(plot, name):
+    return np.real(plot[name])
+
+
+def _final(t, v, span):
+    return baseline(t, v, t[-1] - span, t[-1])
+
+
+def ac(folder):
+    plot = _plot(folder, "ac.raw")
+    f = _real(plot, "frequency")
+    magnitude = np.abs(plot["v(out)"])
+    zt_100k = np.exp(np.interp(np.log(100e3), np.log(f), np.log(magnitude)))
+    yield "zt_100k_kohm", zt_100k / 1e3
+    yield "f3db_mhz", f3db(f, magnitude, magnitude[0]) / 1e6
+
+
+def noise(folder):
+    plot = _plot(folder, "noise.raw")
+    rms = noise_rms(_real(plot, "frequency"), _real(plot, "onoise_spectrum"), *NOISE_BAND)
+    yield "vn_out_mv", rms * 1e3
+
+
+def loop_gain(voltage, current):
+    """Return ratio from Tian's two injections at one break: a voltage run and a current run."""
+    v_v, i_v = voltage["v(fb)"], voltage["i(vprobe)"]
+    v_i, i_i = current["v(fb)"], current["i(vprobe)"]
+    return -1 / (1 - 1 / (2 * (i_v * v_i - v_v * i_i) + v_v + i_i))
+
+
+def loop(folder):
+    voltage = _plot(folder, "loop_voltage.raw")
+    current = _plot(folder, "loop_current.raw")
+    f = _real(voltage, "frequency")
+    if not np.array_equal(f, _real(current, "frequency")):
+        raise MeasureError("the two injections were run on different frequency grids")
+    unity, margin = phase_margin(f, loop_gain(voltage, current))
+    yield "pm_deg", margin
+    yield "unity_mhz", unity / 1e6
+
+
+def pulse(folder):
+    plot = _plot(folder, "pulse.raw")
+    t = _real(plot, "time")
+    out = _real(plot, "v(out)")
+    source = _real(plot, "v(xtop.xcore.cs)")
+
+    # forward bias of M1 (bulk on in) and M2 (bulk on vg), idle and through the pulse
+    forward = [np.max(source - _real(plot, "v(in)")), np.max(source - _real(plot, "v(xtop.vg)"))]
+    yield "vsb_fwd_v", worst(forward, "max")[0]
+
+    base = baseline(t, out, 1.5e-6, 1.95e-6)
+    yield "peak_v", peak(t, out, base, -1)[0]
+
+
+def wake(folder):
+    plot = _plot(folder, "wake.raw")
+    t = _real(plot, "time")
+    out = _real(plot, "v(out)")
+    vg = _real(plot, "v(xtop.vg)")
+    yield "settle_us", settle_time(t, out, _final(t, out, 0.5e-6), 5e-3, WAKE_RELEASE) * 1e6
+    yield "vg_settle_us", settle_time(t, vg, _final(t, vg, 0.5e-6), 1e-3, WAKE_RELEASE) * 1e6
+
+
+def ramp(folder):
+    plot = _plot(folder, "ramp.raw")
+    t = _real(plot, "time")
+    out = _real(plot, "v(out)")
+    yield "settle_us", settle_time(t, out, _final(t, out, 0.5e-6), 5e-3, 0) * 1e6
+
+    bias = np.abs(_real(plot, plot.names[2]))
+    final = _final(t, bias, 0.5e-6)
+    yield "bias_start_us", settle_time(t, bias, final, 0.1 * final, 0) * 1e6
+
+
+def burst(folder):
+    plot = _plot(folder, "burst.raw")
+    t = _real(plot, "time")
+    out = _real(plot, "v(out)")
+    base = baseline(t, out, BURST_FIRE - 0.5e-6, BURST_FIRE - 0.05e-6)
+    charge = BURST_CELLS * CELL_CHARGE
+
+    # pulses go negative, so the gain is the integral's magnitude over the charge
+    area = pulse_integral(t, out, base, BURST_FIRE - 0.05e-6, t[-1])
+    yield "charge_gain_kohm", -area / charge / 1e3
+    yield "peak_v", peak(t, out, base, -1)[0]
+
+
+BENCHES = {"ac": ac, "noise": noise, "loop": loop, "pulse": pulse, "wake": wake, "ramp": ramp, "burst": burst}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(f"usage: python3 -m wadtia.post {{{'|'.join(BENCHES)}}} [folder]", file=sys.stderr)
+        return 2
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        for name, value in BENCHES[argv[1]](folder):
+            print(f"{name} = {value:.6g}")
+    except (MeasureError, RawFileError) as error:
+        print(f"error: {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
