@@ -20,7 +20,7 @@ $(VENV)/.done: requirements.txt
 
 $(VVP): rtl/wadtia_seq.sv
 	mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ $^
+	iverilog -g2012 -s wadtia_seq -o $@ $<
 
 test: all
 	$(PY) -m pytest -q tests

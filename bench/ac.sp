@@ -18,7 +18,7 @@ let pair_gmb_ms = @n.xtop.xcore.xm1.nsg13_lv_pmos[gmb]*1e3
 let pair_id_ua = @n.xtop.xcore.xm1.nsg13_lv_pmos[ids]*1e6
 let pair_gm_over_gmb = pair_gm_ms/pair_gmb_ms
 print pair_gm_ms pair_gmb_ms pair_id_ua pair_gm_over_gmb
-ac dec 50 1k 1g
+ac dec 50 1k 2g
 write ac.raw v(out)
 .endc
 .end

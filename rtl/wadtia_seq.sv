@@ -1,9 +1,11 @@
-// Test-mode sequencer for wadtia. While test is high the sequencer releases
-// power-down, waits 25 clock cycles for the front end to wake up and then
-// fires eight injection pulses, 5 cycles high and 10 cycles apart, before
-// raising done. With test low, pd follows pd_in without the clock and every
-// register is held clear, so the front end leaves test mode immediately.
+// This is the test-mode sequencer of the wadtia front end. While test is high
+// it releases power-down, waits 25 clock cycles for the front end to wake up,
+// and then fires eight injection pulses, 5 cycles high and 10 cycles apart,
+// before it raises done. With test low, pd follows pd_in without the clock and
+// every register is held clear, so leaving test mode takes effect at once.
 
+// The timescale must stay, because Icarus inside ngspice's d_cosim advances in
+// units of the time precision and does not run at all with the default 1 s.
 `timescale 1ns / 1ps
 
 module wadtia_seq (
@@ -41,13 +43,15 @@ module wadtia_seq (
         end
     end
 
-    // The raw test input gates the select as well, so leaving test mode
-    // does not wait for a clock edge and a synchroniser flop that powers
-    // up set cannot hold pd low.
+    // The raw test input also gates the select. Leaving test mode then needs
+    // no clock edge, and a synchroniser flop that powers up set cannot hold
+    // pd low.
     assign select = test & test_sync;
     assign pd     = select ? 1'b0 : pd_in;
 
     // Wake-up wait and injection pulses
+    // Only the synchroniser sees clear_n rise close to a clock edge. These
+    // registers keep their reset value until test_sync is set.
     always_ff @(posedge clk or negedge clear_n) begin
         if (!clear_n) begin
             timer <= 5'(WakeCycles - 1);

@@ -1,12 +1,8 @@
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from wadtia import measure  # noqa: E402
-from wadtia.measure import MeasureError  # noqa: E402
+from wadtia import measure
+from wadtia.measure import MeasureError
 
 
 def gaussian(t, amplitude, center, sigma=100e-9):
@@ -261,3 +257,36 @@ def test_phase_margin_fails_cleanly():
 def test_bad_input_raises(call):
     with pytest.raises(MeasureError):
         call()
+
+
+# linear response by FFT
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_linear_response_of_single_pole_to_a_pulse(sign):
+    f = np.logspace(2, 10, 801)
+    tau = 1 / (2 * np.pi * 10e6)
+    transfer = 5e3 / (1 + 2j * np.pi * f * tau)
+    t = np.array([0, 100e-9, 100.01e-9, 120e-9, 120.01e-9, 600e-9])
+    current = sign * np.array([0, 0, 10e-6, 10e-6, 0, 0])
+    grid, v = measure.linear_response(f, transfer, t, current, 0.05e-9)
+
+    # a rectangular pulse of width w into R / (1 + s tau) peaks at its end with I R (1 - exp(-w / tau))
+    expected = sign * 10e-6 * 5e3 * (1 - np.exp(-20e-9 / tau))
+    extreme = v[np.argmax(sign * v)]
+    assert extreme == pytest.approx(expected, rel=0.01)
+    assert grid[np.argmax(sign * v)] == pytest.approx(120e-9, abs=1e-9)
+
+
+def test_linear_response_long_step_reaches_dc_gain():
+    f = np.logspace(2, 10, 801)
+    transfer = 5e3 / (1 + 1j * f / 10e6)
+    t = np.array([0, 50e-9, 50.01e-9, 2e-6])
+    current = np.array([0, 0, 1e-6, 1e-6])
+    grid, v = measure.linear_response(f, transfer, t, current, 0.1e-9)
+    assert v[np.searchsorted(grid, 1e-6)] == pytest.approx(5e-3, rel=1e-3)
+
+
+def test_linear_response_needs_transfer_to_nyquist():
+    f = np.logspace(2, 8, 61)
+    with pytest.raises(MeasureError):
+        measure.linear_response(f, np.ones(61) + 0j, np.linspace(0, 1e-6, 11), np.zeros(11), 0.1e-9)

@@ -1,56 +1,12 @@
 import shutil
 import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from wadtia import measure  # noqa: E402
-from wadtia.rawfile import RawFileError, read_raw  # noqa: E402
-
-
-# writer in the ngspice layout
-
-def vector_type(name):
-    if name in ("time", "frequency"):
-        return name
-    if name.endswith("_spectrum"):
-        return "voltage-density"
-    return "current" if name.lower().startswith("i(") else "voltage"
-
-
-def write_raw(path, plots, ascii=False):
-    with open(path, "wb") as handle:
-        for plotname, vectors in plots:
-            table = np.column_stack([np.asarray(vector) for vector in vectors.values()])
-            is_complex = np.iscomplexobj(table)
-            points, variables = table.shape
-            lines = [
-                "Title: * raw file test",
-                "Date: Thu Jan  1 00:00:00  1970",
-                f"Plotname: {plotname}",
-                f"Flags: {'complex' if is_complex else 'real'}",
-                f"No. Variables: {variables}",
-                f"No. Points: {points}",
-                "Variables:",
-            ]
-            lines += [f"\t{index}\t{name}\t{vector_type(name)}" for index, name in enumerate(vectors)]
-            lines.append("Values:" if ascii else "Binary:")
-            handle.write(("\n".join(lines) + "\n").encode())
-
-            if not ascii:
-                if is_complex:
-                    table = np.stack([table.real, table.imag], axis=-1)
-                handle.write(table.astype("<f8").tobytes())
-                continue
-            for point, row in enumerate(table):
-                if is_complex:
-                    fields = [f"{value.real:.16e},{value.imag:.16e}" for value in row]
-                else:
-                    fields = [f"{value:.16e}" for value in row]
-                handle.write((f" {point}\t" + "\n\t".join(fields) + "\n\n").encode())
+from rawwriter import write_raw
+from wadtia import measure
+from wadtia.rawfile import RawFileError, read_raw
 
 
 TIME = np.linspace(0, 1e-6, 11)

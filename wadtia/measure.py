@@ -298,3 +298,36 @@ def phase_margin(f, loop_gain_complex):
         margin = 180 + phase[index] + fraction * (phase[index + 1] - phase[index])
         margins.append((unity, float(margin)))
     return min(margins, key=lambda pair: pair[1])
+
+
+def linear_response(f, transfer, t, current, step):
+    """Response of a linear transfer (V/A on a rising grid f) to the waveform current(t), on a uniform grid of step.
+
+    The transfer is interpolated in log-log for its magnitude and in log f for its
+    unwrapped phase, held at its first point below f[0], and must reach the Nyquist
+    frequency of the step.
+    """
+    f = _frequencies(_real("f", f))
+    transfer = np.asarray(transfer, dtype=complex)
+    if transfer.shape != f.shape:
+        raise MeasureError(f"f has {f.size} points but the transfer has shape {transfer.shape}")
+    if not np.all(np.isfinite(transfer)) or np.any(transfer == 0):
+        raise MeasureError("transfer contains zero, NaN or infinity")
+    t, current = _waveform(t, current)
+    step = _scalar("step", step)
+    if step <= 0 or 1 / (2 * step) > f[-1] * (1 + 1e-9):
+        raise MeasureError(f"step {step:g} s needs the transfer up to {1 / (2 * step):g} Hz, it ends at {f[-1]:g} Hz")
+
+    grid = np.arange(t[0], t[-1], step)
+    if grid.size < 4:
+        raise MeasureError("the record is shorter than four steps")
+    samples = np.interp(grid, t, current)
+
+    # zero padding to twice the record keeps the circular convolution from wrapping
+    size = 1 << int(np.ceil(np.log2(2 * grid.size)))
+    bins = np.fft.rfftfreq(size, step)
+    where = np.log(np.clip(bins, f[0], f[-1]))
+    magnitude = np.exp(np.interp(where, np.log(f), np.log(np.abs(transfer))))
+    phase = np.interp(where, np.log(f), np.unwrap(np.angle(transfer)))
+    response = np.fft.irfft(np.fft.rfft(samples, size) * magnitude * np.exp(1j * phase), size)
+    return grid, response[: grid.size]

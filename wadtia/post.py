@@ -5,8 +5,8 @@ import sys
 
 import numpy as np
 
-from wadtia.measure import (MeasureError, baseline, f3db, noise_rms, peak, phase_margin, pulse_integral,
-                            settle_time, worst)
+from wadtia.measure import (MeasureError, baseline, crossing, f3db, linear_response, noise_rms, peak,
+                            phase_margin, pulse_integral, settle_time, worst)
 from wadtia.rawfile import RawFileError, read_raw
 
 # fired cells, charge a cell and fire time, as in bench/burst.sp and bench/sipm.spice
@@ -16,6 +16,11 @@ BURST_FIRE = 2e-6
 
 # release of power-down in bench/wake.sp
 WAKE_RELEASE = 1e-6
+
+# self-test: eight pulses against charge x 5 kOhm x closed-loop shaping
+SELFTEST_PULSES = 8
+SELFTEST_RF = 5e3
+INJECTOR_CURRENT = "i(@r.xtop.xinject.xcinj.r1[i])"
 
 # band of the noise row
 NOISE_BAND = (1e3, 20e6)
@@ -114,7 +119,47 @@ def burst(folder):
     yield "peak_v", peak(t, out, base, -1)[0]
 
 
-BENCHES = {"ac": ac, "noise": noise, "loop": loop, "pulse": pulse, "wake": wake, "ramp": ramp, "burst": burst}
+def selftest_pulses(f, transfer, t, out, pd, inj, injected):
+    """Measured peak, injected charge and predicted peak of each injection after test-mode entry.
+
+    `injected` is the current into the input. The prediction convolves it with the
+    closed-loop transfer normalised to its low-frequency value and scales by 5 kOhm.
+    """
+    shaping = transfer / np.abs(transfer[0])
+    level = (np.max(inj) + np.min(inj)) / 2
+
+    # entry is pd falling; the sequencer's outputs start at 0 for the first few ns
+    edge = crossing(t, pd, level, "fall", after=100e-9)
+    for number in range(SELFTEST_PULSES):
+        edge = crossing(t, inj, level, "rise", after=edge + 1e-9)
+        window = (t >= edge - 50e-9) & (t <= edge + 450e-9)
+        base = baseline(t, out, edge - 200e-9, edge - 10e-9)
+        measured = peak(t[window], out[window], base, -1)[0]
+        charge = pulse_integral(t, injected, 0, edge - 50e-9, edge + 450e-9)
+        grid, response = linear_response(f, shaping, t[window], injected[window], 0.25e-9)
+        predicted = SELFTEST_RF * peak(grid, response, 0, -1)[0]
+        yield measured, charge, predicted
+
+
+def selftest(folder):
+    ac_plot = _plot(folder, "ac.raw")
+    plot = _plot(folder, "selftest.raw")
+    t = _real(plot, "time")
+
+    # the cap's series resistor carries current from the input into the cap
+    injected = -_real(plot, INJECTOR_CURRENT)
+    pulses = list(selftest_pulses(_real(ac_plot, "frequency"), ac_plot["v(out)"], t, _real(plot, "v(out)"),
+                                  _real(plot, "v(pd)"), _real(plot, "v(inj)"), injected))
+    errors = []
+    for number, (measured, charge, predicted) in enumerate(pulses, 1):
+        yield f"peak_{number}_mv", measured * 1e3
+        yield f"charge_{number}_pc", charge * 1e12
+        errors.append(abs(measured / predicted - 1) * 100)
+    yield "pulse_error_pct", worst(errors, "max")[0]
+
+
+BENCHES = {"ac": ac, "noise": noise, "loop": loop, "pulse": pulse, "wake": wake, "ramp": ramp, "burst": burst,
+           "selftest": selftest}
 
 
 def main(argv):

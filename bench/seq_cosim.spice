@@ -1,0 +1,26 @@
+* wadtia_seq in Icarus through d_cosim, with kit buffers on its outputs
+
+.subckt wadtia_seq_spice vdd vss clk rst_n pd_in test pd inj done
+
+* Logic
+* signoff replaces $ROOT and links the file into the run folder, which also
+* keeps it clear of ngspice lowering the case of the path. A deck run by hand
+* must replace $ROOT itself, because ngspice expands no environment variable.
+.model wadtia_seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/wadtia_seq.vvp"]
+aseq [clk_d rst_n_d pd_in_d test_d] [pd_d inj_d done_d] wadtia_seq_logic
+
+* Input bridges
+* One threshold at mid-supply with no band between. An unknown level on clk
+* would reach Icarus as two rising edges.
+.model wadtia_seq_in adc_bridge in_low={vdd/2} in_high={vdd/2}
+ain [%vd(clk vss) %vd(rst_n vss) %vd(pd_in vss) %vd(test vss)]
++ [clk_d rst_n_d pd_in_d test_d] wadtia_seq_in
+
+* Output bridges and buffers
+.model wadtia_seq_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
+aout [pd_d inj_d done_d] [%vd(pd_a vss) %vd(inj_a vss) %vd(done_a vss)] wadtia_seq_out
+xpd pd pd_a vdd vss sg13g2_buf_4
+xinj inj inj_a vdd vss sg13g2_buf_2
+xdone done done_a vdd vss sg13g2_buf_2
+
+.ends wadtia_seq_spice

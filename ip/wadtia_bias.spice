@@ -1,0 +1,31 @@
+* wadtia_bias: beta-multiplier current reference
+.subckt wadtia_bias vdd vss pd nbias pbias
+
+* core loop, weak inversion
+xmn1 core core vss vss sg13_lv_nmos w=10u l=0.5u ng=1 m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ W/L 40 at 10 uA, weak inversion
+xmn2 branch core source vss sg13_lv_nmos w=10u l=0.5u ng=1 m=16 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 8 times xmn1, about 75 mV across xr1
+xr1 source vss vss rppd w=1u l=29.4u b=0 $ 7.7 kOhm, 10 uA at typical
+xmp1 mirror pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one pbias unit
+xr2 mirror core vss rppd w=1u l=130u b=0 $ 34 kOhm, gives xmp1 the Vsd of xmp2
+xmp2 pbias pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ pbias diode, one unit at 10 uA
+
+* nbias output
+xmp3 output pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two pbias units, 20 uA
+xr3 output nbias vss rppd w=1u l=33u b=0 $ 8.6 kOhm, gives xmp3 the Vsd of xmp2
+xmn3 nbias nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ nbias diode, two units at 10 uA each
+
+* start-up
+xms1 enable pd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, off in power-down
+xms2 kick nbias enable vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u $ weak pull-up, 0.3 uA at most once running
+xms3 kick nbias vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ trips when nbias is near its final value
+xms4 kick pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch
+xms5 branch kick core vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ injects tens of uA from pbias into the core
+
+* power-down
+xmi1 pdb pd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ inverter, minimum size
+xmi2 pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ inverter, minimum size
+xmd1 nbias pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ parks nbias at vss
+xmd2 pbias pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ parks pbias at vdd
+xmd3 pbias pdb branch vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ wide so its drop is small, stacks xmn2 leakage
+xmd4 core pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ parks the core at vss
+.ends wadtia_bias

@@ -1,0 +1,59 @@
+* wadtia_vgref: virtual-ground reference
+.subckt wadtia_vgref vdd vss pd nbias vg
+
+* power-down inverter
+xmi1 pdb pd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum size
+xmi2 pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum size
+
+* reference current and Vref
+xmn1 mirrordrain nbias vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half an nbias unit, about 5 uA
+xmn2 pmirror pdb mirrordrain vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switch, stacks xmn1 leakage
+xmp1 pmirror pmirror vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ diode, half a pbias unit
+xmp2 vref pmirror vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 4 times xmp1, about 20 uA
+xr1 vref rbottom vss rppd w=1u l=60u b=0 $ 15.6 kOhm, VG of 0.70 V at typical
+xmn3 rbottom pdb rmiddle vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two stacked switches, low leakage
+xmn4 rmiddle pdb vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ second of the stack
+
+* Vref filter
+xr2 vref vgate vss rppd w=0.5u l=1900u b=0 $ 1 MOhm, corner near 32 kHz with xc1
+xc1 vgate vss cap_cmim w=57.7u l=57.7u $ 5 pF, xr1 recharges it in about 0.5 us
+xmn5 vref bypass vgate vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ bypass switch
+xmp5 vref bypassb vgate vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ bypass switch
+
+* sink gate filter
+xr3 nbias nfiltered vss rppd w=0.5u l=780u b=0 $ 400 kOhm, keeps bias noise out of the sink
+xc2 nfiltered vss cap_cmim w=57.7u l=57.7u $ 5 pF
+xmn6 nbias bypass nfiltered vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ wide, charges xc2 within the bias start-up
+xmp6 nbias bypassb nfiltered vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ wide, as xmn6
+
+* source gate filter
+xr4 pmirror pfiltered vss rppd w=0.5u l=780u b=0 $ 400 kOhm
+xc3 pfiltered vdd cap_cmim w=20u l=20u $ 0.6 pF, small so xmn1 can pull it down quickly
+xmn7 pmirror bypass pfiltered vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ bypass switch
+xmp7 pmirror bypassb pfiltered vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ bypass switch
+
+* flipped source follower
+xmp8 shunt vgate vg vg sg13_lv_pmos w=10u l=0.5u ng=1 m=8 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ follower in its own n-well, W/L 160, weak inversion at 20 uA
+xmn8 shunt nfiltered vss vss sg13_lv_nmos w=2u l=1u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two nbias units, sets the follower current
+xmn9 vg shunt shuntsource vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ shunt, takes what the load leaves
+xmn10 shuntsource pdb vss vss sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ switch, stacks shunt leakage
+xmp9 vg pfiltered vdd vdd sg13_lv_pmos w=4.5u l=1u ng=1 m=4 as=1.53p ad=1.53p ps=9.68u pd=9.68u $ 9 times xmp1, about 42 uA
+xr5 shunt zero vss rppd w=0.5u l=58u b=0 $ 30 kOhm, lag network
+xc4 zero vss cap_cmim w=36.5u l=36.5u $ 2 pF, zero near 2.7 MHz
+xc5 vg vss cap_cmim w=115u l=115u $ 20 pF, dominant pole of the loop
+
+* bypass timer
+xmp10 timer pmirror vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak source, window of 1.2 to 3.3 us
+xc6 timer vss cap_cmim w=28u l=28u $ 1.2 pF
+xmn11 timer pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ reset
+xmp11 bypass timer vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum size
+xmn12 bypass timer vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum size
+xmp12 bypassb bypass vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum size
+xmn13 bypassb bypass vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum size
+
+* power-down parking
+xmp13 pmirror pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ mirror off
+xmp14 vref pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ Vref, and vgate through xmn5
+xmp15 vg pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ vg
+xmn14 shunt pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ shunt off
+.ends wadtia_vgref

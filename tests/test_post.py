@@ -1,0 +1,103 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from rawwriter import write_raw
+from wadtia import post
+from wadtia.measure import MeasureError
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def figures(generator):
+    return dict(generator)
+
+
+def test_loop_margin_of_known_two_pole_loop(tmp_path):
+    shutil.copy(CASES / "tian_two_pole.sp", tmp_path)
+    subprocess.run(["ngspice", "-b", "tian_two_pole.sp"], cwd=tmp_path, check=True, capture_output=True)
+
+    # T(s) = gm R1 / ((1 + s R1 C1)(1 + s R2 C2)), solved for |T| = 1
+    f = np.logspace(6, 9, 200001)
+    s = 2j * np.pi * f
+    gain = 100 / ((1 + s * 100e3 * 1.59e-12) * (1 + s * 1e3 * 1.59e-12))
+    index = np.argmin(np.abs(np.abs(gain) - 1))
+    expected = 180 + np.degrees(np.angle(gain[index]))
+
+    result = figures(post.loop(tmp_path))
+    assert result["pm_deg"] == pytest.approx(expected, abs=0.5)
+    assert result["unity_mhz"] == pytest.approx(f[index] / 1e6, rel=0.01)
+
+
+def burst_raw(path, amplitude, tau_fall=40e-9, tau_rise=10e-9):
+    t = np.linspace(0, 4e-6, 40001)
+    after = np.clip(t - post.BURST_FIRE, 0, None)
+    shape = np.exp(-after / tau_fall) - np.exp(-after / tau_rise)
+    write_raw(path, [("Transient Analysis", {"time": t, "v(out)": 0.7 + amplitude * shape})])
+    return amplitude * (tau_fall - tau_rise)
+
+
+def test_burst_charge_gain(tmp_path):
+    area = burst_raw(tmp_path / "burst.raw", -0.3)
+    result = figures(post.burst(tmp_path))
+    charge = post.BURST_CELLS * post.CELL_CHARGE
+    assert result["charge_gain_kohm"] == pytest.approx(-area / charge / 1e3, rel=1e-3)
+    assert result["charge_gain_kohm"] == pytest.approx(1.8, rel=1e-3)
+    # e^(-t/40) - e^(-t/10) peaks at t = 40 ns * ln(4) / 3 with 0.4725
+    assert result["peak_v"] == pytest.approx(-0.3 * 0.47247, rel=1e-3)
+
+
+def test_burst_positive_pulse_fails(tmp_path):
+    burst_raw(tmp_path / "burst.raw", +0.3)
+    with pytest.raises(MeasureError):
+        figures(post.burst(tmp_path))
+
+
+def test_ac_single_pole(tmp_path):
+    f = np.logspace(3, 9, 301)
+    zt = 5e3 / (1 + 1j * f / 4e6)
+    write_raw(tmp_path / "ac.raw", [("AC Analysis", {"frequency": f + 0j, "v(out)": zt})])
+    result = figures(post.ac(tmp_path))
+    assert result["zt_100k_kohm"] == pytest.approx(abs(5 / (1 + 1j * 0.025)), rel=1e-4)
+    assert result["f3db_mhz"] == pytest.approx(4.0, rel=0.01)
+
+
+def test_noise_flat_density(tmp_path):
+    f = np.logspace(np.log10(500), np.log10(40e6), 201)
+    density = np.full_like(f, 50e-9)
+    write_raw(tmp_path / "noise.raw", [("Noise Spectral Density Curves", {"frequency": f, "onoise_spectrum": density})])
+    result = figures(post.noise(tmp_path))
+    assert result["vn_out_mv"] == pytest.approx(50e-9 * np.sqrt(20e6 - 1e3) * 1e3, rel=1e-6)
+
+
+@pytest.mark.parametrize("in_first", [True, False])
+def test_pulse_forward_bias_takes_the_worse_device(tmp_path, in_first):
+    t = np.linspace(0, 3e-6, 3001)
+    out = 0.7 - 0.4 * np.exp(-((t - 2.05e-6) / 30e-9) ** 2)
+    source = np.full_like(t, 0.72)
+    high, low = np.full_like(t, 0.70), np.full_like(t, 0.65)
+    vin, vg = (low, high) if in_first else (high, low)
+    vectors = {"time": t, "v(out)": out, "v(in)": vin, "v(xtop.vg)": vg, "v(xtop.xcore.cs)": source}
+    write_raw(tmp_path / "pulse.raw", [("Transient Analysis", vectors)])
+    result = figures(post.pulse(tmp_path))
+    assert result["vsb_fwd_v"] == pytest.approx(0.07, abs=1e-9)
+    assert result["peak_v"] == pytest.approx(-0.4, rel=1e-3)
+
+
+def test_missing_raw_fails(tmp_path, capsys):
+    assert post.main(["post", "burst", str(tmp_path)]) == 1
+    assert "burst" in capsys.readouterr().err
+
+
+def test_garbled_raw_fails(tmp_path, capsys):
+    burst_raw(tmp_path / "burst.raw", -0.3)
+    data = (tmp_path / "burst.raw").read_bytes().replace(b"No. Points: 40001", b"No. Points: 4000x")
+    (tmp_path / "burst.raw").write_bytes(data)
+    assert post.main(["post", "burst", str(tmp_path)]) == 1
+
+
+def test_unknown_bench_is_refused():
+    assert post.main(["post", "nosuchbench"]) == 2
