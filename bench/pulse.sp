@@ -1,7 +1,7 @@
 * wadtia pulse: bulk-source bias of the input pair through a 0.4 V pulse
 .include ip/wadtia_top.spice
 .include bench/sipm.spice
-.param cells=140 tfire=2u
+.param cells=150 tfire=2u
 .include bench/channel.inc
 xtop vdd 0 pd t2 t1 t0 inj vtest in out out wadtia_top
 vdd vdd 0 {vdd}

@@ -9,8 +9,8 @@ rpd 0 pd 1k
 rinj 0 inj 1k
 
 .control
-save v(out) BIASPROBE
+save v(out) @n.xtop.xbias.xmn1.nsg13_lv_nmos[ids]
 tran 1n 8u
-write ramp.raw v(out) BIASPROBE
+write ramp.raw v(out) @n.xtop.xbias.xmn1.nsg13_lv_nmos[ids]
 .endc
 .end

@@ -22,6 +22,9 @@ SELFTEST_PULSES = 8
 SELFTEST_RF = 5e3
 INJECTOR_CURRENT = "i(@r.xtop.xinject.xcinj.r1[i])"
 
+# the beta multiplier's diode, probed in bench/ramp.sp
+BIAS_CURRENT = "i(@n.xtop.xbias.xmn1.nsg13_lv_nmos[ids])"
+
 # band of the noise row
 NOISE_BAND = (1e3, 20e6)
 
@@ -101,7 +104,7 @@ def ramp(folder):
     out = _real(plot, "v(out)")
     yield "settle_us", settle_time(t, out, _final(t, out, 0.5e-6), 5e-3, 0) * 1e6
 
-    bias = np.abs(_real(plot, plot.names[2]))
+    bias = np.abs(_real(plot, BIAS_CURRENT))
     final = _final(t, bias, 0.5e-6)
     yield "bias_start_us", settle_time(t, bias, final, 0.1 * final, 0) * 1e6
 
