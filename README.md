@@ -19,7 +19,7 @@ The amplifier is a two-stage Miller OTA whose input pair is sg13_lv PMOS driven 
 
 ## Results
 
-Every figure below is from the schematic (no layout has been drawn yet), made by `signoff sim signoff/wadtia.toml BENCH --corner CORNER` on 2026-12-21 with the benches in `bench/`. Slow is ss, 1.08 V, wcs passives; fast is ff, 1.32 V, bcs passives. Rows with two temperatures (-20 and 85 C) give the value that signoff reports for the row at that corner. The trim is at mid-scale (`trim[2:0]` = 100).
+Every figure below is from the schematic (no layout has been drawn yet). They were made by one whole `signoff run signoff/wadtia.toml` on a clean clone on 2026-12-21, which writes them to `build/signoff/wadtia/spec/values.csv`, with the benches in `bench/`. Slow is ss, 1.08 V, wcs passives; fast is ff, 1.32 V, bcs passives. Rows judged at -20 and 85 C give the value nearer the limit. The burst's tt figure is at 27 C. The trim is at mid-scale (`trim[2:0]` = 100).
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -27,13 +27,13 @@ Every figure below is from the schematic (no layout has been drawn yet), made by
 | Closed-loop -3 dB bandwidth | at least 3 MHz | 4.43 | 3.68 | 5.33 | `ac` |
 | Output noise, 1 kHz to 20 MHz | at most 0.6 mV rms | 0.435 | 0.415 | 0.452 | `noise` |
 | Phase margin, detector and 10 nH | at least 50 deg | 74.0 | 71.6 | 76.3 | `loop` |
-| Bulk-source forward bias, 0.4 V pulse | at most 0.25 V | 0.027 | 0.033 | 0.025 | `pulse` |
+| Bulk-source forward bias, 0.4 V pulse | at most 0.25 V | 0.028 | 0.033 | 0.025 | `pulse` |
 | Baseline within 5 mV after pd release | at most 2.0 us | 0.77 | 0.78 | 0.68 | `wake` |
 | Baseline within 5 mV from a 1 us ramp | at most 4.0 us | 1.63 | 2.12 | 1.40 | `ramp` |
 | Bias current within 10 % from the ramp | at most 2.0 us | 1.09 | 1.35 | 0.96 | `ramp` |
 | Supply current in power-down, 85 C | at most 2 uA | 0.46 | 0.13 | 1.46 | `pd` |
 | Active power | at most 1.5 mW | 1.27 | | | `power` |
-| 100-cell burst, integral over charge | 4.0 to 6.0 kOhm | 4.94 | 5.49 | 4.49 | `burst` |
+| 100-cell burst, integral over charge | 4.0 to 6.0 kOhm | 4.94 | 5.53 | 4.42 | `burst` |
 | Self-test, worst of eight pulses | at most 10 % | 2.75 | 10.09 (unmet) | 8.26 | `selftest` |
 | Untrimmed offset sigma, 20 samples (stretch) | at most 5 mV | 3.52 | | | `offset` |
 | Forward bias under mismatch, 10 samples | at most 0.25 V | 0.015 | | | `offset` |
