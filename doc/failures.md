@@ -25,3 +25,7 @@ The d_cosim outputs start at 0 and reach their levels a few ns into the transien
 ## 0.4 V pulse too small at slow
 
 The pulse bench fired 140 cells, which gives 0.41 V at tt but only 0.376 V at slow, so the bulk-forward row was not judged at a full 0.4 V pulse there. It now fires 150 cells (0.40 V at slow, 0.47 V at fast).
+
+## VG follower too soft for the replica's load
+
+The plain PMOS source follower of the VG reference has an output resistance of about 1/gm, near 2 kOhm at 20 uA, so the 10 uA that the core's replica draws from `vg` would move VG by about 20 mV. The follower became a flipped follower: its drain is sunk by an nbias mirror and an NMOS shunt closes a local loop (24 to 26 dB of loop gain, about 88 degrees of margin in the block's own runs), and the load now moves VG by 1.2 to 1.7 mV. Its own channel noise still sets the VG noise at 12.5 to 15 nV/rtHz at 1 MHz (schematic runs of the block alone at the three corners). The channel's noise row is met with it (0.45 mV worst, fast at 85 C).
