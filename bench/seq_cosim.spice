@@ -3,9 +3,9 @@
 .subckt wadtia_seq_spice vdd vss clk rst_n pd_in test pd inj done
 
 * Logic
-* signoff replaces $ROOT and links the file into the run folder, which also
-* keeps it clear of ngspice lowering the case of the path. A deck run by hand
-* must replace $ROOT itself, because ngspice expands no environment variable.
+* ngspice expands no variable here and lowers the case of the path, so
+* python3 -m wadtia.selftest links the design into its run folder and names
+* it there. A deck run by hand must do the same.
 .model wadtia_seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/wadtia_seq.vvp"]
 aseq [clk_d rst_n_d pd_in_d test_d] [pd_d inj_d done_d] wadtia_seq_logic
 

@@ -59,16 +59,13 @@ def run(folder):
 
 
 def main():
+    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if name not in os.environ]
+    if missing:
+        print(f"error: selftest: {', '.join(missing)} not set; signoff runs this bench", file=sys.stderr)
+        return 1
+    folder = Path(os.environ["SIGNOFF_DIR"])
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
         prepare(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-    except KeyError as error:
-        print(f"error: selftest: {error.args[0]} is not set; signoff runs this bench", file=sys.stderr)
-        return 1
-    except RunError as error:
-        print(f"error: selftest: {error}", file=sys.stderr)
-        return 1
-    try:
         run(folder)
         for name, value in post.selftest(folder):
             print(f"{name} = {value:.6g}")
@@ -76,7 +73,6 @@ def main():
         print(f"error: selftest: {error}", file=sys.stderr)
         return 1
     return 0
-
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -38,7 +38,7 @@ Every figure below is from the schematic (no layout has been drawn yet). They we
 | Untrimmed offset sigma, 20 samples (stretch) | at most 5 mV | 3.52 | | | `offset` |
 | Forward bias under mismatch, 10 samples | at most 0.25 V | 0.015 | | | `offset` |
 
-A 100-cell burst (5 pC) gives a -0.293 V pulse at tt (plot below, made by `make burst`). The self-test misses at slow because Rf is 9 % high there and the trim search that sets `trim[2:0]` at 27 C is not built yet. The model rows, the sequencer's own bench and its OpenROAD flow, the layout, the planted faults and the datasheet are not built yet either. All of them are listed in `signoff/pending`, which CI prints.
+A 100-cell burst (5 pC) gives a -0.293 V pulse at tt on the schematic (plot below, made by `make burst`, which runs `signoff sim signoff/wadtia.toml burst --corner tt`). The self-test misses at slow because Rf is 9 % high there and the trim search that sets `trim[2:0]` at 27 C is not built yet. The model rows, the sequencer's own bench and its OpenROAD flow, the layout, the planted faults and the datasheet are not built yet either. All of them are listed in `signoff/pending`, which CI prints.
 
 ![100-cell burst at the typical corner](doc/plots/burst_tt.png)
 
