@@ -3,7 +3,7 @@
 .include bench/sipm.spice
 .param cells=0 tfire=1u
 .include bench/channel.inc
-xtop vdd 0 pd t2 t1 t0 inj vtest in out out wadtia_top
+xtop vdd 0 pd t3 t2 t1 t0 inj vtest in out out hold wadtia_top
 vdd vdd 0 {vdd}
 rpd 0 pd 1k
 rinj 0 inj 1k

@@ -5,7 +5,7 @@
 .include bench/seq_cosim.spice
 .param cells=0 tfire=1u
 .include bench/channel.inc
-xtop vdd 0 pd t2 t1 t0 inj vtest in out out wadtia_top
+xtop vdd 0 pd t3 t2 t1 t0 inj vtest in out out hold wadtia_top
 xseq vdd 0 clk rst_n pd_in test pd inj done wadtia_seq_spice
 vdd vdd 0 {vdd}
 cdone done 0 20f

@@ -1,5 +1,5 @@
 * wadtia_bias: beta-multiplier current reference
-.subckt wadtia_bias vdd vss pd nbias pbias
+.subckt wadtia_bias vdd vss pd nbias pbias hold
 
 * core loop, weak inversion
 xmn1 core core vss vss sg13_lv_nmos w=10u l=0.5u ng=1 m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ W/L 40 at 10 uA, weak inversion
@@ -28,4 +28,8 @@ xmd1 nbias pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 xmd2 pbias pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ parks pbias at vdd
 xmd3 pbias pdb branch vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ wide so its drop is small, stacks xmn2 leakage
 xmd4 core pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ parks the core at vss
+
+* hold, for now a copy of pd
+xmh1 hold pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum size
+xmh2 hold pdb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum size
 .ends wadtia_bias

@@ -1,9 +1,9 @@
 * wadtia_core: bulk-driven two-stage Miller OTA with replica gate bias and trimmed feedback
-.subckt wadtia_core vdd vss pd nbias pbias vg trim[2] trim[1] trim[0] in fb out
+.subckt wadtia_core vdd vss hold nbias pbias vg trim[3] trim[2] trim[1] trim[0] in fb out
 
 * power-down control
-xmpdp pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmpdn pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmpdp holdb hold vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpdn holdb hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * tail, 60 units of the 10 uA pbias device
 xmt cs pbias vdd vdd sg13_lv_pmos w=240u l=1u ng=60 as=43.2p ad=40.8p ps=373u pd=366u
@@ -30,20 +30,23 @@ xrz out ncc vss rppd w=1u l=1.2u b=0
 
 * feedback: Cf and the untrimmed part of Rf
 xcf in fb cap_cmim w=68u l=68u
-xrf in fb vss rppd w=1u l=22.75u b=0
+xrf in fb vss rppd w=1u l=27.55u b=0
 
-* trim branches, binary weighted in conductance, switched on the fb side
+* trim branches, binary weighted in conductance, switched on the fb side; 1000 is nominal
 xrt0 in t0 vss rppd w=0.5u l=267.6u b=0
 xrt1 in t1 vss rppd w=0.5u l=133.8u b=0
 xrt2 in t2 vss rppd w=0.5u l=66.8u b=0
+xrt3 in t3 vss rppd w=0.5u l=33.4u b=0
 xtg0 t0 fb trim[0] vdd vss wadtia_core_tg
 xtg1 t1 fb trim[1] vdd vss wadtia_core_tg
 xtg2 t2 fb trim[2] vdd vss wadtia_core_tg
+xtg3a t3 fb trim[3] vdd vss wadtia_core_tg
+xtg3b t3 fb trim[3] vdd vss wadtia_core_tg
 
-* power-down parking: out and pair gates to vdd, second-stage gate to vss
-xmpo out pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmpg vgate pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmpn n1 pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* parking while hold: out and pair gates to vdd, second-stage gate to vss
+xmpo out holdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpg vgate holdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpn n1 hold vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * estimated wire loads, dropped once the core is drawn
 cwcs cs vss 0.1p

@@ -1,8 +1,8 @@
 * wadtia_top: the whole channel, for benches; not a cell
-.subckt wadtia_top vdd vss pd trim[2] trim[1] trim[0] inj vtest in fb out
-xbias vdd vss pd nbias pbias wadtia_bias
-xvgref vdd vss pd nbias vg wadtia_vgref
-xcore vdd vss pd nbias pbias vg trim[2] trim[1] trim[0] in fb out wadtia_core
+.subckt wadtia_top vdd vss pd trim[3] trim[2] trim[1] trim[0] inj vtest in fb out hold
+xbias vdd vss pd nbias pbias hold wadtia_bias
+xvgref vdd vss hold nbias vg wadtia_vgref
+xcore vdd vss hold nbias pbias vg trim[3] trim[2] trim[1] trim[0] in fb out wadtia_core
 xinject vdd vss inj vtest in wadtia_inject
 
 * estimated wire loads between blocks, dropped once the top is drawn

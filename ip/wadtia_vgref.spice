@@ -1,18 +1,18 @@
 * wadtia_vgref: virtual-ground reference
-.subckt wadtia_vgref vdd vss pd nbias vg
+.subckt wadtia_vgref vdd vss hold nbias vg
 
 * power-down inverter
-xmi1 pdb pd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum size
-xmi2 pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum size
+xmi1 holdb hold vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum size
+xmi2 holdb hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum size
 
 * reference current and Vref
 xmn1 mirrordrain nbias vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half an nbias unit, about 5 uA
-xmn2 pmirror pdb mirrordrain vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switch, stacks xmn1 leakage
+xmn2 pmirror holdb mirrordrain vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switch, stacks xmn1 leakage
 xmp1 pmirror pmirror vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ diode, half a pbias unit
 xmp2 vref pmirror vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 4 times xmp1, about 20 uA
 xr1 vref rbottom vss rppd w=1u l=60u b=0 $ 15.6 kOhm, VG of 0.70 V at typical
-xmn3 rbottom pdb rmiddle vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two stacked switches, low leakage
-xmn4 rmiddle pdb vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ second of the stack
+xmn3 rbottom holdb rmiddle vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two stacked switches, low leakage
+xmn4 rmiddle holdb vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ second of the stack
 
 * Vref filter
 xr2 vref vgate vss rppd w=0.5u l=1900u b=0 $ 1 MOhm, corner near 32 kHz with xc1
@@ -36,7 +36,7 @@ xmp7 pmirror bypassb pfiltered vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.
 xmp8 shunt vgate vg vg sg13_lv_pmos w=10u l=0.5u ng=1 m=8 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ follower in its own n-well, W/L 160, weak inversion at 20 uA
 xmn8 shunt nfiltered vss vss sg13_lv_nmos w=2u l=1u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two nbias units, sets the follower current
 xmn9 vg shunt shuntsource vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ shunt, takes what the load leaves
-xmn10 shuntsource pdb vss vss sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ switch, stacks shunt leakage
+xmn10 shuntsource holdb vss vss sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ switch, stacks shunt leakage
 xmp9 vg pfiltered vdd vdd sg13_lv_pmos w=4.5u l=1u ng=1 m=4 as=1.53p ad=1.53p ps=9.68u pd=9.68u $ 9 times xmp1, about 42 uA
 xr5 shunt zero vss rppd w=0.5u l=58u b=0 $ 30 kOhm, lag network
 xc4 zero vss cap_cmim w=36.5u l=36.5u $ 2 pF, zero near 2.7 MHz
@@ -45,15 +45,15 @@ xc5 vg vss cap_cmim w=115u l=115u $ 20 pF, dominant pole of the loop
 * bypass timer
 xmp10 timer pmirror vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak source, window of 1.2 to 3.3 us
 xc6 timer vss cap_cmim w=28u l=28u $ 1.2 pF
-xmn11 timer pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ reset
+xmn11 timer hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ reset
 xmp11 bypass timer vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum size
 xmn12 bypass timer vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum size
 xmp12 bypassb bypass vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum size
 xmn13 bypassb bypass vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum size
 
 * power-down parking
-xmp13 pmirror pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ mirror off
-xmp14 vref pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ Vref, and vgate through xmn5
-xmp15 vg pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ vg
-xmn14 shunt pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ shunt off
+xmp13 pmirror holdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ mirror off
+xmp14 vref holdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ Vref, and vgate through xmn5
+xmp15 vg holdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ vg
+xmn14 shunt hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ shunt off
 .ends wadtia_vgref
