@@ -48,11 +48,6 @@ xmpo out holdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u
 xmpg vgate holdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmpn n1 hold vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* estimated wire loads, dropped once the core is drawn
-cwcs cs vss 0.1p
-cwd1 d1 vss 0.05p
-cwn1 n1 vss 0.1p
-cwgate vgate vss 0.05p
 .ends wadtia_core
 
 .subckt wadtia_core_tg a b en vdd vss
