@@ -7,9 +7,9 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/wadtia.toml
 VVP := build/rtl/wadtia_seq.vvp
 
-.PHONY: all setup test signoff burst clean
+.PHONY: all setup layout test signoff burst clean
 
-all: setup $(VVP)
+all: setup $(VVP) layout
 
 setup: $(VENV)/.done
 
@@ -21,6 +21,17 @@ $(VENV)/.done: requirements.txt
 $(VVP): rtl/wadtia_seq.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s wadtia_seq -o $@ $<
+
+# the drawn core, from its Magic script
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/wadtia_core.gds
+
+build/layout/wadtia_core.gds: layout/wadtia_core.tcl
+	mkdir -p $(dir $@)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/wadtia_core.tcl < /dev/null > build/layout.log 2>&1 || (tail -20 build/layout.log; false)
+	test -s $@
 
 test: all
 	$(PY) -m pytest -q tests

@@ -1,0 +1,20 @@
+* wadtia core ac: transimpedance with the drawn core, the other blocks as schematics
+.include ip/wadtia_bias.spice
+.include ip/wadtia_vgref.spice
+.include ip/wadtia_inject.spice
+.include ip/wadtia_top.spice
+.include bench/sipm.spice
+.param cells=0 tfire=1u
+.include bench/channel.inc
+xtop vdd 0 pd t3 t2 t1 t0 inj vtest in out out hold wadtia_top
+vdd vdd 0 {vdd}
+rpd 0 pd 1k
+rinj 0 inj 1k
+iin 0 in dc 0 ac 1
+
+.control
+op
+ac dec 50 1k 2g
+write ac.raw v(out)
+.endc
+.end
