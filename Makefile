@@ -7,7 +7,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/wadtia.toml
 VVP := build/rtl/wadtia_seq.vvp
 
-.PHONY: all setup layout test signoff burst clean
+.PHONY: all setup layout layout-plot test signoff burst clean
 
 all: setup $(VVP) layout
 
@@ -32,6 +32,15 @@ build/layout/wadtia_core.gds: layout/wadtia_core.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/wadtia_core.tcl < /dev/null > build/layout.log 2>&1 || (tail -20 build/layout.log; false)
 	test -s $@
+
+# picture of the drawn core for the documents
+PYTHON_EXE ?= python3
+LYP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+
+layout-plot: layout
+	$(PYTHON_EXE) -c "import klayout.lay as lay; view = lay.LayoutView(); \
+		view.load_layout('build/layout/wadtia_core.gds', True); view.load_layer_props('$(LYP)'); \
+		view.max_hier(); view.zoom_fit(); view.save_image('doc/plots/wadtia_core_layout.png', 900, 1000)"
 
 test: all
 	$(PY) -m pytest -q tests
