@@ -1,9 +1,4 @@
 # wadtia_core layout: kit generators for the devices, wiring drawn by coordinates
-#
-# Transistors sit in rows, and every pin of a row rises in Metal4 to the channel above it,
-# where each net has one Metal3 track. Tracks of the nets in `bus` run on to a Metal4
-# column at the left edge, which also carries the labels. The passives sit on top and drop
-# their pins into a channel of their own.
 
 set out build/layout
 if {[info exists env(LAYOUT_OUT)]} {set out $env(LAYOUT_OUT)}
@@ -187,7 +182,8 @@ proc small {entry x y channel {bulk 1}} {
     return $dev
 }
 
-# channel: one Metal3 track a net; each pin runs in Metal4 to its track
+# channel between rows: one Metal3 track a net, and each pin runs up or down to its track
+# in Metal4; tracks of bus nets go on to their column at the left edge
 set channels {}
 proc channel {name y0} {
     set nets {}
@@ -454,7 +450,7 @@ foreach n $bus {
 }
 
 select top cell
-gds write $out/wadtia_core.gds
+gds write $out/wadtia_core_magic.gds
 
 # Magic leaves EXTBlock out of its rppd, so it is drawn here over each resistor's poly and
 # heads, grown by the pSD overlap as in the kit's own cell
@@ -469,7 +465,7 @@ poly, body, ext = layout.layer(5, 0), layout.layer(128, 0), layout.layer(111, 0)
 for cell in layout.each_cell():
     if cell.name.startswith("rppd"):
         resistor = db.Region(cell.shapes(poly)) + db.Region(cell.shapes(body))
-        cell.shapes(ext).insert(resistor.merged().sized(180))
-layout.write(sys.argv[1])
-} $out/wadtia_core.gds
+        cell.shapes(ext).insert(resistor.merged().sized(round(0.18 / layout.dbu)))
+layout.write(sys.argv[2])
+} $out/wadtia_core_magic.gds $out/wadtia_core.gds
 quit -noprompt
