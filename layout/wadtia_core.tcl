@@ -137,10 +137,11 @@ proc bulkpin {dev n channel} {
 }
 
 # small device: sources and drains dropped under the ring onto two Metal3 bars, gate pin
-# straight up from its pad. The stripes get Metal2 only at their lower end, because the
-# generator's full stripes come within 0.12 um of the gate pad.
+# straight up from the pad of the first finger. The stripes get Metal2 only at their lower
+# end, because the generator's full stripes come within 0.12 um of the gate pad.
 proc small {entry x y channel {bulk 1}} {
-    lassign $entry name type w l nf drain gate source body
+    lassign $entry name type total l nf drain gate source body
+    set w [expr {$total / double($nf)}]
     set dev [mos $name $type $w $l $nf $x $y {viasrc 0 viadrn 0}]
     set stripes [dict get $dev stripes]
     set ya [expr {[dict get $dev bottom] - 0.6}]
@@ -171,9 +172,9 @@ proc small {entry x y channel {bulk 1}} {
         pin $n $px [expr {$py - 0.2}] $channel
     }
 
-    set xg [dict get $dev x]
+    set xg [expr {([lindex $stripes 0] + [lindex $stripes 1]) / 2.0}]
     set yg [dict get $dev gate]
-    patch metal2 $xg $yg 0.52 0.3
+    if {$nf == 1} {patch metal2 $xg $yg 0.52 0.3}
     rect via2 [expr {$xg - 0.1}] [expr {$yg - 0.1}] [expr {$xg + 0.1}] [expr {$yg + 0.1}]
     stack $xg $yg 3 4
     patch metal3 $xg $yg
