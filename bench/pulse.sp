@@ -1,16 +1,19 @@
-* wadtia pulse: bulk-source bias of the input pair through a 0.4 V pulse
+* wadtia pulse: bulk-source bias of the input pair from a supply ramp, through power-down and a 0.4 V pulse
 .include ip/wadtia_top.spice
 .include bench/sipm.spice
-.param cells=150 tfire=2u
+.param cells=150 tfire=5.5u
 .include bench/channel.inc
 xtop vdd 0 pd t3 t2 t1 t0 inj vtest in out out hold wadtia_top
-vdd vdd 0 {vdd}
-rpd 0 pd 1k
 rinj 0 inj 1k
+
+* 1 us supply ramp from 0 V with pd low, power-down from 2.5 to 3.5 us
+vdd vdd 0 pwl(0 0 1u {vdd})
+vpdsrc pddrv 0 pwl(0 0 2.5u 0 2.501u {vdd} 3.5u {vdd} 3.501u 0)
+rpd pddrv pd 1k
 
 .control
 save v(out) v(in) v(xtop.vg) v(xtop.xcore.cs)
-tran 0.2n 3u
+tran 1n 6.2u 0 0.5n
 write pulse.raw v(out) v(in) v(xtop.vg) v(xtop.xcore.cs)
 .endc
 .end

@@ -5,12 +5,12 @@
 xmn1 core core vss vss sg13_lv_nmos w=10u l=0.5u ng=1 m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ W/L 40 at 10 uA, weak inversion
 xmn2 branch core source vss sg13_lv_nmos w=10u l=0.5u ng=1 m=16 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 8 times xmn1, about 75 mV across xr1
 xr1 source vss vss rppd w=1u l=29.4u b=0 $ 7.7 kOhm, 10 uA at typical
-xmp1 mirror pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one pbias unit
+xmp1 mirror ploop vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one loop unit
 xr2 mirror core vss rppd w=1u l=130u b=0 $ 34 kOhm, gives xmp1 the Vsd of xmp2
-xmp2 pbias pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ pbias diode, one unit at 10 uA
+xmp2 ploop ploop vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ loop diode, one unit at 10 uA
 
 * nbias output
-xmp3 output pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two pbias units, 20 uA
+xmp3 output ploop vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two loop units, 20 uA
 xr3 output nbias vss rppd w=1u l=33u b=0 $ 8.6 kOhm, gives xmp3 the Vsd of xmp2
 xmn3 nbias nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ nbias diode, two units at 10 uA each
 
@@ -19,17 +19,31 @@ xms1 enable pd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.6
 xms2 kick nbias enable vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u $ weak pull-up, 0.3 uA at most once running
 xms3 kick nbias vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ trips when nbias is near its final value
 xms4 kick pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch
-xms5 branch kick core vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ injects tens of uA from pbias into the core
+xms5 branch kick core vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ injects tens of uA from ploop into the core
 
 * power-down
 xmi1 pdb pd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ inverter, minimum size
 xmi2 pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ inverter, minimum size
 xmd1 nbias pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ parks nbias at vss
-xmd2 pbias pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ parks pbias at vdd
-xmd3 pbias pdb branch vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ wide so its drop is small, stacks xmn2 leakage
+xmd2 ploop pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ parks ploop at vdd
+xmd3 ploop pdb branch vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ wide so its drop is small, stacks xmn2 leakage
 xmd4 core pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ parks the core at vss
 
-* hold, for now a copy of pd
-xmh1 hold pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum size
-xmh2 hold pdb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum size
+* hold: a mirrored current charges xch1, cleared by pd; hold falls once it trips
+xmh1 timer ploop vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ an eighth of a loop unit, about 1.2 uA
+xch1 timer vss cap_cmim w=26u l=26u $ 1 pF, trips about 0.5 us after the bias is up
+xmh2 timer pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ reset, empties xch1 in a few ns
+xmh3 timerb timer vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum size
+xmh4 timerb timer vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum size
+xmh5 ready timerb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum size
+xmh6 ready timerb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum size
+xmh7 hold ready vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives the gates of both blocks
+xmh8 hold ready vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xmh7
+
+* pbias for the core from its own diode, parked at vdd while hold
+* A switch from the loop's diode would dump the core's gate charge into the loop and stall it at release.
+xmo1 pbias pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two loop units at 20 uA, so pbias matches ploop
+xmo2 pbias ready sink vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switch, drops a few mV
+xmo3 sink nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two nbias units, 20 uA; slews the core's gates in about 0.15 us
+xmo4 pbias ready vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ park
 .ends wadtia_bias

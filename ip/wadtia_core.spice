@@ -2,57 +2,63 @@
 .subckt wadtia_core vdd vss hold nbias pbias vg trim[3] trim[2] trim[1] trim[0] in fb out
 
 * power-down control
-xmpdp holdb hold vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmpdn holdb hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmpdp holdb hold vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice xmpdn, drives the park switches
+xmpdn holdb hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum size
 
-* tail, 60 units of the 10 uA pbias device
-xmt cs pbias vdd vdd sg13_lv_pmos w=240u l=1u ng=60 as=43.2p ad=40.8p ps=373u pd=366u
+* tail, 60 units of the 10 uA pbias device, gate switched off while hold
+xmt cs tailgate vdd vdd sg13_lv_pmos w=240u l=1u ng=60 as=43.2p ad=40.8p ps=373u pd=366u $ 600 uA, the pair's noise budget
 
 * input pair, bulk driven; M1 bulk is the inverting input, each in its own n-well
-xm1 d1 vgate cs in sg13_lv_pmos w=300u l=0.2u ng=30 as=54p ad=51p ps=419u pd=410u
-xm2 n1 vgate cs vg sg13_lv_pmos w=300u l=0.2u ng=30 as=54p ad=51p ps=419u pd=410u
+xm1 d1 vgate cs in sg13_lv_pmos w=300u l=0.2u ng=30 as=54p ad=51p ps=419u pd=410u $ 1 uA/um, weak inversion for the most gmb per uA
+xm2 n1 vgate cs vg sg13_lv_pmos w=300u l=0.2u ng=30 as=54p ad=51p ps=419u pd=410u $ as xm1
 
 * replica at the pair's current density: source and bulk on vg, so the pair's common source sits on vg
-xmr vgate vgate vg vg sg13_lv_pmos w=10u l=0.2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmrs vgate nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmr replica vgate vg vg sg13_lv_pmos w=10u l=0.2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ a thirtieth of xm1 at 10 uA
+xmrs vgate nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ one nbias unit, 10 uA
+xmrw replica holdb vgate vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch, opens the replica while vgate is parked low
 
 * mirror load, long and wide to keep Vgs low for the pair's headroom
-xm3 d1 d1 vss vss sg13_lv_nmos w=60u l=1u ng=12 as=10.8p ad=10.2p ps=84u pd=82u
-xm4 n1 d1 vss vss sg13_lv_nmos w=60u l=1u ng=12 as=10.8p ad=10.2p ps=84u pd=82u
+xm3 d1 d1 vss vss sg13_lv_nmos w=60u l=1u ng=12 as=10.8p ad=10.2p ps=84u pd=82u $ Vgs near 0.41 V at 300 uA
+xm4 n1 d1 vss vss sg13_lv_nmos w=60u l=1u ng=12 as=10.8p ad=10.2p ps=84u pd=82u $ matches xm3
 
 * second stage at the mirror's current density, 36 pbias units
-xm6 out n1 vss vss sg13_lv_nmos w=72u l=1u ng=12 as=13p ad=12.2p ps=100u pd=98u
-xm7 out pbias vdd vdd sg13_lv_pmos w=144u l=1u ng=36 as=25.9p ad=24.5p ps=223u pd=220u
+xm6 out n1 vss vss sg13_lv_nmos w=72u l=1u ng=12 as=13p ad=12.2p ps=100u pd=98u $ 1.2 times xm3, gm near 3.7 mS for the output pole
+xm7 out pbias vdd vdd sg13_lv_pmos w=144u l=1u ng=36 as=25.9p ad=24.5p ps=223u pd=220u $ 360 uA to match xm6
 
 * Miller compensation with nulling resistor
-xcc ncc n1 cap_cmim w=45u l=45u
-xrz out ncc vss rppd w=1u l=1.2u b=0
+xcc ncc n1 cap_cmim w=45u l=45u $ 3 pF
+xrz out ncc vss rppd w=1u l=1.2u b=0 $ about 380 Ohm, above 1/gm6 so the zero is in the left half-plane
 
 * feedback: Cf and the untrimmed part of Rf
-xcf in fb cap_cmim w=68u l=68u
-xrf in fb vss rppd w=1u l=27.55u b=0
+xcf in fb cap_cmim w=68u l=68u $ 7 pF
+xrf in fb vss rppd w=1u l=27.55u b=0 $ 7.15 kOhm, 5 kOhm with the nominal trim branch
 
 * trim branches, binary weighted in conductance, switched on the fb side; 1000 is nominal
-xrt0 in t0 vss rppd w=0.5u l=267.6u b=0
-xrt1 in t1 vss rppd w=0.5u l=133.8u b=0
-xrt2 in t2 vss rppd w=0.5u l=66.8u b=0
-xrt3 in t3 vss rppd w=0.5u l=33.4u b=0
+xrt0 in t0 vss rppd w=0.5u l=267.6u b=0 $ 136 kOhm, one step of about 3.6%
+xrt1 in t1 vss rppd w=0.5u l=133.8u b=0 $ two steps
+xrt2 in t2 vss rppd w=0.5u l=66.8u b=0 $ four steps
+xrt3 in t3 vss rppd w=0.5u l=33.4u b=0 $ eight steps, 17.1 kOhm
 xtg0 t0 fb trim[0] vdd vss wadtia_core_tg
 xtg1 t1 fb trim[1] vdd vss wadtia_core_tg
 xtg2 t2 fb trim[2] vdd vss wadtia_core_tg
-xtg3a t3 fb trim[3] vdd vss wadtia_core_tg
+xtg3a t3 fb trim[3] vdd vss wadtia_core_tg $ two switches for the largest branch
 xtg3b t3 fb trim[3] vdd vss wadtia_core_tg
 
-* parking while hold: out and pair gates to vdd, second-stage gate to vss
-xmpo out holdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmpg vgate holdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmpn n1 hold vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* parking while hold: out and in to vdd, pair gates and second-stage gate to vss, tail gate to vdd
+* in gets its own switch because through Rf it trails a ramping supply by about 0.3 V.
+xmpo out holdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ lifts out and its load with the ramp
+xmpi in holdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ lifts the 53 pF on in with the ramp
+xmng vgate hold vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ keeps the pair on, so cs stays below the wells
+xmpn n1 hold vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum size, n1 carries no current while hold
+xmtn tailgate holdb pbias vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch, settles the tail gate in tens of ns
+xmtp tailgate hold pbias vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ carries the switch at 1.08 V
+xmtu tailgate holdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ tail off
 
 .ends wadtia_core
 
 .subckt wadtia_core_tg a b en vdd vss
-xinvp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xinvn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmn a en b vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmp a enb b vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xinvp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice xinvn, static input
+xinvn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum size
+xmn a en b vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ weak near vg at 1.08 V, xmp carries the branch
+xmp a enb b vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ carries the branch near vg, small beside 17 kOhm
 .ends wadtia_core_tg

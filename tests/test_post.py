@@ -73,18 +73,75 @@ def test_noise_flat_density(tmp_path):
     assert result["vn_out_mv"] == pytest.approx(50e-9 * np.sqrt(20e6 - 1e3) * 1e3, rel=1e-6)
 
 
-@pytest.mark.parametrize("in_first", [True, False])
-def test_pulse_forward_bias_takes_the_worse_device(tmp_path, in_first):
-    t = np.linspace(0, 3e-6, 3001)
-    out = 0.7 - 0.4 * np.exp(-((t - 2.05e-6) / 30e-9) ** 2)
+def gauss(t, center, width):
+    return np.exp(-(((t - center) / width) ** 2))
+
+
+def pulse_raw(path, m1_dip, m2_dip, drop=None):
+    """A pulse-bench record: a sag of in or vg during the ramp, a wake dip of 0.6 V, then a -0.4 V pulse."""
+    t = np.linspace(0, 6.2e-6, 12401)
+    out = 0.7 - 0.6 * gauss(t, 3.7e-6, 40e-9) - 0.4 * gauss(t, post.PULSE_FIRE + 50e-9, 30e-9)
     source = np.full_like(t, 0.72)
-    high, low = np.full_like(t, 0.70), np.full_like(t, 0.65)
-    vin, vg = (low, high) if in_first else (high, low)
+    vin = 0.70 - m1_dip * gauss(t, 0.6e-6, 50e-9)
+    vg = 0.70 - m2_dip * gauss(t, 0.8e-6, 50e-9)
     vectors = {"time": t, "v(out)": out, "v(in)": vin, "v(xtop.vg)": vg, "v(xtop.xcore.cs)": source}
-    write_raw(tmp_path / "pulse.raw", [("Transient Analysis", vectors)])
+    if drop:
+        del vectors[drop]
+    write_raw(path, [("Transient Analysis", vectors)])
+
+
+@pytest.mark.parametrize("m1_dip, m2_dip", [(0.2, 0.1), (0.1, 0.2)])
+def test_pulse_forward_bias_is_the_worse_device_over_the_whole_run(tmp_path, m1_dip, m2_dip):
+    # the sag during the ramp sets the figure; idle and the pulse give only 0.02 V
+    pulse_raw(tmp_path / "pulse.raw", m1_dip, m2_dip)
     result = figures(post.pulse(tmp_path))
-    assert result["vsb_fwd_v"] == pytest.approx(0.07, abs=1e-9)
+    assert result["vsb_fwd_v"] == pytest.approx(0.22, abs=1e-6)
+
+
+def test_pulse_peak_ignores_the_wake_dip(tmp_path):
+    pulse_raw(tmp_path / "pulse.raw", 0.2, 0.1)
+    result = figures(post.pulse(tmp_path))
     assert result["peak_v"] == pytest.approx(-0.4, rel=1e-3)
+
+
+def test_pulse_without_common_source_fails(tmp_path, capsys):
+    pulse_raw(tmp_path / "pulse.raw", 0.2, 0.1, drop="v(xtop.xcore.cs)")
+    assert post.main(["post", "pulse", str(tmp_path)]) == 1
+    assert "xtop.xcore.cs" in capsys.readouterr().err
+
+
+def settling(t, start, final, step, tau):
+    after = np.clip(t - start, 0, None)
+    return np.where(t < start, final + step, final + step * np.exp(-after / tau))
+
+
+@pytest.mark.parametrize("step", [0.5, -0.3])
+def test_wake_settling_from_release(tmp_path, step):
+    t = np.linspace(0, 7e-6, 7001)
+    out = settling(t, post.WAKE_RELEASE, 0.7, step, 0.2e-6)
+    vg = settling(t, post.WAKE_RELEASE, 0.69, step, 0.1e-6)
+    write_raw(tmp_path / "wake.raw", [("Transient Analysis", {"time": t, "v(out)": out, "v(xtop.vg)": vg})])
+    result = figures(post.wake(tmp_path))
+    assert result["settle_us"] == pytest.approx(0.2 * np.log(abs(step) / 5e-3), rel=1e-3)
+    assert result["vg_settle_us"] == pytest.approx(0.1 * np.log(abs(step) / 1e-3), rel=1e-3)
+
+
+def test_wake_that_never_settles_fails(tmp_path, capsys):
+    t = np.linspace(0, 7e-6, 7001)
+    out = 0.7 + 0.02 * np.sin(2 * np.pi * t / 0.3e-6)
+    write_raw(tmp_path / "wake.raw", [("Transient Analysis", {"time": t, "v(out)": out, "v(xtop.vg)": out})])
+    assert post.main(["post", "wake", str(tmp_path)]) == 1
+    assert "settle" in capsys.readouterr().err
+
+
+def test_ramp_settling_and_bias_start(tmp_path):
+    t = np.linspace(0, 8e-6, 8001)
+    out = settling(t, 1.5e-6, 0.7, -0.6, 0.3e-6)
+    current = settling(t, 0.8e-6, -10e-6, 10e-6, 0.1e-6)
+    write_raw(tmp_path / "ramp.raw", [("Transient Analysis", {"time": t, "v(out)": out, post.BIAS_CURRENT: current})])
+    result = figures(post.ramp(tmp_path))
+    assert result["settle_us"] == pytest.approx(1.5 + 0.3 * np.log(0.6 / 5e-3), rel=1e-3)
+    assert result["bias_start_us"] == pytest.approx(0.8 + 0.1 * np.log(10), rel=1e-3)
 
 
 def test_missing_raw_fails(tmp_path, capsys):

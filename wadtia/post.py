@@ -17,6 +17,9 @@ BURST_FIRE = 2e-6
 # release of power-down in bench/wake.sp
 WAKE_RELEASE = 1e-6
 
+# fire time of the 0.4 V pulse in bench/pulse.sp, after its supply ramp and power-down
+PULSE_FIRE = 5.5e-6
+
 # self-test: eight pulses against charge x 5 kOhm x closed-loop shaping
 SELFTEST_PULSES = 8
 SELFTEST_RF = 5e3
@@ -81,12 +84,14 @@ def pulse(folder):
     out = _real(plot, "v(out)")
     source = _real(plot, "v(xtop.xcore.cs)")
 
-    # forward bias of M1 (bulk on in) and M2 (bulk on vg), idle and through the pulse
+    # forward bias of M1 (bulk on in) and M2 (bulk on vg) over the whole run
     forward = [np.max(source - _real(plot, "v(in)")), np.max(source - _real(plot, "v(xtop.vg)"))]
     yield "vsb_fwd_v", worst(forward, "max")[0]
 
-    base = baseline(t, out, 1.5e-6, 1.95e-6)
-    yield "peak_v", peak(t, out, base, -1)[0]
+    # the wake-up before the pulse swings further, so the peak is looked for only after the fire time
+    base = baseline(t, out, PULSE_FIRE - 0.5e-6, PULSE_FIRE - 0.05e-6)
+    after = t >= PULSE_FIRE
+    yield "peak_v", peak(t[after], out[after], base, -1)[0]
 
 
 def wake(folder):
