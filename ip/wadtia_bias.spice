@@ -30,8 +30,8 @@ xmd3 ploop pdb branch vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.
 xmd4 core pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ parks the core at vss
 
 * hold: a mirrored current charges xch1, cleared by pd; hold falls once it trips
-xmh1 timer ploop vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ an eighth of a loop unit, about 1.2 uA
-xch1 timer vss cap_cmim w=26u l=26u $ 1 pF, trips about 0.5 us after the bias is up
+xmh1 timer ploop vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ an eighth of a loop unit, about 1.5 uA
+xch1 timer vss cap_cmim w=26u l=26u $ 1 pF, trips about 0.3 us after the bias is up at typical
 xmh2 timer pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ reset, empties xch1 in a few ns
 xmh3 timerb timer vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum size
 xmh4 timerb timer vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum size

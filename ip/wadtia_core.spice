@@ -47,7 +47,7 @@ xtg3b t3 fb trim[3] vdd vss wadtia_core_tg
 * parking while hold: out and in to vdd, pair gates and second-stage gate to vss, tail gate to vdd
 * in gets its own switch because through Rf it trails a ramping supply by about 0.3 V.
 xmpo out holdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ lifts out and its load with the ramp
-xmpi in holdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ lifts the 53 pF on in with the ramp
+xmpi in holdb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ keeps the 53 pF on in within tens of mV of a 1.3 V/us ramp
 xmng vgate hold vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ keeps the pair on, so cs stays below the wells
 xmpn n1 hold vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ minimum size, n1 carries no current while hold
 xmtn tailgate holdb pbias vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch, settles the tail gate in tens of ns
