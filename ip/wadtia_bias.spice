@@ -44,6 +44,6 @@ xmh8 hold ready vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68
 * A switch from the loop's diode would dump the core's gate charge into the loop and stall it at release.
 xmo1 pbias pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two loop units at 20 uA, so pbias matches ploop
 xmo2 pbias ready sink vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switch, drops a few mV
-xmo3 sink nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two nbias units, 20 uA; slews the core's gates in about 0.15 us
+xmo3 sink nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two nbias units, 20 uA; slews the core's gates in about 0.1 us
 xmo4 pbias ready vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ park
 .ends wadtia_bias
