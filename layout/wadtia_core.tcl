@@ -9,17 +9,22 @@ set switches {
     {xmpdp pmos 1 0.13 1 holdb hold vdd vdd}
     {xmpdn nmos 0.5 0.13 1 holdb hold vss vss}
     {xmpo pmos 2 0.13 1 out holdb vdd vdd}
-    {xmpg pmos 2 0.13 1 vgate holdb vdd vdd}
+    {xmpi pmos 8 0.13 2 in holdb vdd vdd}
+    {xmng nmos 1 0.13 1 vgate hold vss vss}
     {xmpn nmos 1 0.13 1 n1 hold vss vss}
+    {xmrw nmos 1 0.13 1 replica holdb vgate vss}
+    {xmtn nmos 1 0.13 1 tailgate holdb pbias vss}
+    {xmtp pmos 2 0.13 1 tailgate hold pbias vdd}
+    {xmtu pmos 1 0.13 1 tailgate holdb vdd vdd}
 }
 
 # nets of the large devices: drain gate source bulk
 set fixed {
     xm1  {d1 vgate cs in}
     xm2  {n1 vgate cs vg}
-    xmr  {vgate vgate vg vg}
+    xmr  {replica vgate vg vg}
     xmrs {vgate nbias vss vss}
-    xmt  {cs pbias vdd vdd}
+    xmt  {cs tailgate vdd vdd}
     xm3  {d1 d1 vss vss}
     xm4  {n1 d1 vss vss}
     xm6  {out n1 vss vss}
@@ -27,7 +32,7 @@ set fixed {
 }
 
 # nets that leave their channel; every other net must stay inside one channel
-set bus {vdd vss hold nbias pbias vg trim[3] trim[2] trim[1] trim[0] in fb out cs vgate d1 n1 holdb t0 t1 t2 t3}
+set bus {vdd vss hold nbias pbias vg trim[3] trim[2] trim[1] trim[0] in fb out cs vgate d1 n1 holdb t0 t1 t2 t3 replica tailgate}
 set wide {vdd 0.8 vss 0.8 cs 0.6 out 0.6}
 
 load wadtia_core
