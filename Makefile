@@ -7,7 +7,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/wadtia.toml
 VVP := build/rtl/wadtia_seq.vvp
 
-.PHONY: all setup test signoff burst clean
+.PHONY: all setup test signoff burst crossings selftest-nominal clean
 
 all: setup $(VVP)
 
@@ -32,6 +32,14 @@ signoff: all
 burst: all
 	signoff sim $(CONFIG) burst --corner tt
 	$(PY) -m wadtia.plot build/signoff/wadtia.sim.burst/spec/burst/tt/burst.raw doc/plots/burst_tt.png
+
+# transistor and passive corners crossed the other way, outside the locked run
+crossings: all
+	signoff run signoff/crossings.toml
+
+# the self-test with the trim held at its nominal code, to record the miss that the search removes
+selftest-nominal: all
+	WADTIA_TRIM_HOLD=1000 signoff sim $(CONFIG) selftest --corner slow,fast -j 2 --out build/signoff/selftest_nominal
 
 clean:
 	rm -rf build

@@ -3,11 +3,18 @@ xdet in cathode sipm cells={cells} tfire={tfire}
 vcathode cathode 0 0
 cload out 0 2p
 
-* logic levels through 1 kOhm, trim at its nominal code 1000
+* logic levels through 1 kOhm
 vhigh high 0 {vdd}
-rtrim3 high t3 1k
-rtrim2 0 t2 1k
-rtrim1 0 t1 1k
-rtrim0 0 t0 1k
+
+* trim code, nominal 1000; a later .param trim3 to trim0 in the deck sets another
+.param trim3=1 trim2=0 trim1=0 trim0=0
+vtrim3 trimdrv3 0 {trim3*vdd}
+vtrim2 trimdrv2 0 {trim2*vdd}
+vtrim1 trimdrv1 0 {trim1*vdd}
+vtrim0 trimdrv0 0 {trim0*vdd}
+rtrim3 trimdrv3 t3 1k
+rtrim2 trimdrv2 t2 1k
+rtrim1 trimdrv1 t1 1k
+rtrim0 trimdrv0 t0 1k
 vtestsrc vtestdrv 0 0.6
 rvtest vtestdrv vtest 1k

@@ -290,3 +290,32 @@ def test_linear_response_needs_transfer_to_nyquist():
     f = np.logspace(2, 8, 61)
     with pytest.raises(MeasureError):
         measure.linear_response(f, np.ones(61) + 0j, np.linspace(0, 1e-6, 11), np.zeros(11), 0.1e-9)
+
+
+# closest entry
+
+def test_nearest_known_answer():
+    values = [7.66, 7.29, 6.96, 6.64, 6.42, 6.15, 5.92, 5.69, 5.53, 5.32, 5.15, 4.97, 4.84, 4.69, 4.55, 4.41]
+    assert measure.nearest(values, 5.0) == (11, 4.97)
+
+
+@pytest.mark.parametrize("values, expected", [([4.5, 5.5], (0, 4.5)), ([5.5, 4.5], (0, 5.5))])
+def test_nearest_tie_takes_the_lower_index(values, expected):
+    assert measure.nearest(values, 5.0) == expected
+
+
+@pytest.mark.parametrize("values, expected", [([4.9, 5.2], (0, 4.9)), ([5.2, 4.9], (1, 4.9))])
+def test_nearest_unequal(values, expected):
+    assert measure.nearest(values, 5.0) == expected
+
+
+@pytest.mark.parametrize("values", [[5.1, 5.3, 6.0], [4.0, 4.5, 4.99]])
+def test_nearest_fails_out_of_reach(values):
+    with pytest.raises(MeasureError, match="outside the span"):
+        measure.nearest(values, 5.0)
+
+
+@pytest.mark.parametrize("values", [[], [5.0], [4.0, float("nan"), 6.0], ["4.0", "x"], None, [[4.0, 6.0]]])
+def test_nearest_rejects(values):
+    with pytest.raises(MeasureError):
+        measure.nearest(values, 5.0)

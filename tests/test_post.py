@@ -8,6 +8,7 @@ import pytest
 from rawwriter import write_raw
 from wadtia import post
 from wadtia.measure import MeasureError
+from wadtia.rawfile import RawFileError
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -101,3 +102,67 @@ def test_garbled_raw_fails(tmp_path, capsys):
 
 def test_unknown_bench_is_refused():
     assert post.main(["post", "nosuchbench"]) == 2
+
+
+# trim search
+
+def trim_raw(path, resistance, codes=range(post.TRIM_CODES), tester=post.TESTER_RESISTOR, vdd=1.08):
+    """Operating points as bench/trim.sp writes them, for a channel of DC transimpedance resistance(code)."""
+    plots = []
+    for code in codes:
+        for source in (0.3, 0.9):
+            # virtual ground with a finite loop gain of 1000 and an output offset
+            rf = resistance(code)
+            current = (source - 0.55) / (tester + rf / 1000)
+            ground = 0.55 + current * rf / 1000
+            vectors = {"v(out)": 0.56 - current * rf, "v(in)": ground, "v(tester)": source,
+                       "i(vtester)": -current, "v(vdd)": vdd}
+            vectors.update({f"v(t{bit})": vdd * (code >> bit & 1) for bit in range(4)})
+            plots.append(("Operating Point", {name: np.array([value]) for name, value in vectors.items()}))
+    write_raw(path, plots)
+
+
+def slow_rf(code):
+    return 5500 / (1 + 0.034 * (code - 8))
+
+
+def test_trim_picks_the_code_nearest_5k(tmp_path):
+    trim_raw(tmp_path / "trim.raw", slow_rf)
+    result = figures(post.trim(tmp_path))
+    assert result["trim_code"] == 11
+    assert result["trim_zt_kohm"] == pytest.approx(slow_rf(11) / 1e3, rel=1e-9)
+    assert result["trim_zt_0_kohm"] == pytest.approx(slow_rf(0) / 1e3, rel=1e-9)
+    assert result["trim_zt_15_kohm"] == pytest.approx(slow_rf(15) / 1e3, rel=1e-9)
+
+
+def test_trim_holds_a_code(tmp_path):
+    trim_raw(tmp_path / "trim.raw", slow_rf)
+    result = figures(post.trim(tmp_path, held=8))
+    assert result["trim_code"] == 8
+    assert result["trim_zt_kohm"] == pytest.approx(5.5, rel=1e-9)
+    with pytest.raises(MeasureError):
+        figures(post.trim(tmp_path, held=16))
+
+
+def test_trim_out_of_reach_fails(tmp_path):
+    trim_raw(tmp_path / "trim.raw", lambda code: 6200 / (1 + 0.034 * (code - 8)))
+    with pytest.raises(MeasureError, match="outside the span"):
+        figures(post.trim(tmp_path))
+
+
+@pytest.mark.parametrize("codes", [range(15), [*range(8), 9, 8, *range(10, 16)]])
+def test_trim_missing_or_swapped_code_fails(tmp_path, codes):
+    trim_raw(tmp_path / "trim.raw", slow_rf, codes=codes)
+    with pytest.raises(MeasureError):
+        figures(post.trim(tmp_path))
+
+
+def test_trim_wrong_tester_resistor_fails(tmp_path):
+    trim_raw(tmp_path / "trim.raw", slow_rf, tester=50e3)
+    with pytest.raises(MeasureError, match="ammeter"):
+        figures(post.trim(tmp_path))
+
+
+def test_trim_missing_raw_fails(tmp_path):
+    with pytest.raises(RawFileError):
+        figures(post.trim(tmp_path))

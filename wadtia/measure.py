@@ -331,3 +331,21 @@ def linear_response(f, transfer, t, current, step):
     phase = np.interp(where, np.log(f), np.unwrap(np.angle(transfer)))
     response = np.fft.irfft(np.fft.rfft(samples, size) * magnitude * np.exp(1j * phase), size)
     return grid, response[: grid.size]
+
+
+# selection
+
+def nearest(values, target):
+    """Index and value of the entry closest to target, the lower index on a tie.
+
+    Fails when target lies outside the span of values, because the nearest entry
+    is then an end that does not reach it.
+    """
+    array = _real("values", values)
+    target = _scalar("target", target)
+    if array.size < 2:
+        raise MeasureError("values need at least two entries to choose between")
+    if not array.min() <= target <= array.max():
+        raise MeasureError(f"{target:g} lies outside the span {array.min():g} to {array.max():g}")
+    index = int(np.argmin(np.abs(array - target)))
+    return index, float(array[index])

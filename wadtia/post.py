@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from wadtia.measure import (MeasureError, baseline, crossing, f3db, linear_response, noise_rms, peak,
+from wadtia.measure import (MeasureError, baseline, crossing, f3db, linear_response, nearest, noise_rms, peak,
                             phase_margin, pulse_integral, settle_time, worst)
 from wadtia.rawfile import RawFileError, read_raw
 
@@ -21,6 +21,11 @@ WAKE_RELEASE = 1e-6
 SELFTEST_PULSES = 8
 SELFTEST_RF = 5e3
 INJECTOR_CURRENT = "i(@r.xtop.xinject.xcinj.r1[i])"
+
+# trim search in bench/trim.sp: 16 codes in order, two tester levels each, through 100 kOhm
+TRIM_CODES = 16
+TRIM_TARGET = 5e3
+TESTER_RESISTOR = 100e3
 
 # the beta multiplier's diode, probed in bench/ramp.sp
 BIAS_CURRENT = "i(@n.xtop.xbias.xmn1.nsg13_lv_nmos[ids])"
@@ -144,6 +149,53 @@ def selftest_pulses(f, transfer, t, out, pd, inj, injected):
         yield measured, charge, predicted
 
 
+def trim_transimpedances(folder):
+    """DC transimpedance of each trim code, from the two tester levels that bench/trim.sp writes."""
+    plots = read_raw(os.path.join(folder, "trim.raw"))
+    if len(plots) != 2 * TRIM_CODES:
+        raise MeasureError(f"trim.raw holds {len(plots)} operating points, not {2 * TRIM_CODES}")
+
+    values = []
+    for code in range(TRIM_CODES):
+        levels = plots[2 * code: 2 * code + 2]
+        for number, plot in enumerate(levels, 2 * code):
+            supply = _real(plot, "v(vdd)")[0]
+            bits = sum(1 << bit for bit in range(4) if _real(plot, f"v(t{bit})")[0] > supply / 2)
+            if bits != code:
+                raise MeasureError(f"operating point {number} ran code {bits:04b}, not {code:04b}")
+
+        # the current comes from the source and the resistor; the source's own
+        # ammeter only checks that the resistor matches TESTER_RESISTOR
+        current = [(_real(plot, "v(tester)")[0] - _real(plot, "v(in)")[0]) / TESTER_RESISTOR for plot in levels]
+        for plot, value in zip(levels, current):
+            ammeter = -_real(plot, "i(vtester)")[0]
+            if abs(ammeter - value) > 1e-3 * abs(value):
+                raise MeasureError(f"tester current {value:g} A disagrees with its ammeter {ammeter:g} A")
+        change = current[1] - current[0]
+        if abs(change) < 1e-6:
+            raise MeasureError(f"code {code:04b}: the two tester levels differ by only {change:g} A")
+        out = [_real(plot, "v(out)")[0] for plot in levels]
+        values.append(-(out[1] - out[0]) / change)
+    return values
+
+
+def trim(folder, held=None):
+    """Trim code and its DC transimpedance: the code closest to 5.0 kOhm, or the held one."""
+    values = trim_transimpedances(folder)
+    if held is None:
+        code, value = nearest(values, TRIM_TARGET)
+    elif held in range(TRIM_CODES):
+        code, value = held, values[held]
+    else:
+        raise MeasureError(f"held trim code {held!r} is not one of 0 to {TRIM_CODES - 1}")
+    yield "trim_code", code
+    yield "trim_zt_kohm", value / 1e3
+
+    # the ends show how much range is left on either side
+    yield "trim_zt_0_kohm", values[0] / 1e3
+    yield "trim_zt_15_kohm", values[-1] / 1e3
+
+
 def selftest(folder):
     ac_plot = _plot(folder, "ac.raw")
     plot = _plot(folder, "selftest.raw")
@@ -162,7 +214,7 @@ def selftest(folder):
 
 
 BENCHES = {"ac": ac, "noise": noise, "loop": loop, "pulse": pulse, "wake": wake, "ramp": ramp, "burst": burst,
-           "selftest": selftest}
+           "selftest": selftest, "trim": trim}
 
 
 def main(argv):

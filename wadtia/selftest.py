@@ -1,4 +1,4 @@
-"""Self-test command bench: the closed loop's ac response, then test mode with the sequencer in d_cosim."""
+"""Self-test command bench: the trim search at 27 C, then the closed loop's ac response and test mode in d_cosim."""
 
 import os
 import re
@@ -11,21 +11,41 @@ from wadtia.measure import MeasureError
 from wadtia.rawfile import RawFileError
 
 ROOT = Path(__file__).resolve().parents[1]
+TRIM_DECK = "bench/trim.sp"
 DECKS = ("bench/ac.sp", "bench/selftest.sp")
+CHANNEL = "bench/channel.inc"
 COSIM = "bench/seq_cosim.spice"
 DESIGN = "build/rtl/wadtia_seq.vvp"
+
+# a tester holds this code instead of searching, for the records of the untrimmed miss
+HOLD = "WADTIA_TRIM_HOLD"
 
 # the lines in a log that make a run worthless
 FAILED = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|cannot open|"
                     r"mismatched|can not be reused|no such command", re.I | re.M)
+TEMPERATURE = re.compile(r"analysis at TEMP = (\S+)")
 
 
 class RunError(Exception):
     pass
 
 
-def prepare(folder, header, netlist):
-    """Run decks in folder: the corner's header and cells first, the co-simulated design linked in."""
+def write_deck(folder, deck, header, netlist, lines=()):
+    """Write deck into folder behind the corner's header and cells, with lines after the channel's include."""
+    title, body = (ROOT / deck).read_text().split("\n", 1)
+    body = body.replace(f".include {COSIM}", f".include {Path(COSIM).name}")
+    if lines:
+        include = f".include {CHANNEL}\n"
+        if include not in body:
+            raise RunError(f"{deck} does not include {CHANNEL}, so its trim code cannot be set")
+        body = body.replace(include, include + "".join(f"{line}\n" for line in lines))
+    (folder / Path(deck).name).write_text(f"{title}\n.include {header}\n.include {netlist}\n{body}")
+
+    # a deck appends to its raw file, so a stale one would be read as this run's
+    (folder / (Path(deck).stem + ".raw")).unlink(missing_ok=True)
+
+
+def link_design(folder):
     design = ROOT / DESIGN
     if not design.is_file():
         raise RunError(f"{design} is missing; run make first")
@@ -39,23 +59,42 @@ def prepare(folder, header, netlist):
     cosim = (ROOT / COSIM).read_text().replace(f"$ROOT/{DESIGN}", design.name)
     (folder / Path(COSIM).name).write_text(cosim)
 
-    for deck in DECKS:
-        title, body = (ROOT / deck).read_text().split("\n", 1)
-        body = body.replace(f".include {COSIM}", f".include {Path(COSIM).name}")
-        text = f"{title}\n.include {header}\n.include {netlist}\n{body}"
-        (folder / Path(deck).name).write_text(text)
+
+def run(folder, deck):
+    name = Path(deck).name
+    done = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    log = folder / (Path(deck).stem + ".log")
+    log.write_text(text)
+    if done.returncode != 0:
+        raise RunError(f"ngspice on {name} exited with {done.returncode}; see {log}")
+    if match := FAILED.search(text):
+        raise RunError(f"ngspice on {name} printed '{match.group(0).strip()}'; see {log}")
+    return text
 
 
-def run(folder):
-    for deck in DECKS:
-        name = Path(deck).name
-        done = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True)
-        log = folder / (Path(deck).stem + ".log")
-        log.write_text(done.stdout + done.stderr)
-        if done.returncode != 0:
-            raise RunError(f"ngspice on {name} exited with {done.returncode}; see {log}")
-        if match := FAILED.search(done.stdout + done.stderr):
-            raise RunError(f"ngspice on {name} printed '{match.group(0).strip()}'; see {log}")
+def search(folder, header, netlist, held):
+    write_deck(folder, TRIM_DECK, header, netlist)
+    text = run(folder, TRIM_DECK)
+
+    # the deck's own .temp must have replaced the corner's
+    temperatures = {float(value) for value in TEMPERATURE.findall(text)}
+    if temperatures != {27.0}:
+        raise RunError(f"the trim search ran at {sorted(temperatures)} C, not at 27 C")
+    return list(post.trim(folder, held))
+
+
+def code_lines(code):
+    return [".param " + " ".join(f"trim{bit}={code >> bit & 1}" for bit in (3, 2, 1, 0))]
+
+
+def held_code():
+    value = os.environ.get(HOLD)
+    if value is None:
+        return None
+    if not re.fullmatch(r"[01]{4}", value):
+        raise RunError(f"{HOLD} is '{value}', not a 4-bit code such as 1000")
+    return int(value, 2)
 
 
 def main():
@@ -64,15 +103,25 @@ def main():
         print(f"error: selftest: {', '.join(missing)} not set; signoff runs this bench", file=sys.stderr)
         return 1
     folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     try:
-        prepare(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-        run(folder)
+        figures = search(folder, header, netlist, held_code())
+        for name, value in figures:
+            print(f"{name} = {value:.6g}")
+        code = dict(figures)["trim_code"]
+
+        link_design(folder)
+        for deck in DECKS:
+            write_deck(folder, deck, header, netlist, code_lines(code))
+        for deck in DECKS:
+            run(folder, deck)
         for name, value in post.selftest(folder):
             print(f"{name} = {value:.6g}")
     except (RunError, MeasureError, RawFileError) as error:
         print(f"error: selftest: {error}", file=sys.stderr)
         return 1
     return 0
+
 
 if __name__ == "__main__":
     sys.exit(main())

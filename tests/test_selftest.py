@@ -1,0 +1,42 @@
+import pytest
+
+from wadtia import selftest
+
+
+def test_code_lines_set_each_bit():
+    assert selftest.code_lines(0b1011) == [".param trim3=1 trim2=0 trim1=1 trim0=1"]
+    assert selftest.code_lines(0b0100) == [".param trim3=0 trim2=1 trim1=0 trim0=0"]
+
+
+@pytest.mark.parametrize("value, expected", [(None, None), ("1000", 8), ("0111", 7)])
+def test_held_code(monkeypatch, value, expected):
+    if value is None:
+        monkeypatch.delenv(selftest.HOLD, raising=False)
+    else:
+        monkeypatch.setenv(selftest.HOLD, value)
+    assert selftest.held_code() == expected
+
+
+@pytest.mark.parametrize("value", ["8", "10000", "100", "10x0", ""])
+def test_held_code_rejects(monkeypatch, value):
+    monkeypatch.setenv(selftest.HOLD, value)
+    with pytest.raises(selftest.RunError):
+        selftest.held_code()
+
+
+def test_code_goes_after_the_channel(tmp_path):
+    selftest.write_deck(tmp_path, "bench/ac.sp", "header.spice", "cells.spice", selftest.code_lines(3))
+    lines = (tmp_path / "ac.sp").read_text().splitlines()
+    assert lines[1:3] == [".include header.spice", ".include cells.spice"]
+    assert lines[lines.index(f".include {selftest.CHANNEL}") + 1] == ".param trim3=0 trim2=0 trim1=1 trim0=1"
+
+
+def test_deck_without_channel_refuses_a_code(tmp_path):
+    with pytest.raises(selftest.RunError, match="cannot be set"):
+        selftest.write_deck(tmp_path, "bench/sipm.spice", "header.spice", "cells.spice", selftest.code_lines(3))
+
+
+def test_run_without_signoff_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert selftest.main() == 1
+    assert "not set" in capsys.readouterr().err
