@@ -1,5 +1,6 @@
 * wadtia selftest: test mode with the sequencer in d_cosim, eight 1 pF injections from vtest
-* Run by python3 -m wadtia.selftest after bench/ac.sp, because a d_cosim design runs once a deck.
+* Run by python3 -m wadtia.selftest after bench/trim.sp and bench/ac.sp, with the chosen trim code
+* set after channel.inc, and as a deck of its own because a d_cosim design runs once a deck.
 .include ip/wadtia_top.spice
 .include bench/sipm.spice
 .include bench/seq_cosim.spice
