@@ -29,3 +29,43 @@ The pulse bench fired 140 cells, which gives 0.41 V at tt but only 0.376 V at sl
 ## VG follower too soft for the replica's load
 
 The plain PMOS source follower of the VG reference has an output resistance of about 1/gm, near 2 kOhm at 20 uA, so the 10 uA that the core's replica draws from `vg` would move VG by about 20 mV. The follower became a flipped follower: its drain is sunk by an nbias mirror and an NMOS shunt closes a local loop (24 to 26 dB of loop gain, about 88 degrees of margin in the block's own runs), and the load now moves VG by 1.2 to 1.7 mV. Its own channel noise still sets the VG noise at 12.5 to 15 nV/rtHz at 1 MHz (schematic runs of the block alone at the three corners). The channel's noise row is met with it (0.45 mV worst, fast at 85 C).
+
+## Input bulks forward-biased during a supply ramp
+
+From a 1 us supply ramp with `pd` low the parking switches were off, so `in` and VG started at 0 V while the tail lifted `cs` as soon as the bias ran. The pair's bulk-source junctions were forward-biased by 0.61 V at tt and 0.77 V at slow, and the `pulse` bench missed it because it looked only at idle and the pulse. The bias block now brings out `hold`, high from 0 V until a timer on the bias current has run, and the VG reference and the core park on it. The `pulse` bench runs the ramp, a power-down and release, and the pulse in one transient and takes the worst forward bias of both devices over all of it.
+
+## Tail switch on a live pbias stalled the bias
+
+The first `hold` switched the tail's gate between vdd and the bias block's `pbias`. At release the tail's gate (about 3 pF, parked at vdd) shared its charge with `pbias`, the beta multiplier's loop current fell from 6.8 to 0.9 uA at slow and -20 C, and the bias came back only at 1.6 us. `pbias` is now a copy from its own diode in the bias block, parked at vdd during `hold` and slewed down by its own sink, so the multiplier's loop never sees the gate charge.
+
+## Pair gates parked at vdd kicked cs above the wells
+
+With the pair's gates parked at vdd the pair is off, so during a ramp `cs` floated and coupled up with vdd (0.48 V above `in` at slow), and at power-down entry the gates' step kicked `cs` up through the gate-source capacitance (0.56 V). The gates are now parked low, so the pair stays on and holds `cs` below its wells, and the replica gets a series switch so the parked state draws no current.
+
+## Park switches too small for a fast ramp
+
+At fast the bias is up early and `hold` fell at vdd = 0.82 V, with `in` 174 mV and VG 0.2 V below the parked `out`. The `in` park switch is 8 um and the VG park switch 4 um wide, which keeps both within 14 mV of `out` when `hold` falls.
+
+## Pulse bench peak read the wake-up dip
+
+Once the ramp and the power-down were in the same transient as the pulse, a peak search over the whole record found the output's undershoot during wake-up and read -0.75 V at fast. The peak is now searched only after the fire time, with the baseline taken just before it, and a test covers the case.
+
+## Layout: guard ring implant too close to the gates
+
+With the bottom poly contact off, the kit's Magic MOS generator places the guard ring's implant 0.22 um from the gates, and the kit's DRC flagged every device (pSD.i, pSD.j). The script passes `set_y_to_guard 0.5`, which moves the ring out by 0.28 um.
+
+## Layout: Metal2 stripes too close to the gate strap
+
+The generator's full-length Metal2 source and drain stripes end 0.15 um below its Metal2 gate strap, against 0.21 um (M2.b), and on single-finger 0.13 um devices the gate pad corners were 0.12 um away. Multi-finger devices use `viasrc/viadrn 90`, and small devices drop the stripe Metal2 and get their own via at the lower end of each stripe.
+
+## Layout: rppd without EXTBlock
+
+Magic writes rppd without the EXTBlock layer (111/0), so LVS found no resistors. A first fix copied the resistor's pSD, which also covers the guard ring and gave 1,924 Rppd.c errors on the ring contacts. EXTBlock is now drawn over the resistor poly and heads only, grown by 0.18 um.
+
+## Layout: abutted rppd pieces of different lengths
+
+Abutting rppd pieces of 33.45 and 33.4 um offset their shared guard rings by 0.05 um, which made odd contact bars (CntB.a1, CntB.b, CntB.h1). The pieces are grouped by length, with a gap between groups.
+
+## Layout: dummy fingers inside the pair halves
+
+Dummy fingers inside each half of the pair had their drain on their source but their gate on `vgate`, so LVS did not drop them and counted 22 PMOS against 18. LVS drops only devices with every terminal on one net, so the dummies are now separate devices at the row ends, tied wholly to their well. One end's well was left floating at first and got its own bulk pin.
