@@ -31,18 +31,20 @@ xrz out ncc vss rppd w=1u l=1.2u b=0 $ about 380 Ohm, above 1/gm6 so the zero is
 
 * feedback: Cf and the untrimmed part of Rf
 xcf in fb cap_cmim w=68u l=68u $ 7 pF
-xrf in fb vss rppd w=1u l=27.55u b=0 $ 7.15 kOhm, 5 kOhm with the nominal trim branch
+xrf in fb vss rppd w=1u l=28u b=0 $ 7.26 kOhm, 5 kOhm with the nominal trim branch
 
-* trim branches, binary weighted in conductance, switched on the fb side; 1000 is nominal
-xrt0 in t0 vss rppd w=0.5u l=267.6u b=0 $ 136 kOhm, one step of about 3.6%
-xrt1 in t1 vss rppd w=0.5u l=133.8u b=0 $ two steps
-xrt2 in t2 vss rppd w=0.5u l=66.8u b=0 $ four steps
-xrt3 in t3 vss rppd w=0.5u l=33.4u b=0 $ eight steps, 17.1 kOhm
-xtg0 t0 fb trim[0] vdd vss wadtia_core_tg
-xtg1 t1 fb trim[1] vdd vss wadtia_core_tg
-xtg2 t2 fb trim[2] vdd vss wadtia_core_tg
-xtg3a t3 fb trim[3] vdd vss wadtia_core_tg $ two switches for the largest branch
-xtg3b t3 fb trim[3] vdd vss wadtia_core_tg
+* trim branches, binary weighted in conductance; 1000 is nominal
+* The switches sit at the in end, which the loop holds at vg. At the fb end their
+* resistance followed the output swing and bent the large-signal gain at slow.
+xrt0 t0 fb vss rppd w=0.5u l=267.6u b=0 $ 136 kOhm, one step of about 3.6%
+xrt1 t1 fb vss rppd w=0.5u l=133.8u b=0 $ two steps
+xrt2 t2 fb vss rppd w=0.5u l=66.8u b=0 $ four steps
+xrt3 t3 fb vss rppd w=0.5u l=33.4u b=0 $ eight steps, 17.1 kOhm
+xtg0 in t0 trim[0] vdd vss wadtia_core_tg
+xtg1 in t1 trim[1] vdd vss wadtia_core_tg
+xtg2 in t2 trim[2] vdd vss wadtia_core_tg
+xtg3a in t3 trim[3] vdd vss wadtia_core_tg $ two switches for the largest branch
+xtg3b in t3 trim[3] vdd vss wadtia_core_tg
 
 * parking while hold: out and in to vdd, pair gates and second-stage gate to vss, tail gate to vdd
 * in gets its own switch because through Rf it trails a ramping supply by about 0.3 V.
@@ -59,6 +61,6 @@ xmtu tailgate holdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=
 .subckt wadtia_core_tg a b en vdd vss
 xinvp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice xinvn, static input
 xinvn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum size
-xmn a en b vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ weak near vg at 1.08 V, xmp carries the branch
-xmp a enb b vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ carries the branch near vg, small beside 17 kOhm
+xmn a en b vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u $ weak near vg at 1.08 V, xmp carries the branch
+xmp a enb b vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=2.72p ad=2.72p ps=21.4u pd=21.4u $ carries the branch near vg, a few hundred Ohm beside 17 kOhm
 .ends wadtia_core_tg

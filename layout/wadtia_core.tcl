@@ -321,8 +321,8 @@ foreach {tg bit a} {xtg0 0 t0 xtg1 1 t1 xtg2 2 t2 xtg3a 3 t3 xtg3b 3 t3} {
     foreach entry [list \
         [list $tg.xinvp pmos 1 0.13 1 ${tg}_enb trim\[$bit\] vdd vdd] \
         [list $tg.xinvn nmos 0.5 0.13 1 ${tg}_enb trim\[$bit\] vss vss] \
-        [list $tg.xmn nmos 2 0.13 1 fb trim\[$bit\] $a vss] \
-        [list $tg.xmp pmos 4 0.13 1 fb ${tg}_enb $a vdd]] {
+        [list $tg.xmn nmos 8 0.13 4 in trim\[$bit\] $a vss] \
+        [list $tg.xmp pmos 16 0.13 4 in ${tg}_enb $a vdd]] {
         set x [expr {[dict get [small $entry $x $y ch5] right] + 2.4}]
     }
 }
@@ -389,7 +389,7 @@ foreach group {{{xrt0 8 t0} {xrt1 4 t1}} {{xrt2 2 t2} {xrt3 1 t3}}} length {33.4
             lappend chain $dev
             set x [dict get $dev right]
         }
-        endpin [lindex $chain 0] in
+        endpin [lindex $chain 0] fb
         if {$count == 1} {
             toppin $dev $a
         } else {
@@ -402,7 +402,7 @@ foreach group {{{xrt0 8 t0} {xrt1 4 t1}} {{xrt2 2 t2} {xrt3 1 t3}}} length {33.4
     set x [expr {$x + 2.4}]
 }
 
-foreach {name w l a b} {xrf 1 27.55 in fb xrz 1 1.2 out ncc} {
+foreach {name w l a b} {xrf 1 28 in fb xrz 1 1.2 out ncc} {
     set dev [rppd $name $w $l $x]
     rbulk $dev
     endpin $dev $a
