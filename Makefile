@@ -45,8 +45,11 @@ layout-plot: layout
 test: all
 	$(PY) -m pytest -q tests
 
+# every configuration in signoff/, as CI runs them
 signoff: all
-	signoff run $(CONFIG)
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+		signoff run -j $$(nproc) $$config || exit 1; \
+	done
 
 # main job: a 100-cell burst at the typical corner, and its plot
 burst: all

@@ -69,3 +69,11 @@ Abutting rppd pieces of 33.45 and 33.4 um offset their shared guard rings by 0.0
 ## Layout: dummy fingers inside the pair halves
 
 Dummy fingers inside each half of the pair had their drain on their source but their gate on `vgate`, so LVS did not drop them and counted 22 PMOS against 18. LVS drops only devices with every terminal on one net, so the dummies are now separate devices at the row ends, tied wholly to their well. One end's well was left floating at first and got its own bulk pin.
+
+## Charge gain bent with pulse size at slow
+
+At slow the burst's pulse integral over charge was 5.67, 6.08, 5.65 and 5.50 kOhm for 10, 50, 100 and 150 fired cells (schematic), against under 1 % spread at tt. The measurement was ruled out first (4 us and 10 us windows agreed within 0.03 %), and so were headroom and slewing, because with trim code 0000, which takes every switch out of the feedback path, the gain stayed flat within 0.15 % up to a 0.45 V peak. The trim switches sat at the `fb` end, so their on-resistance followed `out`, and at 1.08 V and -20 C both devices of each gate are weak near 0.5 V. The switches now sit at the `in` end, which the loop holds at VG, and are four times wider, and the main Rf is 0.45 um longer to keep code 1000 at 5.0 kOhm. With the drawn core at slow and -20 C the same four bursts gave 5.474, 5.475, 5.477 and 5.478 kOhm.
+
+## DC operating point at slow needs the transient fallback
+
+Since the `hold` timer and the gated `pbias` copy went in, ngspice's DC operating point of the whole channel fails its gmin and source stepping at slow and -20 C, and signoff notes that the `ac`, `noise` and `loop` benches converged only through the transient fallback. The fallback ramps the supplies like a power-up and lands on the running state, and its figures agree with the transient benches, so the rows stand. Nodesets on the two timer nodes did not cure it. This is open, and a nodeset-free fix is still wanted.
