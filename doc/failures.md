@@ -76,4 +76,4 @@ At slow the burst's pulse integral over charge was 5.67, 6.08, 5.65 and 5.50 kOh
 
 ## DC operating point at slow needs the transient fallback
 
-Since the `hold` timer and the gated `pbias` copy went in, ngspice's DC operating point of the whole channel fails its gmin and source stepping at slow and -20 C, and signoff notes that the `ac`, `noise` and `loop` benches converged only through the transient fallback. The fallback ramps the supplies like a power-up and lands on the running state, and its figures agree with the transient benches, so the rows stand. Nodesets on the two timer nodes did not cure it. This is open, and a nodeset-free fix is still wanted.
+Since the `hold` timer and the gated `pbias` copy went in, ngspice's DC operating point of the whole channel fails its gmin and source stepping at slow and -20 C, and signoff notes that the `ac`, `noise` and `loop` benches converged only through the transient fallback. The fallback ramps the supplies like a power-up and settles on the running state, and the rows at that corner are judged on it. We have not checked whether another DC solution exists there. Nodesets on the two timer nodes did not cure it, and the cause is still open.
