@@ -74,6 +74,6 @@ Dummy fingers inside each half of the pair had their drain on their source but t
 
 At slow the burst's pulse integral over charge was 5.67, 6.08, 5.65 and 5.50 kOhm for 10, 50, 100 and 150 fired cells (schematic), against under 1 % spread at tt. The measurement was ruled out first (4 us and 10 us windows agreed within 0.03 %), and so were headroom and slewing, because with trim code 0000, which takes every switch out of the feedback path, the gain stayed flat within 0.15 % up to a 0.45 V peak. The trim switches sat at the `fb` end, so their on-resistance followed `out`, and at 1.08 V and -20 C both devices of each gate are weak near 0.5 V. The switches now sit at the `in` end, which the loop holds at VG, and are four times wider, and the main Rf is 0.45 um longer to keep code 1000 at 5.0 kOhm. With the drawn core at slow and -20 C the same four bursts gave 5.474, 5.475, 5.477 and 5.478 kOhm.
 
-## DC operating point at slow needs the transient fallback
+## hold timer stalled the DC operating point
 
-Since the `hold` timer and the gated `pbias` copy went in, ngspice's DC operating point of the whole channel fails its gmin and source stepping at slow and -20 C, and signoff notes that the `ac`, `noise` and `loop` benches converged only through the transient fallback. The fallback ramps the supplies like a power-up and settles on the running state, and the rows at that corner are judged on it. We have not checked whether another DC solution exists there. Nodesets on the two timer nodes did not cure it, and the cause is still open.
+The first `hold` timer charged a 1 pF cap_cmim from vss with a mirrored current. Its DC solution has the timer at vdd and `hold` low, but gmin stepping starts with every high-impedance node near vss, where `hold` is high and every park is on, so the homotopy had to flip the whole channel midway. At slow and -20 C the operating point of the `ac`, `noise` and `loop` benches converged only through ngspice's transient fallback, and on the schematic the trim search stopped with "timestep too small". The timer now starts at vdd through a cap to vdd and is emptied by an nbias sink, so its DC state (at vss, `hold` low) is also where gmin stepping starts. The same decks then converge with no stepping at all, and the pulse, ramp, wake and pd rows stay met.
