@@ -21,7 +21,7 @@ def burst(raw_path, png_path):
     axes.set_xlim(1.8, 2.6)
     axes.set_xlabel("time (us)")
     axes.set_ylabel("out (V)")
-    axes.set_title("100-cell burst, typical corner, schematic", fontsize=10)
+    axes.set_title("100-cell burst, typical corner, extracted core", fontsize=10)
     axes.grid(True, linewidth=0.3)
     figure.text(0.01, 0.01, "made by python3 -m wadtia.plot from bench burst", fontsize=6, color="gray")
     figure.tight_layout()

@@ -2,13 +2,13 @@
 
 wadtia is a 5 kOhm transimpedance front end for a silicon photomultiplier (SiPM), delivered as hard IP on IHP SG13G2. It runs from the 1.2 V core supply (1.08 to 1.32 V, -20 to 85 C) of a battery-powered gamma-spectroscopy sensor, which powers the channel only while it counts, so it has a power-down pin and a test mode that the production tester drives.
 
-The amplifier is a two-stage Miller OTA whose input pair is sg13_lv PMOS driven at their n-well bulks. The pair's gates sit at the gate voltage of a replica PMOS whose source and bulk are on the virtual ground VG, so the pair's common source lands on VG at every corner and the bulk-source junctions stay within a few tens of mV of zero bias. Feedback is a 5 kOhm rppd resistor with a 3-bit trim in parallel with a 7 pF cap_cmim. SiPM current flows into the input, so pulses go negative from a baseline at VG (about 0.70 V).
+The amplifier is a two-stage Miller OTA whose input pair is sg13_lv PMOS driven at their n-well bulks. The pair's gates sit at the gate voltage of a replica PMOS whose source and bulk are on the virtual ground VG, so the pair's common source lands on VG at every corner and the bulk-source junctions stay within a few tens of mV of zero bias. Feedback is a 5 kOhm rppd resistor with a 4-bit trim in parallel with a 7 pF cap_cmim. SiPM current flows into the input, so pulses go negative from a baseline at VG (about 0.70 V).
 
 ```
- pd --[ wadtia_bias ]--nbias, pbias--+-----------------------------+
-                                     |                             |
-                          [ wadtia_vgref ]--vg--+     trim[2:0] ---+
-                                                |                  |
+ pd --[ wadtia_bias ]--nbias, pbias, hold--+-----------------------+
+                                           |                       |
+                              [ wadtia_vgref ]--vg--+  trim[3:0] --+
+                                                    |              |
  SiPM, 2500 cells                      bulk M2, replica            |
  50 pF --LLLL 10 nH-- in --+--------- bulk M1 [ wadtia_core ]------+-- out (2 pF)
                            +---- Rf 5k || Cf 7p ---- fb -----------+
@@ -16,37 +16,60 @@ The amplifier is a two-stage Miller OTA whose input pair is sg13_lv PMOS driven 
             inj |
  clk rst_n test pd_in --[ wadtia_seq ]-- pd, inj, done
 ```
-
 ## Results
 
-Every figure below is from the schematic (no layout has been drawn yet). They were made by one whole `signoff run signoff/wadtia.toml` on a clean clone on 2026-12-21, which writes them to `build/signoff/wadtia/spec/values.csv`, with the benches in `bench/`. Slow is ss, 1.08 V, wcs passives; fast is ff, 1.32 V, bcs passives. Rows judged at -20 and 85 C give the value nearer the limit. The burst's tt figure is at 27 C. The trim is at mid-scale (`trim[2:0]` = 100).
+The table gives each row at the three locked corners, once with every block as its schematic and once with the core as drawn and extracted (capacitance only) and the other blocks as schematics. Slow is ss, 1.08 V, wcs passives; fast is ff, 1.32 V, bcs passives. Rows judged at -20 and 85 C give the value nearer the limit, or the span where the row has two limits. The schematic figures were made on 2026-12-21 by `signoff sim signoff/wadtia.toml BENCH --schematic`, one run a bench. The extracted-core figures were made the same day by `signoff run signoff/wadtia.toml`, which writes them to `build/signoff/wadtia/spec/values.csv`. Every bench but `selftest` runs with the trim at its nominal code 1000.
 
-| Row | Limit | tt | slow | fast | Bench |
+| Row | Limit | Schematic tt | slow | fast | Extracted core tt | slow | fast | Bench |
+|---|---|---|---|---|---|---|---|---|
+| Transimpedance at 100 kHz | 4.0 to 6.0 kOhm | 4.96 to 5.03 | 5.47 to 5.52 | 4.47 to 4.54 | 4.96 to 5.03 | 5.47 to 5.52 | 4.47 to 4.54 | `ac` |
+| Closed-loop -3 dB bandwidth | at least 3 MHz | 4.42 | 3.66 | 5.34 | 4.41 | 3.65 | 5.33 | `ac` |
+| Output noise, 1 kHz to 20 MHz | at most 0.6 mV rms | 0.44 | 0.424 | 0.454 | 0.439 | 0.424 | 0.453 | `noise` |
+| Phase margin, detector and 10 nH | at least 50 deg | 75.1 | 70.8 | 79 | 74.5 | 70.3 | 78.5 | `loop` |
+| Bulk-source forward bias, ramp, release and 0.4 V pulse | at most 0.25 V | 0.132 | 0.153 | 0.109 | 0.123 | 0.142 | 0.103 | `pulse` |
+| Baseline within 5 mV after pd release | at most 2.0 us | 1.03 | 1.25 | 0.798 | 1.04 | 1.25 | 0.756 | `wake` |
+| Baseline within 5 mV from a 1 us ramp | at most 4.0 us | 1.76 | 2.04 | 1.4 | 1.76 | 2.04 | 1.4 | `ramp` |
+| Bias current within 10 % from the ramp | at most 2.0 us | 0.791 | 0.9 | 0.764 | 0.791 | 0.901 | 0.764 | `ramp` |
+| Supply current in power-down, 85 C | at most 2 uA | 0.463 | 0.133 | 1.46 | 0.462 | 0.133 | 1.46 | `pd` |
+| Active power | at most 1.5 mW | 1.34 |  |  | 1.34 |  |  | `power` |
+| 100-cell burst, integral over charge | 4.0 to 6.0 kOhm | 4.96 to 5.04 | 5.48 to 5.52 | 4.47 to 4.54 | 4.96 to 5.04 | 5.48 to 5.53 | 4.47 to 4.54 | `burst` |
+| Self-test, worst of eight pulses (trimmed) | at most 10 % | 1.88 | 1.31 | 4.38 | 1.88 | 1.27 | 4.49 | `selftest` |
+| Untrimmed offset sigma, 20 samples (stretch) | at most 5 mV | 3.62 |  |  | 3.48 |  |  | `offset` |
+| Forward bias under mismatch, 10 samples | at most 0.25 V | 0.0139 |  |  | 0.0189 |  |  | `offset` |
+
+The self-test first searches the trim code as a production tester would, at 27 C with a calibrated current through 100 kOhm, and then runs test mode at the corner's own temperature. It chose code 1000 at tt, 1011 at slow and 0101 at fast (extracted core), so every corner keeps spare steps at both ends. Held at code 1000 instead (`make selftest-nominal`, extracted core, 2026-12-21), the self-test misses at slow with 10.30 % and gives 7.33 % at fast, which is the miss that the trim removes.
+
+The crossings that the locked corners pair the other way are rows of `signoff/crossings.toml`, with the specification's limits and the drawn core. Its run of 2026-12-21 gave:
+
+| Crossing | Transimpedance | Bandwidth | Phase margin | Forward bias | Wake-up from pd |
 |---|---|---|---|---|---|
-| Transimpedance at 100 kHz | 4.0 to 6.0 kOhm | 4.93 | 5.48 | 4.42 | `ac` |
-| Closed-loop -3 dB bandwidth | at least 3 MHz | 4.43 | 3.68 | 5.33 | `ac` |
-| Output noise, 1 kHz to 20 MHz | at most 0.6 mV rms | 0.435 | 0.415 | 0.452 | `noise` |
-| Phase margin, detector and 10 nH | at least 50 deg | 74.0 | 71.6 | 76.3 | `loop` |
-| Bulk-source forward bias, 0.4 V pulse | at most 0.25 V | 0.028 | 0.033 | 0.025 | `pulse` |
-| Baseline within 5 mV after pd release | at most 2.0 us | 0.77 | 0.78 | 0.68 | `wake` |
-| Baseline within 5 mV from a 1 us ramp | at most 4.0 us | 1.63 | 2.12 | 1.40 | `ramp` |
-| Bias current within 10 % from the ramp | at most 2.0 us | 1.09 | 1.35 | 0.96 | `ramp` |
-| Supply current in power-down, 85 C | at most 2 uA | 0.46 | 0.13 | 1.46 | `pd` |
-| Active power | at most 1.5 mW | 1.27 | | | `power` |
-| 100-cell burst, integral over charge | 4.0 to 6.0 kOhm | 4.94 | 5.53 | 4.42 | `burst` |
-| Self-test, worst of eight pulses | at most 10 % | 2.75 | 10.09 (unmet) | 8.26 | `selftest` |
-| Untrimmed offset sigma, 20 samples (stretch) | at most 5 mV | 3.52 | | | `offset` |
-| Forward bias under mismatch, 10 samples | at most 0.25 V | 0.015 | | | `offset` |
+| ss, bcs passives, 1.08 V, -20 C | 4.48 kOhm | 4.90 MHz | 69.6 deg | 0.142 V | 0.96 us |
+| ff, bcs passives, 1.08 V, 85 C | 4.52 kOhm | 5.14 MHz | 76.1 deg | 0.040 V | 0.75 us |
+| ff, wcs passives, 1.32 V, 85 C | 5.55 kOhm | 3.88 MHz | 79.7 deg | 0.030 V | 1.06 us |
 
-A 100-cell burst (5 pC) gives a -0.293 V pulse at tt on the schematic (plot below, made by `make burst`, which runs `signoff sim signoff/wadtia.toml burst --corner tt`). The self-test misses at slow because Rf is 9 % high there and the trim search that sets `trim[2:0]` at 27 C is not built yet. The model rows, the sequencer's own bench and its OpenROAD flow, the layout, the planted faults and the datasheet are not built yet either. All of them are listed in `signoff/pending`, which CI prints.
+The loop keeps 70.3 degrees at the locked slow corner, against the design target of 60 that holds the slow-bcs crossing above 50. `signoff/wadtia_core.toml` holds the drawn core alone: zero DRC errors, an LVS match, and 4.47 to 5.52 kOhm of transimpedance at 100 kHz over the three corners at -20 and 85 C.
+
+A 100-cell burst (5 pC) gives a -0.295 V pulse at tt with the extracted core (plot below, made on 2026-12-21 by `make burst`, which runs `signoff sim signoff/wadtia.toml burst --corner tt`). The model rows, the sequencer's own bench and its OpenROAD flow, two of the four planted faults and the datasheet are not built yet. They are listed in `signoff/pending`, which CI prints.
 
 ![100-cell burst at the typical corner](doc/plots/burst_tt.png)
 
+The core as drawn by `layout/wadtia_core.tcl` is 181 x 178 um, with 1.08 pF of extracted wiring capacitance (picture made by `make layout-plot`):
+
+![Core layout](doc/plots/wadtia_core_layout.png)
+
 ## Sign-off
 
-The project needs the `signoff` command installed on the machine (`signoff help`). It runs every bench at the corners and holds each figure to the specification's limits in `signoff/wadtia.limits.toml`, a copy of the locked file. Only a run that ends in SIGNOFF PASS is signed off. Today `signoff run signoff/wadtia.toml` ends in SIGNOFF OPEN, because the rows and parts in `signoff/pending` are still open.
+The project needs the `signoff` command installed on the machine (`signoff help`). Only a run that ends in SIGNOFF PASS is signed off. CI runs it on every configuration in `signoff/`:
 
-It also needs ngspice 45 with XSPICE, Icarus Verilog (for the sequencer under d_cosim) and the IHP SG13G2 PDK in `$PDK_ROOT`. Python packages (numpy, scipy, matplotlib, pytest) are installed into `build/venv` by the Makefile.
+| Configuration | Kind | Judges |
+|---|---|---|
+| `signoff/wadtia.toml` | models | every row of the specification at tt, slow and fast, with the locked limits in `signoff/wadtia.limits.toml`; the core is simulated as extracted from its layout |
+| `signoff/wadtia_core.toml` | analog | the drawn core alone: DRC, LVS and its transimpedance on the extracted netlist, with the locked limits in `signoff/wadtia_core.limits.toml` |
+| `signoff/crossings.toml` | models | the project's own rows at the crossings of transistor and passive corners, with the specification's limits, and the 60 degree phase-margin target at slow |
+
+Today `signoff run signoff/wadtia.toml` ends in SIGNOFF OPEN, because the rows and parts in `signoff/pending` are still open. The other two end in SIGNOFF PASS. Each configuration carries planted faults (`tests/faults/`), patches that signoff applies to a copy of the project and that a check must catch: a VG reference without its `vref` park (caught by the power-down current row) and a layout with one n-well over the whole input pair (caught by LVS).
+
+It also needs ngspice 45 with XSPICE, Icarus Verilog (for the sequencer under d_cosim), Magic, Netgen and KLayout (for the layout and its checks) and the IHP SG13G2 PDK in `$PDK_ROOT`. Python packages (numpy, scipy, matplotlib, pytest) are installed into `build/venv` by the Makefile.
 
 ## Use
 
@@ -57,18 +80,28 @@ make burst    # main job: a 100-cell burst at the typical corner, and doc/plots/
 make test     # the tests
 ```
 
-`make signoff` runs the whole sign-off, as CI does (`.ci/run`). While working on one block, run one bench at one corner, for example `signoff sim signoff/wadtia.toml loop --corner slow`.
+| Target | Does |
+|---|---|
+| `make layout` | the core's GDS from `layout/wadtia_core.tcl` into `build/layout/` (part of `make all`) |
+| `make layout-plot` | `doc/plots/wadtia_core_layout.png` |
+| `make signoff` | `signoff run` on every configuration, as CI does (`.ci/run`) |
+| `make crossings` | `signoff run signoff/crossings.toml` alone |
+| `make selftest-nominal` | the self-test at slow and fast with the trim held at 1000; it ends in an error because slow misses the row untrimmed |
+
+While working on one block, run one bench at one corner, for example `signoff sim signoff/wadtia.toml loop --corner slow`.
 
 ## Blocks
 
 | Block | File | Function |
 |---|---|---|
-| `wadtia_bias` | `ip/wadtia_bias.spice` | beta multiplier with start-up and power-down; 10 uA units on `nbias` and `pbias` |
-| `wadtia_vgref` | `ip/wadtia_vgref.spice` | VG from a reference current in rppd and a PMOS follower, with filters bypassed at wake-up |
-| `wadtia_core` | `ip/wadtia_core.spice` | bulk-driven OTA, replica gate bias, Miller compensation, trimmed Rf, Cf, power-down parking |
+| `wadtia_bias` | `ip/wadtia_bias.spice` | beta multiplier with start-up and power-down; 10 uA units on `nbias` and `pbias`; `hold` high from 0 V until a timer on the bias current has run, and while `pd` is high |
+| `wadtia_vgref` | `ip/wadtia_vgref.spice` | VG from a reference current in rppd and a PMOS follower, with filters bypassed at wake-up; parked at vdd while `hold` |
+| `wadtia_core` | `ip/wadtia_core.spice` | bulk-driven OTA, replica gate bias, Miller compensation, trimmed Rf, Cf; parked while `hold` |
 | `wadtia_inject` | `ip/wadtia_inject.spice` | 1 pF cap_cmim stepped from `vtest` by `inj`, reset to vss |
 | `wadtia_seq` | `rtl/wadtia_seq.sv` | test sequencer at 10 MHz |
-| `wadtia_top` | `ip/wadtia_top.spice` | the whole channel for the benches (not a cell) |
+| `wadtia_top` | `ip/wadtia_top.spice` | the whole channel for the benches (not a cell); brings out `hold` |
+
+While `hold` is high, `out`, `in` and VG are parked at vdd, the pair's gates at vss and the tail's gate at vdd, so the pair's n-wells stay above its common source through a supply ramp and a power-down release.
 
 | Core port | Direction | Function |
 |---|---|---|
@@ -77,8 +110,8 @@ make test     # the tests
 | `fb` | input | feedback network, joined to `out` at the top level |
 | `vg` | input | virtual ground, bulk of M2 and replica source |
 | `nbias`, `pbias` | input | bias gate voltages |
-| `trim[2:0]` | input | Rf trim, 100 is mid-scale; each bit adds about 3.4 % of conductance |
-| `pd` | input | power-down, active high |
+| `trim[3:0]` | input | Rf trim, 1000 is nominal; each step is about 3.4 % of conductance, and a higher code lowers Rf |
+| `hold` | input | park, active high |
 
 ## Repository
 
@@ -87,9 +120,10 @@ make test     # the tests
 | `ip/` | one SPICE subcircuit a block, and `wadtia_top` |
 | `rtl/` | the sequencer |
 | `bench/` | ngspice decks, one a bench, the `sipm` detector model and the d_cosim wrapper |
-| `wadtia/` | Python: raw-file reader, measurements, bench post-processing, self-test command, plots |
-| `signoff/` | the configuration, the limits copy and `pending` |
+| `layout/` | the Magic Tcl script that draws the core |
+| `wadtia/` | Python: raw-file reader, measurements, bench post-processing, self-test command with the trim search, plots |
+| `signoff/` | the configurations, the limits copies and `pending` |
 | `doc/` | design review, failures, plots |
-| `tests/` | pytest tests and `cases/` |
+| `tests/` | pytest tests, `cases/` and `faults/` |
 
 The design review of the plan is in `doc/design_review.rst`, and the design failures met on the way, with their fixes, are in `doc/failures.md`.
