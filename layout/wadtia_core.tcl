@@ -230,14 +230,20 @@ proc busx {n} {
     return [q [expr {-3.0 - [lsearch $::bus $n] * 0.9}]]
 }
 
+# multi-finger device with source and drain stripes alternating, gate pin on finger gate
+proc striped {name device type w l nf x y channel gate {bulk 1}} {
+    set dev [mos $name $type $w $l $nf $x $y]
+    set nets {}
+    for {set i 0} {$i <= $nf} {incr i} {lappend nets [expr {$i % 2 ? [net $device d] : [net $device s]}]}
+    bars $dev $nets $channel
+    gatepin $dev [net $device g] $gate $channel
+    if {$bulk} {bulkpin $dev [net $device b] $channel}
+    return $dev
+}
+
 # NMOS row: second stage, mirror interdigitated with its drains in ABBA order, replica sink
 set y 4.0
-set m6 [mos xm6 nmos 6 1 12 0 $y]
-set nets {}
-for {set i 0} {$i <= 12} {incr i} {lappend nets [expr {$i % 2 ? [net xm6 d] : [net xm6 s]}]}
-bars $m6 $nets ch1
-gatepin $m6 [net xm6 g] 11 ch1
-bulkpin $m6 [net xm6 b] ch1
+set m6 [striped xm6 xm6 nmos 6 1 12 0 $y ch1 11]
 
 set x [expr {[dict get $m6 right] + 2.4}]
 set mirror [mos xm3 nmos 5 1 24 $x $y]
@@ -256,12 +262,7 @@ set y [channel ch1 [expr {$y + 4.5}]]
 # at each end of the row with every terminal on its well; then the second-stage source
 set y [expr {$y + 7.5}]
 proc half {name device x y} {
-    set dev [mos $name pmos 10 0.2 15 $x $y]
-    set nets {}
-    for {set i 0} {$i <= 15} {incr i} {lappend nets [expr {$i % 2 ? [net $device d] : [net $device s]}]}
-    bars $dev $nets ch2
-    gatepin $dev [net $device g] 7 ch2
-    return $dev
+    return [striped $name $device pmos 10 0.2 15 $x $y ch2 7 0]
 }
 
 proc dummy {name x y} {
@@ -284,24 +285,14 @@ set a2 [half xm1b xm1 [expr {[dict get $b2 right] + 3.0}] $y]
 bulkpin $a2 [net xm1 b] ch2
 set right [dummy xdr [dict get $a2 right] $y]
 
-set m7 [mos xm7 pmos 4 1 36 [expr {[dict get $right right] + 3.0}] $y]
-set nets {}
-for {set i 0} {$i <= 36} {incr i} {lappend nets [expr {$i % 2 ? [net xm7 d] : [net xm7 s]}]}
-bars $m7 $nets ch2
-gatepin $m7 [net xm7 g] 35 ch2
-bulkpin $m7 [net xm7 b] ch2
+set m7 [striped xm7 xm7 pmos 4 1 36 [expr {[dict get $right right] + 3.0}] $y ch2 35]
 set y [channel ch2 [expr {$y + 7.0}]]
 
 # tail, two halves of 30 fingers
 set y [expr {$y + 4.0}]
 set x 0
 foreach name {xmta xmtb} {
-    set dev [mos $name pmos 4 1 30 $x $y]
-    set nets {}
-    for {set i 0} {$i <= 30} {incr i} {lappend nets [expr {$i % 2 ? [net xmt d] : [net xmt s]}]}
-    bars $dev $nets ch3
-    gatepin $dev [net xmt g] 29 ch3
-    bulkpin $dev [net xmt b] ch3
+    set dev [striped $name xmt pmos 4 1 30 $x $y ch3 29]
     set x [expr {[dict get $dev right] + 2.4}]
 }
 set y [channel ch3 [expr {$y + 4.0}]]
