@@ -72,7 +72,7 @@ The first whole circuit was run as it landed, on the schematic, at the named cor
    * - R9
      - A 1 us supply ramp from 0 V with ``pd`` low left every park switch off, so ``in`` and VG started at 0 V while the tail lifted ``cs`` as soon as the bias ran. The pair's bulk-source junctions were forward-biased by 0.61 V at tt, 0.77 V at slow and 0.45 V at fast. The ``pulse`` bench looked only at idle and the pulse and read 0.03 V.
      - high
-     - The bias block brings out ``hold``, high from 0 V until a timer on the bias current has run (about 0.3 us after the bias is up). The VG reference and the core park on it: ``out``, ``in`` and VG at vdd, the pair's gates at vss, the tail's gate at vdd. The ``pulse`` bench runs the ramp, a power-down and release and the 0.4 V pulse in one transient.
+     - The bias block brings out ``hold``, high from 0 V until a timer on the bias current has run (about 0.45 us after a power-down release at tt and -20 C, schematic). The VG reference and the core park on it: ``out``, ``in`` and VG at vdd, the pair's gates at vss, the tail's gate at vdd. The ``pulse`` bench runs the ramp, a power-down and release and the 0.4 V pulse in one transient.
      - ``bulk_forward`` at every corner, -20 and 85 C, and at the three crossings in ``signoff/crossings.toml``.
    * - R10
      - At power-down release VG fell from vdd in about 0.1 us while the tail, already on, held ``cs`` up behind the pair's gates, still parked high. ``cs`` led VG by 0.23 V at tt, 0.28 V at slow and 0.29 V at fast.
