@@ -58,7 +58,7 @@ Figures in the first table come from ``signoff sim signoff/wadtia.toml BENCH --c
 Review of the first circuit
 ---------------------------
 
-The first whole circuit was run as it landed, on the schematic, at the named corners. These findings changed the plan and the circuit.
+The first whole circuit was run as it landed, on the schematic, at the named corners. These findings changed the plan and the circuit. Figures in this table and the next come from schematic runs, by ``signoff sim`` or by hand runs of the decks it writes.
 
 .. list-table::
    :header-rows: 1

@@ -1,6 +1,6 @@
 # Design failures
 
-Each failure met while building wadtia, with its cause and its fix.
+Each failure met while building wadtia, with its cause and its fix. Figures come from schematic runs (`signoff sim --schematic`, or hand runs of the decks it writes) unless a note says they are from the drawn core.
 
 ## Feedback resistor 2 % low at mid-scale
 
