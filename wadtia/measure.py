@@ -257,6 +257,26 @@ def f3db(f, magnitude, reference):
     return _log_crossing(f, magnitude, index, level)[0]
 
 
+def rejection_db(f, transfer, frequency):
+    """Attenuation in dB from a source to the output at one frequency, positive when the output is smaller.
+
+    The magnitude of the transfer (V/V on a rising grid f) is interpolated in log-log.
+    """
+    f = _frequencies(_real("f", f))
+    magnitude = np.abs(np.asarray(transfer, dtype=complex))
+    if magnitude.shape != f.shape:
+        raise MeasureError(f"f has {f.size} points but the transfer has shape {magnitude.shape}")
+    if f.size < 2:
+        raise MeasureError("f needs at least two points")
+    if not np.all(np.isfinite(magnitude)) or np.any(magnitude == 0):
+        raise MeasureError("transfer contains zero, NaN or infinity")
+    frequency = _scalar("frequency", frequency)
+    if not f[0] * (1 - 1e-9) <= frequency <= f[-1] * (1 + 1e-9):
+        raise MeasureError(f"{frequency:g} Hz lies outside the grid {f[0]:g} to {f[-1]:g} Hz")
+    level = np.exp(np.interp(np.log(frequency), np.log(f), np.log(magnitude)))
+    return float(-20 * np.log10(level))
+
+
 def _log_crossing(f, magnitude, index, level):
     fraction = np.log(level / magnitude[index]) / np.log(magnitude[index + 1] / magnitude[index])
     return float(f[index] * (f[index + 1] / f[index]) ** fraction), fraction

@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from wadtia.measure import (MeasureError, baseline, crossing, f3db, linear_response, nearest, noise_rms, peak,
-                            phase_margin, pulse_integral, settle_time, worst)
+                            phase_margin, pulse_integral, rejection_db, settle_time, worst)
 from wadtia.rawfile import RawFileError, read_raw
 
 # fired cells, charge a cell and fire time, as in bench/burst.sp and bench/sipm.spice
@@ -36,6 +36,10 @@ BIAS_CURRENT = "i(@n.xtop.xbias.xmn1.nsg13_lv_nmos[ids])"
 # band of the noise row
 NOISE_BAND = (1e3, 20e6)
 
+# spot frequencies of the supply rejection in bench/psrr.sp, and the band of its worst figure
+PSRR_POINTS = {"psrr_1k_db": 1e3, "psrr_100k_db": 100e3, "psrr_1m_db": 1e6, "psrr_10m_db": 10e6}
+PSRR_BAND = (100, 20e6)
+
 
 def _plot(folder, name):
     plots = read_raw(os.path.join(folder, name))
@@ -63,6 +67,20 @@ def noise(folder):
     plot = _plot(folder, "noise.raw")
     rms = noise_rms(_real(plot, "frequency"), _real(plot, "onoise_spectrum"), *NOISE_BAND)
     yield "vn_out_mv", rms * 1e3
+
+
+def psrr(folder):
+    plot = _plot(folder, "psrr.raw")
+    f = _real(plot, "frequency")
+    transfer = plot["v(out)"]
+    for name, frequency in PSRR_POINTS.items():
+        yield name, rejection_db(f, transfer, frequency)
+
+    band = (f >= PSRR_BAND[0] * (1 - 1e-9)) & (f <= PSRR_BAND[1] * (1 + 1e-9))
+    rejection = [rejection_db(f, transfer, frequency) for frequency in f[band]]
+    lowest, index = worst(rejection, "min")
+    yield "psrr_min_db", lowest
+    yield "psrr_min_khz", f[band][index] / 1e3
 
 
 def loop_gain(voltage, current):
@@ -219,7 +237,7 @@ def selftest(folder):
 
 
 BENCHES = {"ac": ac, "noise": noise, "loop": loop, "pulse": pulse, "wake": wake, "ramp": ramp, "burst": burst,
-           "selftest": selftest, "trim": trim}
+           "selftest": selftest, "trim": trim, "psrr": psrr}
 
 
 def main(argv):
