@@ -7,7 +7,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/wadtia.toml
 VVP := build/rtl/wadtia_seq.vvp
 
-.PHONY: all setup layout layout-plot test signoff burst crossings selftest-nominal clean
+.PHONY: all setup layout layout-plot test signoff burst crossings selftest-nominal curves clean
 
 all: setup $(VVP) layout
 
@@ -64,6 +64,11 @@ crossings: all
 # slow misses the self-test row when untrimmed, so this target ends in an error
 selftest-nominal: all
 	WADTIA_TRIM_HOLD=1000 signoff sim $(CONFIG) selftest --corner slow,fast -j 2 --out build/signoff/selftest_nominal
+
+# datasheet curves at tt, slow and fast, each corner at its own temperature, and the offset histogram;
+# runs go to build/curves, plots to doc/plots
+curves: all
+	$(PY) -m wadtia.curves -j 2
 
 clean:
 	rm -rf build
