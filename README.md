@@ -18,6 +18,8 @@ The amplifier is a two-stage Miller OTA whose input pair is sg13_lv PMOS driven 
 ```
 ## Results
 
+The datasheet (`doc/datasheet.md`) gives the pins, operating conditions, every row with its source and run, and the curves.
+
 The table gives each row at the three locked corners, once with every block as its schematic and once with the core as drawn and extracted (capacitance only) and the other blocks as schematics. Slow is ss, 1.08 V, wcs passives; fast is ff, 1.32 V, bcs passives. Rows judged at -20 and 85 C give the value nearer the limit, or the span where the row has two limits. The schematic figures were made on 2026-12-21 by `signoff sim signoff/wadtia.toml BENCH --schematic`, one run a bench. The extracted-core figures were made the same day by `signoff run signoff/wadtia.toml`, which writes them to `build/signoff/wadtia/spec/values.csv`. Every bench but `selftest` runs with the trim at its nominal code 1000.
 
 | Row | Limit | Schematic tt | slow | fast | Extracted core tt | slow | fast | Bench |
@@ -49,7 +51,7 @@ The crossings that the locked corners pair the other way are rows of `signoff/cr
 
 The loop keeps 70.3 degrees at the locked slow corner, against the design target of 60 that holds the slow-bcs crossing above 50. `signoff/wadtia_core.toml` holds the drawn core alone: zero DRC errors, an LVS match, and 4.47 to 5.52 kOhm of transimpedance at 100 kHz over the three corners at -20 and 85 C.
 
-A 100-cell burst (5 pC) gives a -0.295 V pulse at tt with the extracted core (plot below, made on 2026-12-21 by `make burst`, which runs `signoff sim signoff/wadtia.toml burst --corner tt`). The model rows, the sequencer's own bench and its OpenROAD flow, two of the four planted faults and the datasheet are not built yet. They are listed in `signoff/pending`, which CI prints.
+A 100-cell burst (5 pC) gives a -0.295 V pulse at tt with the extracted core (plot below, made on 2026-12-21 by `make burst`, which runs `signoff sim signoff/wadtia.toml burst --corner tt`). The model rows, the sequencer's own bench and its OpenROAD flow and two of the four planted faults are not built yet. They are listed in `signoff/pending`, which CI prints.
 
 ![100-cell burst at the typical corner](doc/plots/burst_tt.png)
 

@@ -1,0 +1,182 @@
+# wadtia datasheet
+
+wadtia is a 5 kOhm transimpedance front end for a silicon photomultiplier (SiPM), delivered as hard IP on IHP SG13G2 for a battery-powered gamma-spectroscopy sensor. It runs from the 1.2 V core supply and is powered only while the chip counts, so it has a power-down pin, a fast wake-up and a test mode that a production tester drives through a small sequencer.
+
+The amplifier is a two-stage Miller OTA whose input pair is sg13_lv PMOS driven at their n-well bulks. The pair's gates sit at the gate voltage of a replica PMOS whose source and bulk are on the virtual ground VG, so the pair's common source lands on VG at every corner and the bulk-source junctions stay near zero bias. Feedback is a 5 kOhm rppd resistor with a 4-bit trim, in parallel with a 7 pF cap_cmim. SiPM current flows into `in`, so pulses go negative from a baseline at VG (0.69 V at tt). A 100-cell burst (5 pC) gives a pulse of about -0.3 V.
+
+```
+ pd --[ wadtia_bias ]--nbias, pbias, hold--+-----------------------+
+                                           |                       |
+                              [ wadtia_vgref ]--vg--+  trim[3:0] --+
+                                                    |              |
+ SiPM, 2500 cells                      bulk M2, replica            |
+ 50 pF --LLLL 10 nH-- in --+--------- bulk M1 [ wadtia_core ]------+-- out (2 pF)
+                           +---- Rf 5k || Cf 7p ---- fb -----------+
+ vtest --[ wadtia_inject: TG + 1 pF ]--+
+            inj |
+ clk rst_n test pd_in ready --[ wadtia_seq ]-- pd, inj, done
+```
+
+The channel contains four analog blocks and the sequencer:
+
+| Block | Function |
+|---|---|
+| `wadtia_bias` | beta-multiplier reference with start-up and power-down, 10 uA units on `nbias` and `pbias`, and `hold` |
+| `wadtia_vgref` | VG from a reference current in rppd and a PMOS follower |
+| `wadtia_core` | bulk-driven OTA, replica gate bias, Miller compensation, trimmed Rf and Cf (the drawn block) |
+| `wadtia_inject` | 1 pF cap_cmim stepped from `vtest` by `inj` through a transmission gate |
+| `wadtia_seq` | test-mode sequencer at 10 MHz, SystemVerilog on sg13g2_stdcell |
+
+## Pins
+
+The channel (`wadtia_top`) has these pins. Logic inputs switch between vss and vdd.
+
+| Pin | Direction | Function |
+|---|---|---|
+| `vdd` | supply | 1.2 V core supply |
+| `vss` | supply | ground |
+| `in` | analog input | SiPM anode, held at VG by the loop |
+| `out` | analog output | pulse output, baseline at VG, loaded with 2 pF in every bench |
+| `fb` | analog | far end of the feedback network, joined to `out` at the top level |
+| `pd` | input | power-down, active high, which turns every current off and parks `out`, `in` and VG at vdd |
+| `trim[3:0]` | input | Rf trim with 1000 as nominal, in steps of about 3.4 % of conductance (a higher code lowers Rf) |
+| `inj` | input | injection strobe, whose rising edge steps the injector from vss to `vtest` |
+| `vtest` | analog input | tester level that sets the test charge (1 pF x `vtest`) |
+| `hold` | output | high from 0 V until a timer on the bias current has run, and while `pd` is high |
+
+The sequencer (`wadtia_seq`) sits between the tester pins and the channel:
+
+| Pin | Direction | Function |
+|---|---|---|
+| `clk` | input | 10 MHz clock |
+| `rst_n` | input | asynchronous reset, active low |
+| `pd_in` | input | power-down from the chip, passed to `pd` while `test` is low, with no clock needed |
+| `test` | input | test mode, from the tester |
+| `ready` | input | inverse of `hold`, taken through a two-flop synchroniser, which starts the wake-up count |
+| `pd` | output | power-down to the channel |
+| `inj` | output | injection strobe to the channel |
+| `done` | output | high after the eighth injection |
+
+In test mode the sequencer releases `pd`, waits 25 clock cycles (2.5 us) for the baseline and fires eight injections 1 us apart, each holding `inj` high for 500 ns. With `vtest` at 0.6 V each injection gives a pulse of about -37 mV at tt (sign-off run below, extracted core). Leaving test mode takes effect at once, so a tester that stops the clock first still gets power-down back. The RTL does not take `ready` yet. It is listed in `signoff/pending` as `ready-sync`, and until then the count starts at the sequencer's own release of `pd`.
+
+The trim code is found once by the production tester at 27 C, with a calibrated current into `in`. It is the code whose DC transimpedance is closest to 5.0 kOhm, and it holds at every temperature.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply `vdd` | 1.08 | 1.2 | 1.32 | V |
+| Temperature | -20 | 27 | 85 | C |
+| Sequencer clock | | 10 | | MHz |
+| Detector at `in` (2500 micro-cells, 50 pF, 10 nH in series) | | 50 | | pF |
+| Load on `out` | | 2 | | pF |
+| Charge per fired micro-cell | | 50 | | fC |
+| `vtest` for the self-test | | 0.6 | | V |
+
+Every figure below comes from one of three corners. Rows that depend on temperature are run at each corner at both -20 and 85 C.
+
+| Corner | MOS | Passives (res, cap, hbt) | `vdd` | Own temperature |
+|---|---|---|---|---|
+| tt | tt | typical | 1.2 V | 27 C |
+| slow | ss | wcs | 1.08 V | -20 C |
+| fast | ff | bcs | 1.32 V | 85 C |
+
+## Results
+
+Every figure is marked by where it comes from. "Extracted core" means that `wadtia_core` is simulated as extracted from its layout (capacitance only) and the other blocks as their schematics. The runs are:
+
+| Run | Command | Source | Made |
+|---|---|---|---|
+| sign-off | `signoff run signoff/wadtia.toml` | extracted core | main at 24b5b19, 2026-12-21 |
+| core | `signoff run signoff/wadtia_core.toml` | extracted core alone, after DRC and LVS | main, 2026-12-21 |
+| curves | `make curves` (`signoff sim`, each corner at its own temperature) | extracted core | 24b5b19 with the `psrr` bench, 2026-12-21 |
+
+For a row run at -20 and 85 C, a cell gives the value nearer the limit, or the span of both where the row has two limits. A row that the specification sets at one corner leaves the others blank. Every bench except `selftest` runs with the trim at 1000.
+
+| Row | Limit | tt | slow | fast | Source | Run |
+|---|---|---|---|---|---|---|
+| Transimpedance at 100 kHz, detector on `in` | 4.0 to 6.0 kOhm | 4.96 to 5.03 | 5.47 to 5.52 | 4.47 to 4.54 | extracted core | sign-off |
+| Closed-loop -3 dB bandwidth with the detector | at least 3 MHz | 4.41 | 3.65 | 5.33 | extracted core | sign-off |
+| Output noise, 1 kHz to 20 MHz, by .noise | at most 0.6 mV rms | 0.439 | 0.424 | 0.453 | extracted core | sign-off |
+| Loop phase margin, detector and 10 nH included | at least 50 deg | 74.5 | 70.3 | 78.5 | extracted core | sign-off |
+| Bulk-source forward bias of the pair, ramp, release and 0.4 V pulse | at most 0.25 V | 0.123 | 0.142 | 0.103 | extracted core | sign-off |
+| Bulk-source forward bias under mismatch, worst of 10 samples | at most 0.25 V | 0.0189 | | | extracted core | sign-off |
+| Baseline within 5 mV of final after `pd` release | at most 2.0 us | 1.04 | 1.25 | 0.756 | extracted core | sign-off |
+| Baseline within 5 mV from the start of a 1 us supply ramp | at most 4.0 us | 1.76 | 2.04 | 1.40 | extracted core | sign-off |
+| Bias current within 10 % of final from the start of the ramp | at most 2.0 us | 0.791 | 0.901 | 0.764 | extracted core | sign-off |
+| Supply current in power-down at 85 C | at most 2 uA | 0.462 | 0.133 | 1.46 | extracted core | sign-off |
+| Active power | at most 1.5 mW | 1.34 | | | extracted core | sign-off |
+| 100-cell burst, pulse integral over charge, 27 C | 4.0 to 6.0 kOhm | 4.99 | | | extracted core | sign-off |
+| 100-cell burst, pulse integral over charge | 4.0 to 6.0 kOhm | 4.96 to 5.04 | 5.48 to 5.53 | 4.47 to 4.54 | extracted core | sign-off |
+| Self-test in d_cosim, worst of eight pulses, trimmed | at most 10 % | 1.88 | 1.27 | 4.49 | extracted core, RTL in d_cosim | sign-off |
+| Model peak for a 100-cell burst against the transistors | at most 5 % | not yet run | not yet run | not yet run | model and extracted core | |
+| Untrimmed offset sigma, 20 fixed-seed samples (stretch) | at most 5 mV | 3.48 | | | extracted core | sign-off |
+| Pulse-integral nonlinearity up to 0.4 V peak (stretch) | at most 1 % | not yet run | | | model | |
+| Sequencer self-checking bench, failures | 0 | not yet run | | | RTL in Icarus | |
+| Sequencer outputs unknown after reset | 0 | not yet run | | | RTL in Icarus | |
+| Worst setup slack, slow and fast with 5 % derate | at least 0 ns | not yet run | | | routed sequencer | |
+| Worst hold slack, slow and fast with 5 % derate | at least 0 ns | not yet run | | | routed sequencer | |
+| Routing and DRC violations after the stock flow | 0 | not yet run | | | routed sequencer | |
+| Transimpedance at 100 kHz, drawn core alone | 4.0 to 6.0 kOhm | 4.96 to 5.03 | 5.47 to 5.52 | 4.47 to 4.54 | extracted core alone | core |
+
+The self-test row first searches the trim code as the tester would, at 27 C. It chose 1000 at tt, 1011 at slow and 0101 at fast, so every corner keeps spare steps at both ends. The drawn core is 181 x 178 um, passes DRC with no error and matches its schematic in LVS (47 devices, 13 ports), with 1.08 pF of extracted wiring capacitance (core run).
+
+Each corner at its own temperature gave these further figures (curves run, extracted core, trim 1000):
+
+| Figure | tt, 27 C | slow, -20 C | fast, 85 C | Unit |
+|---|---|---|---|---|
+| Baseline (`out` at rest) | 0.692 | 0.642 | 0.749 | V |
+| Transimpedance at 100 kHz | 4.99 | 5.47 | 4.54 | kOhm |
+| Closed-loop -3 dB bandwidth | 4.42 | 3.65 | 5.33 | MHz |
+| Output noise, 1 kHz to 20 MHz | 0.411 | 0.373 | 0.453 | mV rms |
+| 100-cell burst peak | -0.295 | -0.267 | -0.320 | V |
+| Supply rejection at 1 kHz | 12.2 | 12.5 | 12.2 | dB |
+| Supply rejection at 100 kHz | 21.9 | 23.4 | 20.5 | dB |
+| Supply rejection at 1 MHz | 34.5 | 34.9 | 33.1 | dB |
+| Supply rejection at 10 MHz | 19.9 | 15.9 | 23.3 | dB |
+
+The specification has no supply-rejection row, so these figures gate nothing. The `psrr` bench is listed in `signoff/wadtia.toml` and is run only by `signoff sim` and `make curves`.
+
+## Curves
+
+Every curve is made by `make curves` (curves run, extracted core) unless it says otherwise. Each corner is at its own temperature.
+
+![Transimpedance against frequency](plots/transimpedance.png)
+
+The transimpedance is flat at its low-frequency value up to about 1.5 MHz, where it peaks by up to 2 % (slow), and falls through -3 dB between 3.65 and 5.33 MHz. The notch near 500 MHz and the peak near 1 GHz lie far above the signal band, and no row reads them.
+
+![Output noise density](plots/noise.png)
+
+Flicker noise dominates below about 100 kHz. The bump near 3 to 4 MHz is where the noise gain (1 + Cin/Cf, about 8) still holds just below the closed-loop corner. The shaded band is the one the noise row integrates. The runs did not split the noise by device.
+
+![100-cell burst at the three corners](plots/burst_corners.png)
+
+A burst of 100 fired cells at 2 us gives the same pulse integral over charge as the transimpedance at 100 kHz, within 0.1 %. The slow corner has the largest Rf but the lowest bandwidth, so its pulse is the widest and the least deep.
+
+![Wake-up from power-down](plots/wake_pd.png)
+
+While `pd` is high, `out` and VG (dashed) are parked at vdd. After the release at 1 us, `hold` stays high until the bias timer has run, then VG falls to its final value. The loop pulls `out` down, dips close to vss and settles within 5 mV 0.76 us (fast) to 1.20 us (slow) after the release.
+
+![Start-up from a supply ramp](plots/wake_ramp.png)
+
+The supply ramps from 0 V to its corner value over 1 us. The bias current (lower plot, the beta multiplier's diode) is within 10 % of final by 0.90 us at every corner. `out` follows vdd while parked and settles within 5 mV by 2.04 us at slow.
+
+![Supply rejection](plots/psrr.png)
+
+The ac source is on `vdd`, with the detector and the 2 pF load in place and the trim and logic pins on quiet sources. Below about 10 kHz the baseline follows VG, which moves by about 0.24 V per volt of supply. A hand run of the tt deck that printed the inner nodes showed the reference node of `wadtia_vgref` moving by 0.22 V/V, so the reference current that sets VG in its rppd resistor grows with vdd. The rejection rises above 10 kHz, which fits the VG filter's corner near 32 kHz, and falls again above 1 MHz with the loop gain. We have not traced those two slopes node by node. A slow 10 mV change of the supply moves the baseline by about 2.4 mV.
+
+![Untrimmed offset histogram](plots/offset_histogram.png)
+
+The untrimmed offset (`out` less VG) of the 20 fixed-seed mismatch samples of the `offset` bench at tt has a sigma of 3.48 mV about a mean of -4.48 mV. The trim does not correct it, because it sets Rf, not the offset.
+
+## Layout
+
+The core is drawn by `layout/wadtia_core.tcl` with the kit's generators. The PMOS row holds the pair halves in ABBA order in two n-wells, with the replica between the B halves and a dummy at each end. The NMOS row holds the second stage and the mirror, interdigitated in ABBA order. The trim branches, Rf, the Miller network and Cf form a row of their own. The picture is made by `make layout-plot`.
+
+![Core layout](plots/wadtia_core_layout.png)
+
+## Energy spectrum
+
+The energy spectrum comes from the Python model, which draws Poisson photoelectron counts and builds each pulse from the micro-cell recovery and the closed-loop poles. The model is not yet run, so the plot below is still to come.
+
+![Energy spectrum from the model](plots/spectrum.png)
