@@ -56,6 +56,13 @@ burst: all
 	signoff sim $(CONFIG) burst --corner tt
 	$(PY) -m wadtia.plot build/signoff/wadtia.sim.burst/spec/burst/tt/burst.raw doc/plots/burst_tt.png
 
+# Cs-137 line through the model; this runs the model bench at tt (extracted core) and
+# takes the parameters that it fitted from its own run folder
+.PHONY: spectrum
+spectrum: all
+	signoff sim $(CONFIG) model --corner tt --out build/signoff/spectrum
+	$(PY) -m wadtia.spectrum build/signoff/spectrum/spec/model/tt/model.json doc/plots/spectrum.png
+
 # transistor and passive corners crossed the other way, outside the locked run
 crossings: all
 	signoff run signoff/crossings.toml
