@@ -87,6 +87,7 @@ make test     # the tests
 | `make signoff` | `signoff run` on every configuration, as CI does (`.ci/run`) |
 | `make crossings` | `signoff run signoff/crossings.toml` alone |
 | `make selftest-nominal` | the self-test at slow and fast with the trim held at 1000; it ends in an error because slow misses the row untrimmed |
+| `make spectrum` | the model bench at tt, then a Cs-137 spectrum through the model into `doc/plots/spectrum.png` |
 
 While working on one block, run one bench at one corner, for example `signoff sim signoff/wadtia.toml loop --corner slow`.
 
@@ -112,6 +113,38 @@ While `hold` is high, `out`, `in` and VG are parked at vdd, the pair's gates at 
 | `nbias`, `pbias` | input | bias gate voltages |
 | `trim[3:0]` | input | Rf trim, 1000 is nominal; each step is about 3.4 % of conductance, and a higher code lowers Rf |
 | `hold` | input | park, active high |
+
+## Model
+
+`wadtia/model.py` is a pulse model of the channel, for records too long for CI such as spectra. It takes its parameters from block simulations at one corner, which the `model` bench (`python3 -m wadtia.modelbench`) runs and fits every time:
+
+| Parameter | Taken from |
+|---|---|
+| gain and closed-loop poles | five poles fitted to the transimpedance of `bench/ac.sp` (detector on the input) up to 50 MHz |
+| large-signal transfer | `bench/model_dc.sp`, output against a DC input current from -30 to 120 uA |
+| output noise density | `bench/noise.sp`, 500 Hz to 40 MHz |
+| wake-up time | `bench/wake.sp`, baseline within 5 mV after power-down release |
+
+A fired cell's 50 fC reaches the input in two parts. The share Cq / (Cd + Cq) (10 %) arrives at once, and the rest follows with the micro-cell recovery tau_slow = Rq (Cd + Cq) = 12 ns, with the detector values of `bench/sipm.spice`. The model passes this current through the fitted poles in closed form, maps the result through the DC transfer and adds Gaussian noise shaped by the output density, with fixed seeds. The bench then simulates the same 100-cell burst on the transistors (`bench/model_burst.sp`) and prints the model's peak error against it, which is the `model_agreement` row. The `inl` stretch row is the worst deviation of the model's pulse integrals (16 bursts up to a 0.4 V peak) from their least-squares line through zero, over the integral at full scale. Note that the large-signal transfer is static, so the nonlinearity leaves out anything that only a fast pulse shows. The integral of the 100-cell burst, model against transistors, bounds that at one size.
+
+The figures below were made on 2026-12-21 by `signoff sim signoff/wadtia.toml model --corner tt` and `--corner slow,fast -j 2`, with the core extracted. Each corner runs at its own temperature (27, -20 and 85 C).
+
+| Figure | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Model peak against transistors, 100-cell burst | at most 5 % | 0.25 % | 0.37 % | 0.23 % |
+| Pulse-integral nonlinearity up to 0.4 V (stretch) | at most 1 % | 0.025 % | 0.037 % | 0.023 % |
+| Model peak, 100-cell burst | | -0.2954 V | -0.2685 V | -0.3205 V |
+| Transistor peak, same burst | | -0.2946 V | -0.2674 V | -0.3197 V |
+| Model integral against transistors, same burst | | 0.048 % | 0.14 % | 0.025 % |
+| Cells for a 0.4 V peak | | 135.5 | 149.1 | 124.9 |
+| DC gain | | 4.988 kOhm | 5.471 kOhm | 4.540 kOhm |
+| Dominant pole pair | | 4.04 MHz, Q 0.75 | 3.26 MHz, Q 0.78 | 4.89 MHz, Q 0.73 |
+| Output noise, 1 kHz to 20 MHz | | 0.411 mV | 0.373 mV | 0.453 mV |
+| Wake-up time | | 0.99 us | 1.20 us | 0.76 us |
+
+`make spectrum` runs the bench at tt and sends a Cs-137 line through the model. The scintillator is CHC (Cs2HfCl6), with 3600 photons for a 662 keV gamma as given in "A Bulk Driven Transimpedance CMOS Amplifier for SiPM Based Detection", section 4.3, and a photon detection efficiency of 0.6 as in "Multimodal simulation of large area silicon photomultipliers for time resolution optimization", section 1. No cited reference gives the decay time of CHC, so 4.4 us is assumed, as are full light collection and the counting pattern (1000 events a second, 100 intervals of 100 ms after power-up). Each event's photoelectrons are drawn from a Poisson distribution, and the pulse integral is taken over 35 us from a baseline before the light. The line's FWHM comes out at 5.33 % of its position (made on 2026-12-21, extracted core at tt): 5.07 % from the statistics of 2160 photoelectrons and about 1.7 % from the output noise in the long integral. The model leaves out the Compton continuum, cross-talk, after-pulses and gain spread of the SiPM, saturation of its 2500 cells and pile-up.
+
+![Cs-137 line through the model at tt](doc/plots/spectrum.png)
 
 ## Repository
 

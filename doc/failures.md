@@ -77,3 +77,15 @@ At slow the burst's pulse integral over charge was 5.67, 6.08, 5.65 and 5.50 kOh
 ## hold timer stalled the DC operating point
 
 The first `hold` timer charged a 1 pF cap_cmim from vss with a mirrored current. Its DC solution has the timer at vdd and `hold` low, but gmin stepping starts with every high-impedance node near vss, where `hold` is high and every park is on, so the homotopy had to flip the whole channel midway. At slow and -20 C the operating point of the `ac`, `noise` and `loop` benches converged only through ngspice's transient fallback, and on the schematic the trim search stopped with "timestep too small". The timer now starts at vdd through a cap to vdd and is emptied by an nbias sink, so its DC state (at vss, `hold` low) is also where gmin stepping starts. The same decks then converge with no stepping at all, and the pulse, ramp, wake and pd rows stay met.
+
+## Model: DC transfer swept from zero only
+
+The model maps its small-signal pulse through the DC sweep of input current, which first ran from 0 to 120 uA. The 100-cell burst rings a few percent above the baseline after its peak (the dominant pair has a Q near 0.75), so the model asked for negative input currents and stopped with an out-of-range error. `bench/model_dc.sp` now sweeps from -30 uA.
+
+## Model: fitted real poles carried rounding in their imaginary part
+
+The pole fit takes the eigenvalues of a complex matrix, so real poles came back with imaginary parts of about 1e-7 of their size. The pole list kept only poles with a non-negative imaginary part, which dropped some real poles at random (fast corner, extracted core). The fit now snaps poles below 1e-6 of their size to the real axis and rebuilds exact conjugate pairs, and it fails if a complex pole has no partner.
+
+## Model fault: bias slips hardly moved bandwidth or noise
+
+The first planted fault for the model was to be a slip in the bias block that fails the bandwidth row. With the pbias sink at one nbias unit instead of two (xmo3 m=1) the bandwidth at slow fell only from 3.65 to 3.30 MHz, and with the pbias diode ten times wider (xmo1 w=40u) to 3.53 MHz, with noise at fast and 85 C at 0.457 mV, all met (extracted core, hand runs of `signoff sim` on patched copies). The closed loop's -3 dB point sits near the 4.5 MHz of Rf Cf and depends little on the OTA's current. The fault was moved to the hold timer's capacitor, which sets the wake-up time that the model takes from the wake bench.
