@@ -134,7 +134,7 @@ def test_fit_finds_known_poles_and_gain():
     assert np.real(-np.sum(residues / poles)) == pytest.approx(-5e3, rel=1e-6)
 
 
-def test_fit_of_the_bench_order_keeps_gain_and_step_response():
+def test_fit_at_the_bench_order_keeps_the_gain():
     f = np.logspace(3, 9, 301)
     poles, residues, error = model.fit_poles(f, three_poles(f, gain=-4.5e3), modelbench.ORDER, modelbench.FIT_MAX)
     assert error < 1e-3

@@ -142,6 +142,8 @@ The figures below were made on 2026-12-21 by `signoff sim signoff/wadtia.toml mo
 | Output noise, 1 kHz to 20 MHz | | 0.411 mV | 0.373 mV | 0.453 mV |
 | Wake-up time | | 0.99 us | 1.20 us | 0.76 us |
 
+With every block as its schematic (`--schematic`, same day) the peak error was 0.25, 0.36 and 0.23 % and the nonlinearity 0.025, 0.037 and 0.023 % at tt, slow and fast. One corner of the bench takes about 65 to 80 s of CPU, most of it in the wake and burst transients.
+
 `make spectrum` runs the bench at tt and sends a Cs-137 line through the model. The scintillator is CHC (Cs2HfCl6), with 3600 photons for a 662 keV gamma as given in "A Bulk Driven Transimpedance CMOS Amplifier for SiPM Based Detection", section 4.3, and a photon detection efficiency of 0.6 as in "Multimodal simulation of large area silicon photomultipliers for time resolution optimization", section 1. No cited reference gives the decay time of CHC, so 4.4 us is assumed, as are full light collection and the counting pattern (1000 events a second, 100 intervals of 100 ms after power-up). Each event's photoelectrons are drawn from a Poisson distribution, and the pulse integral is taken over 35 us from a baseline before the light. The line's FWHM comes out at 5.33 % of its position (made on 2026-12-21, extracted core at tt): 5.07 % from the statistics of 2160 photoelectrons and about 1.7 % from the output noise in the long integral. The model leaves out the Compton continuum, cross-talk, after-pulses and gain spread of the SiPM, saturation of its 2500 cells and pile-up.
 
 ![Cs-137 line through the model at tt](doc/plots/spectrum.png)
