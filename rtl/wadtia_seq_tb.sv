@@ -175,6 +175,17 @@ module wadtia_seq_tb;
         cycles(3);
         expect_pd_follows();
 
+        // A test synchroniser flop that powers up set, with test low and the
+        // clock stopped (R5): the raw test term of the select keeps pd free.
+        // The flop is forced because a zero-delay clear never leaves it set.
+        start_case("select flop set with test low");
+        stop_clock();
+        force dut.test_sync = 1'b1;
+        expect_pd_follows();
+        release dut.test_sync;
+        start_clock();
+        cycles(2);
+
         start_case("stopped clock with inj high");
         test = 1'b1;
         cycles(30);
