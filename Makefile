@@ -6,10 +6,11 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIG := signoff/wadtia.toml
 VVP := build/rtl/wadtia_seq.vvp
+COSIM := build/rtl/wadtia_seq_cosim.so
 
-.PHONY: all setup layout layout-plot test signoff burst crossings selftest-nominal clean
+.PHONY: all setup layout layout-plot test signoff burst crossings selftest-nominal flow clean
 
-all: setup $(VVP) layout
+all: setup $(VVP) $(COSIM) layout
 
 setup: $(VENV)/.done
 
@@ -21,6 +22,16 @@ $(VENV)/.done: requirements.txt
 $(VVP): rtl/wadtia_seq.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s wadtia_seq -o $@ $<
+
+# the sequencer for d_cosim, by ngspice's vlnggen script; it names the library
+# after a .v source, which we have none of, so it comes out as .so
+$(COSIM): rtl/wadtia_seq.sv rtl/wadtia_seq_cosim.sv
+	rm -rf build/rtl/verilator $@
+	mkdir -p build/rtl/verilator
+	cd build/rtl/verilator && ngspice vlnggen -- --top-module wadtia_seq_cosim \
+		$(abspath rtl/wadtia_seq.sv) $(abspath rtl/wadtia_seq_cosim.sv) > ../verilator.log 2>&1 || (tail -20 ../verilator.log; false)
+	test -s build/rtl/verilator/.so || (tail -20 build/rtl/verilator.log; false)
+	mv build/rtl/verilator/.so $@
 
 # the drawn core, from its Magic script
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -64,6 +75,10 @@ crossings: all
 # slow misses the self-test row when untrimmed, so this target ends in an error
 selftest-nominal: all
 	WADTIA_TRIM_HOLD=1000 signoff sim $(CONFIG) selftest --corner slow,fast -j 2 --out build/signoff/selftest_nominal
+
+# the sequencer through the stock OpenROAD flow into build/flow, with its slack and violations
+flow: setup
+	$(PY) -m wadtia.flow build/flow
 
 clean:
 	rm -rf build

@@ -7,7 +7,7 @@
 .param cells=0 tfire=1u
 .include bench/channel.inc
 xtop vdd 0 pd t3 t2 t1 t0 inj vtest in out out hold wadtia_top
-xseq vdd 0 clk rst_n pd_in test pd inj done wadtia_seq_spice
+xseq vdd 0 clk rst_n pd_in test hold pd inj done wadtia_seq_spice
 vdd vdd 0 {vdd}
 cdone done 0 20f
 
@@ -22,7 +22,7 @@ rtestmode testdrv test 1k
 
 .control
 save v(out) v(inj) v(pd) @r.xtop.xinject.xcinj.r1[i]
-tran 0.2n 12u
+tran 0.2n 13u
 write selftest.raw v(out) v(inj) v(pd) @r.xtop.xinject.xcinj.r1[i]
 .endc
 .end

@@ -223,3 +223,82 @@ def test_trim_wrong_tester_resistor_fails(tmp_path):
 def test_trim_missing_raw_fails(tmp_path):
     with pytest.raises(RawFileError):
         figures(post.trim(tmp_path))
+
+
+# self-test: eight injections in each of two decks
+
+SELFTEST_TAU = 10e-9
+SELFTEST_CHARGE = 0.6e-12
+
+
+def selftest_raws(folder, steady_errors, ramp_errors, ramp_pulses=8):
+    """ac.raw with a flat -5 kOhm response, and both self-test decks with pulses off by the given fractions."""
+    f = np.logspace(3, 9.5, 400)
+    write_raw(folder / "ac.raw", [("AC Analysis", {"frequency": f, "v(out)": np.full(f.size, -5e3 + 0j)})])
+
+    t = np.arange(0, 14e-6, 0.5e-9)
+    for stem, start, errors, count in (("selftest", 1.2e-6, steady_errors, 8),
+                                       ("selftest_ramp", 1.0e-6, ramp_errors, ramp_pulses)):
+        current = np.zeros_like(t)
+        out = np.full_like(t, 0.7)
+        inj = np.zeros_like(t)
+        for number in range(count):
+            edge = start + 2.6e-6 + number * 1e-6
+            after = np.clip(t - edge, 0, None)
+            shape = SELFTEST_CHARGE * after / SELFTEST_TAU ** 2 * np.exp(-after / SELFTEST_TAU)
+            current += shape
+            out -= 5e3 * (1 + errors[number]) * shape
+            inj[(t >= edge) & (t < edge + 500e-9)] = 1.2
+        vectors = {"time": t, "v(out)": out, "v(inj)": inj}
+        if stem == "selftest":
+            vectors["v(pd)"] = np.where((t > 10e-9) & (t < start), 1.2, 0.0)
+        else:
+            vectors["v(vdd)"] = np.clip(t / 1e-6, 0, 1) * 1.2
+        # the resistor's current runs from the input into the cap, against the injected charge
+        vectors[post.INJECTOR_CURRENT] = -current
+        write_raw(folder / f"{stem}.raw", [("Transient Analysis", vectors)])
+
+
+LOW = [0.01, -0.005, 0.002, 0.0, 0.004, -0.003, 0.001, 0.002]
+HIGH = [0.01, -0.03, 0.002, 0.0, 0.004, -0.003, 0.001, 0.02]
+
+
+@pytest.mark.parametrize("steady, ramp", [(LOW, HIGH), (HIGH, LOW)])
+def test_selftest_worst_over_both_decks(tmp_path, steady, ramp):
+    selftest_raws(tmp_path, steady, ramp)
+    result = figures(post.selftest(tmp_path))
+    assert result["steady_pulse_error_pct"] == pytest.approx(100 * max(map(abs, steady)), abs=0.02)
+    assert result["ramp_pulse_error_pct"] == pytest.approx(100 * max(map(abs, ramp)), abs=0.02)
+    assert result["pulse_error_pct"] == pytest.approx(3.0, abs=0.02)
+
+
+def test_selftest_peaks_and_charges(tmp_path):
+    selftest_raws(tmp_path, LOW, HIGH)
+    result = figures(post.selftest(tmp_path))
+
+    # q t / tau^2 e^(-t / tau) peaks at q / (e tau), 22.07 uA for 0.6 pC in 10 ns
+    top = SELFTEST_CHARGE / (np.e * SELFTEST_TAU)
+    for prefix, errors in (("steady", LOW), ("ramp", HIGH)):
+        for number in (1, 2, 8):
+            assert result[f"{prefix}_peak_{number}_mv"] == pytest.approx(-5e3 * top * (1 + errors[number - 1]) * 1e3,
+                                                                         rel=1e-3)
+            assert result[f"{prefix}_charge_{number}_pc"] == pytest.approx(0.6, rel=1e-3)
+
+
+def test_selftest_missing_ramp_deck_fails(tmp_path):
+    selftest_raws(tmp_path, LOW, LOW)
+    (tmp_path / "selftest_ramp.raw").unlink()
+    with pytest.raises(RawFileError):
+        figures(post.selftest(tmp_path))
+
+
+def test_selftest_ramp_deck_short_of_pulses_fails(tmp_path):
+    selftest_raws(tmp_path, LOW, LOW, ramp_pulses=7)
+    with pytest.raises(MeasureError, match="never crosses"):
+        figures(post.selftest(tmp_path))
+
+
+def test_selftest_unknown_entry_fails(tmp_path):
+    selftest_raws(tmp_path, LOW, LOW)
+    with pytest.raises(MeasureError, match="entry"):
+        post.selftest_start(post._plot(tmp_path, "selftest.raw"), "clock")

@@ -40,3 +40,48 @@ def test_run_without_signoff_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert selftest.main() == 1
     assert "not set" in capsys.readouterr().err
+
+
+def fake_root(tmp_path, cosim_text=None):
+    root = tmp_path / "root"
+    (root / "build" / "rtl").mkdir(parents=True)
+    (root / "bench").mkdir()
+    (root / selftest.DESIGN).write_bytes(b"library")
+    text = (selftest.ROOT / selftest.COSIM).read_text() if cosim_text is None else cosim_text
+    (root / selftest.COSIM).write_text(text)
+    folder = tmp_path / "run"
+    folder.mkdir()
+    return root, folder
+
+
+def test_link_design_names_the_library_in_the_folder(tmp_path, monkeypatch):
+    root, folder = fake_root(tmp_path)
+    monkeypatch.setattr(selftest, "ROOT", root)
+    selftest.link_design(folder)
+    assert (folder / "wadtia_seq_cosim.so").resolve() == (root / selftest.DESIGN).resolve()
+    cosim = (folder / "seq_cosim.spice").read_text()
+    assert 'd_cosim simulation="./wadtia_seq_cosim.so"' in cosim
+    assert "$ROOT" not in cosim
+
+
+def test_link_design_without_library_fails(tmp_path, monkeypatch):
+    root, folder = fake_root(tmp_path)
+    (root / selftest.DESIGN).unlink()
+    monkeypatch.setattr(selftest, "ROOT", root)
+    with pytest.raises(selftest.RunError, match="make"):
+        selftest.link_design(folder)
+
+
+def test_link_design_with_another_library_path_fails(tmp_path, monkeypatch):
+    root, folder = fake_root(tmp_path, '.model logic d_cosim simulation="$ROOT/build/rtl/other.so"\n')
+    monkeypatch.setattr(selftest, "ROOT", root)
+    with pytest.raises(selftest.RunError, match="does not name"):
+        selftest.link_design(folder)
+
+
+def test_ramp_deck_takes_the_code_and_the_local_cosim(tmp_path):
+    assert "bench/selftest_ramp.sp" in selftest.DECKS
+    selftest.write_deck(tmp_path, "bench/selftest_ramp.sp", "header.spice", "cells.spice", selftest.code_lines(11))
+    lines = (tmp_path / "selftest_ramp.sp").read_text().splitlines()
+    assert lines[lines.index(f".include {selftest.CHANNEL}") + 1] == ".param trim3=1 trim2=0 trim1=1 trim0=1"
+    assert ".include seq_cosim.spice" in lines

@@ -25,6 +25,9 @@ SELFTEST_PULSES = 8
 SELFTEST_RF = 5e3
 INJECTOR_CURRENT = "i(@r.xtop.xinject.xcinj.r1[i])"
 
+# the self-test decks' raw files, how each enters test mode, and the prefix of its figures
+SELFTEST_DECKS = (("selftest", "pd", "steady"), ("selftest_ramp", "supply", "ramp"))
+
 # trim search in bench/trim.sp: 16 codes in order, two tester levels each, through 100 kOhm
 TRIM_CODES = 16
 TRIM_TARGET = 5e3
@@ -132,17 +135,15 @@ def burst(folder):
     yield "peak_v", peak(t, out, base, -1)[0]
 
 
-def selftest_pulses(f, transfer, t, out, pd, inj, injected):
-    """Measured peak, injected charge and predicted peak of each injection after test-mode entry.
+def selftest_pulses(f, transfer, t, out, inj, injected, start):
+    """Measured peak, injected charge and predicted peak of the eight injections after start.
 
     `injected` is the current into the input. The prediction convolves it with the
     closed-loop transfer normalised to its low-frequency value and scales by 5 kOhm.
     """
     shaping = transfer / np.abs(transfer[0])
     level = (np.max(inj) + np.min(inj)) / 2
-
-    # entry is pd falling; the sequencer's outputs start at 0 for the first few ns
-    edge = crossing(t, pd, level, "fall", after=100e-9)
+    edge = start
     for number in range(SELFTEST_PULSES):
         edge = crossing(t, inj, level, "rise", after=edge + 1e-9)
         window = (t >= edge - 50e-9) & (t <= edge + 450e-9)
@@ -152,6 +153,20 @@ def selftest_pulses(f, transfer, t, out, pd, inj, injected):
         grid, response = linear_response(f, shaping, t[window], injected[window], 0.25e-9)
         predicted = SELFTEST_RF * peak(grid, response, 0, -1)[0]
         yield measured, charge, predicted
+
+
+def selftest_start(plot, entry):
+    """Time after which a self-test deck's injections are searched, by the deck's kind of entry."""
+    t = _real(plot, "time")
+    if entry == "pd":
+        # entry is pd falling; the sequencer's outputs start at 0 for the first few ns
+        pd = _real(plot, "v(pd)")
+        return crossing(t, pd, (np.max(pd) + np.min(pd)) / 2, "fall", after=100e-9)
+    if entry == "supply":
+        # test is high from the start, so the search begins once the supply is up
+        supply = _real(plot, "v(vdd)")
+        return crossing(t, supply, 0.99 * supply[-1], "rise")
+    raise MeasureError(f"unknown self-test entry {entry!r}")
 
 
 def trim_transimpedances(folder):
@@ -203,18 +218,22 @@ def trim(folder, held=None):
 
 def selftest(folder):
     ac_plot = _plot(folder, "ac.raw")
-    plot = _plot(folder, "selftest.raw")
-    t = _real(plot, "time")
-
-    # the cap's series resistor carries current from the input into the cap
-    injected = -_real(plot, INJECTOR_CURRENT)
-    pulses = list(selftest_pulses(_real(ac_plot, "frequency"), ac_plot["v(out)"], t, _real(plot, "v(out)"),
-                                  _real(plot, "v(pd)"), _real(plot, "v(inj)"), injected))
     errors = []
-    for number, (measured, charge, predicted) in enumerate(pulses, 1):
-        yield f"peak_{number}_mv", measured * 1e3
-        yield f"charge_{number}_pc", charge * 1e12
-        errors.append(abs(measured / predicted - 1) * 100)
+    for stem, entry, prefix in SELFTEST_DECKS:
+        plot = _plot(folder, f"{stem}.raw")
+        t = _real(plot, "time")
+
+        # the cap's series resistor carries current from the input into the cap
+        injected = -_real(plot, INJECTOR_CURRENT)
+        pulses = list(selftest_pulses(_real(ac_plot, "frequency"), ac_plot["v(out)"], t, _real(plot, "v(out)"),
+                                      _real(plot, "v(inj)"), injected, selftest_start(plot, entry)))
+        deck_errors = []
+        for number, (measured, charge, predicted) in enumerate(pulses, 1):
+            yield f"{prefix}_peak_{number}_mv", measured * 1e3
+            yield f"{prefix}_charge_{number}_pc", charge * 1e12
+            deck_errors.append(abs(measured / predicted - 1) * 100)
+        yield f"{prefix}_pulse_error_pct", worst(deck_errors, "max")[0]
+        errors += deck_errors
     yield "pulse_error_pct", worst(errors, "max")[0]
 
 

@@ -12,10 +12,10 @@ from wadtia.rawfile import RawFileError
 
 ROOT = Path(__file__).resolve().parents[1]
 TRIM_DECK = "bench/trim.sp"
-DECKS = ("bench/ac.sp", "bench/selftest.sp")
+DECKS = ("bench/ac.sp", "bench/selftest.sp", "bench/selftest_ramp.sp")
 CHANNEL = "bench/channel.inc"
 COSIM = "bench/seq_cosim.spice"
-DESIGN = "build/rtl/wadtia_seq.vvp"
+DESIGN = "build/rtl/wadtia_seq_cosim.so"
 
 # a tester holds this code instead of searching, for the records of the untrimmed miss
 HOLD = "WADTIA_TRIM_HOLD"
@@ -51,13 +51,16 @@ def link_design(folder):
         raise RunError(f"{design} is missing; run make first")
 
     # ngspice lowers the case of the d_cosim path and expands no variable, so the
-    # design is linked into the run folder and named there without a folder
+    # design is linked into the run folder and named there. The ./ keeps the
+    # loader from searching its library path instead.
     link = folder / design.name
     if link.is_symlink() or link.exists():
         link.unlink()
     link.symlink_to(design)
-    cosim = (ROOT / COSIM).read_text().replace(f"$ROOT/{DESIGN}", design.name)
-    (folder / Path(COSIM).name).write_text(cosim)
+    text = (ROOT / COSIM).read_text()
+    if f"$ROOT/{DESIGN}" not in text:
+        raise RunError(f"{COSIM} does not name $ROOT/{DESIGN}")
+    (folder / Path(COSIM).name).write_text(text.replace(f"$ROOT/{DESIGN}", f"./{design.name}"))
 
 
 def run(folder, deck):
