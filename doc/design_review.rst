@@ -38,7 +38,7 @@ Figures in the first table come from ``signoff sim signoff/wadtia.toml BENCH --c
      - With a synchronised ``test`` as the only select, a tester that stops the clock and then lowers ``test`` leaves ``pd`` low and the channel running.
      - high
      - The select is ``test`` and its synchronised copy together, and the sequencer's state is cleared asynchronously while ``test`` is low.
-     - Not covered by a committed test yet: the sequencer's self-checking bench and reset test are pending.
+     - ``logic_bench`` (``rtl/wadtia_seq_tb.sv``): the cases "stopped clock after done" and "stopped clock with inj high" stop the clock in test mode, lower ``test`` and check that ``pd`` follows ``pd_in``. ``logic_reset`` (``rtl/wadtia_seq_reset_tb.sv``) counts unknown outputs from power-up with and without a reset, and with ``test`` high at power-up. The case "select flop set with test low" forces the synchroniser flop high with ``test`` low, as at a power-up with a set flop, and fails without the raw ``test`` term of the select.
    * - R6
      - Parking VG at vdd turns the PMOS follower back on, about 40 uA at fast, against 2 uA.
      - high
@@ -127,8 +127,8 @@ The ``hold``, the release order, the parallel trim and the new configurations we
    * - R17
      - The sequencer counts its 25 cycles from its own release of ``pd``, so a ``test`` asserted through a slow supply ramp fires while ``hold`` still parks the output.
      - medium
-     - ``hold`` is a port of ``wadtia_top``. The sequencer's two-flop synchroniser on ``ready`` (the inverse of ``hold``) comes with the sequencer's bench, which is not built yet.
-     - Not covered yet: the sequencer's case with ``test`` asserted before the supply is up is listed in ``signoff/pending``.
+     - ``hold`` is a port of ``wadtia_top``. It reaches the sequencer through a kit inverter as ``ready``, which passes a two-flop synchroniser, and the 25-cycle count starts once the synchronised ``ready`` is high. A low ``ready`` sends the sequence back to its start.
+     - ``logic_bench``: the case "test before the supply" holds ``ready`` low for 60 cycles in test mode and checks that no injection comes and that the first follows ``ready`` by 26 to 27 cycles. The ``selftest`` row also judges ``bench/selftest_ramp.sp``, with ``test`` high through a 1 us supply ramp.
    * - R18
      - With three bits, mid-scale left about +10 % of conductance for a slow corner that needs about +10 % at 27 C, so the spare step was at the wrong end.
      - low

@@ -13,8 +13,8 @@ export SDC_FILE      = $(WADTIA_FLOW)/constraint.sdc
 export WADTIA_SDC = $(WADTIA_FLOW)/constraint.sdc
 
 # Floorplan
-# The core is sized to hold one TopMetal1 stripe of the platform's grid; a
-# smaller core leaves the followpins without a connection.
+# The core is 60 um square so that it holds a TopMetal1 stripe of the
+# platform's grid (75.6 um pitch, 13.6 um offset) for the followpins.
 export DIE_AREA  = 0 0 100 100
 export CORE_AREA = 20 20 80 80
 export PLACE_DENSITY = 0.5
@@ -37,5 +37,5 @@ export POST_CTS_TCL = $(WADTIA_FLOW)/post_cts.tcl
 export MAKE_TRACKS   = $(WADTIA_FLOW)/make_tracks.tcl
 export FASTROUTE_TCL = $(WADTIA_FLOW)/fastroute.tcl
 
-# Filler only; decap cells placed after routing break the rules
+# Filler cells only, because decap cells placed as fill after routing are not clean
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

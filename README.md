@@ -18,7 +18,7 @@ The amplifier is a two-stage Miller OTA whose input pair is sg13_lv PMOS driven 
 ```
 ## Results
 
-The table gives each row at the three locked corners, once with every block as its schematic and once with the core as drawn and extracted (capacitance only) and the other blocks as schematics. Slow is ss, 1.08 V, wcs passives; fast is ff, 1.32 V, bcs passives. Rows judged at -20 and 85 C give the value nearer the limit, or the span where the row has two limits. The schematic figures were made on 2026-12-21 by `signoff sim signoff/wadtia.toml BENCH --schematic`, one run a bench. The extracted-core figures were made the same day by `signoff run signoff/wadtia.toml`, which writes them to `build/signoff/wadtia/spec/values.csv`. Every bench but `selftest` runs with the trim at its nominal code 1000.
+The table gives each row at the three locked corners, once with every block as its schematic and once with the core as drawn and extracted (capacitance only) and the other blocks as schematics. Slow is ss, 1.08 V, wcs passives; fast is ff, 1.32 V, bcs passives. Rows judged at -20 and 85 C give the value nearer the limit, or the span where the row has two limits. The schematic figures were made on 2026-12-21 by `signoff sim signoff/wadtia.toml BENCH --schematic`, one run a bench. The extracted-core figures were made the same day by `signoff run signoff/wadtia.toml`, which writes them to `build/signoff/wadtia/spec/values.csv`. Every bench but `selftest` runs with the trim at its nominal code 1000. The `selftest` figures of both columns come from `signoff sim signoff/wadtia.toml selftest` runs of the same day with the sequencer in Verilator and both self-test decks (about 10 minutes a corner with the extracted core).
 
 | Row | Limit | Schematic tt | slow | fast | Extracted core tt | slow | fast | Bench |
 |---|---|---|---|---|---|---|---|---|
@@ -33,11 +33,11 @@ The table gives each row at the three locked corners, once with every block as i
 | Supply current in power-down, 85 C | at most 2 uA | 0.463 | 0.133 | 1.46 | 0.462 | 0.133 | 1.46 | `pd` |
 | Active power | at most 1.5 mW | 1.34 |  |  | 1.34 |  |  | `power` |
 | 100-cell burst, integral over charge | 4.0 to 6.0 kOhm | 4.96 to 5.04 | 5.48 to 5.52 | 4.47 to 4.54 | 4.96 to 5.04 | 5.48 to 5.53 | 4.47 to 4.54 | `burst` |
-| Self-test, worst of eight pulses (trimmed) | at most 10 % | 1.88 | 1.31 | 4.38 | 1.88 | 1.27 | 4.49 | `selftest` |
+| Self-test, worst of eight pulses in either deck (trimmed) | at most 10 % | 2.02 | 1.43 | 4.38 | 2.02 | 1.39 | 4.49 | `selftest` |
 | Untrimmed offset sigma, 20 samples (stretch) | at most 5 mV | 3.62 |  |  | 3.48 |  |  | `offset` |
 | Forward bias under mismatch, 10 samples | at most 0.25 V | 0.0139 |  |  | 0.0189 |  |  | `offset` |
 
-The self-test first searches the trim code as a production tester would, at 27 C with a calibrated current through 100 kOhm, and then runs test mode at the corner's own temperature. It chose code 1000 at tt, 1011 at slow and 0101 at fast (extracted core), so every corner keeps spare steps at both ends. Held at code 1000 instead (`make selftest-nominal`, extracted core, 2026-12-21), the self-test misses at slow with 10.30 % and gives 7.33 % at fast, which is the miss that the trim removes.
+The self-test first searches the trim code as a production tester would, at 27 C with a calibrated current through 100 kOhm, and then runs test mode at the corner's own temperature twice, once entered with the supply up (`bench/selftest.sp`) and once with `test` high through a 1 us supply ramp from 0 V (`bench/selftest_ramp.sp`). The row takes the worst pulse of both. It chose code 1000 at tt, 1011 at slow and 0101 at fast (extracted core), so every corner keeps spare steps at both ends. Held at code 1000 instead (`make selftest-nominal`, extracted core, 2026-12-21), the self-test misses at slow with 10.30 % and gives 7.33 % at fast, which is the miss that the trim removes.
 
 The crossings that the locked corners pair the other way are rows of `signoff/crossings.toml`, with the specification's limits and the drawn core. Its run of 2026-12-21 gave:
 
@@ -49,7 +49,7 @@ The crossings that the locked corners pair the other way are rows of `signoff/cr
 
 The loop keeps 70.3 degrees at the locked slow corner, against the design target of 60 that holds the slow-bcs crossing above 50. `signoff/wadtia_core.toml` holds the drawn core alone: zero DRC errors, an LVS match, and 4.47 to 5.52 kOhm of transimpedance at 100 kHz over the three corners at -20 and 85 C.
 
-A 100-cell burst (5 pC) gives a -0.295 V pulse at tt with the extracted core (plot below, made on 2026-12-21 by `make burst`, which runs `signoff sim signoff/wadtia.toml burst --corner tt`). The model rows, the sequencer's own bench and its OpenROAD flow, two of the four planted faults and the datasheet are not built yet. They are listed in `signoff/pending`, which CI prints.
+A 100-cell burst (5 pC) gives a -0.295 V pulse at tt with the extracted core (plot below, made on 2026-12-21 by `make burst`, which runs `signoff sim signoff/wadtia.toml burst --corner tt`). The model rows, one of the four planted faults and the datasheet are not built yet. They are listed in `signoff/pending`, which CI prints.
 
 ![100-cell burst at the typical corner](doc/plots/burst_tt.png)
 
@@ -67,9 +67,9 @@ The project needs the `signoff` command installed on the machine (`signoff help`
 | `signoff/wadtia_core.toml` | analog | the drawn core alone: DRC, LVS and its transimpedance on the extracted netlist, with the locked limits in `signoff/wadtia_core.limits.toml` |
 | `signoff/crossings.toml` | models | the project's own rows at the crossings of transistor and passive corners, with the specification's limits, and the 60 degree phase-margin target at slow |
 
-Today `signoff run signoff/wadtia.toml` ends in SIGNOFF OPEN, because the rows and parts in `signoff/pending` are still open. The other two end in SIGNOFF PASS. Each configuration carries planted faults (`tests/faults/`), patches that signoff applies to a copy of the project and that a check must catch: a VG reference without its `vref` park (caught by the power-down current row) and a layout with one n-well over the whole input pair (caught by LVS).
+Today `signoff run signoff/wadtia.toml` ends in SIGNOFF OPEN, because the rows and parts in `signoff/pending` are still open. The other two end in SIGNOFF PASS. Each configuration carries planted faults (`tests/faults/`), patches that signoff applies to a copy of the project and that a check must catch: a VG reference without its `vref` park (caught by the power-down current row), a layout with one n-well over the whole input pair (caught by LVS) and a sequencer whose `ready` passes only one flop (caught by the sequencer's bench).
 
-It also needs ngspice 45 with XSPICE, Icarus Verilog (for the sequencer under d_cosim), Magic, Netgen and KLayout (for the layout and its checks) and the IHP SG13G2 PDK in `$PDK_ROOT`. Python packages (numpy, scipy, matplotlib, pytest) are installed into `build/venv` by the Makefile.
+It also needs ngspice 45 with XSPICE, Icarus Verilog (for the sequencer's testbenches), Verilator (for the sequencer under d_cosim), Yosys, OpenROAD and the OpenROAD flow scripts in `$FLOW_HOME` (for the sequencer's flow), Magic, Netgen and KLayout (for the layout and its checks) and the IHP SG13G2 PDK in `$PDK_ROOT`. Python packages (numpy, scipy, matplotlib, pytest) are installed into `build/venv` by the Makefile.
 
 ## Use
 
@@ -86,6 +86,7 @@ make test     # the tests
 | `make layout-plot` | `doc/plots/wadtia_core_layout.png` |
 | `make signoff` | `signoff run` on every configuration, as CI does (`.ci/run`) |
 | `make crossings` | `signoff run signoff/crossings.toml` alone |
+| `make flow` | the sequencer through the OpenROAD flow into `build/flow`, with its slack and violations |
 | `make selftest-nominal` | the self-test at slow and fast with the trim held at 1000; it ends in an error because slow misses the row untrimmed |
 
 While working on one block, run one bench at one corner, for example `signoff sim signoff/wadtia.toml loop --corner slow`.
@@ -113,14 +114,36 @@ While `hold` is high, `out`, `in` and VG are parked at vdd, the pair's gates at 
 | `trim[3:0]` | input | Rf trim, 1000 is nominal; each step is about 3.4 % of conductance, and a higher code lowers Rf |
 | `hold` | input | park, active high |
 
+## Sequencer
+
+`wadtia_seq` runs test mode from the tester's 10 MHz clock. With `test` low, `pd` follows `pd_in` without the clock and every register is held clear. Once `test` has passed its two-flop synchroniser, the sequencer releases `pd` and waits for `ready`, which is `hold` inverted by a kit inverter and passed through a second two-flop synchroniser. It then counts 25 cycles and fires eight injections 1 us apart, each 500 ns high, and sets `done` with the last falling edge. The first injection comes 26 to 27 clock periods after `ready` rises. Whenever the synchronised `ready` is low the sequence goes back to its start, so a `test` asserted before the supply is up still waits for a settled baseline, and a drop of `ready` repeats the whole run.
+
+| Port | Direction | Function |
+|---|---|---|
+| `clk` | input | tester clock, 10 MHz |
+| `rst_n` | input | reset, active low, asynchronous |
+| `pd_in` | input | power-down request outside test mode |
+| `test` | input | test mode, asynchronous |
+| `ready` | input | analog side ready (`hold` inverted), asynchronous |
+| `pd` | output | power-down of the channel |
+| `inj` | output | injection pulse |
+| `done` | output | set after the eighth pulse, cleared when `test` falls |
+
+The `logic` bench (`python3 -m wadtia.logic`) runs two Icarus testbenches. `rtl/wadtia_seq_tb.sv` compares the sequencer every half cycle with the behavioural model in `rtl/wadtia_seq_model.sv` through a normal run, the clock stopped in test mode before `test` falls, a synchroniser flop set with `test` low, `test` asserted with `ready` low (a supply that is not up), `test` during reset, `test` dropped during the injections, drops and glitches of `ready`, and 20,000 cycles of seeded random inputs and clock stops. `rtl/wadtia_seq_reset_tb.sv` counts unknown outputs from power-up through a test run for three parts: one reset, one with `test` low and no reset, and one with `test` high and no reset while `ready` is low. Its run of 2026-12-21 (`signoff sim signoff/wadtia.toml logic`) gave 0 failures in 43,646 checks and 0 unknown outputs.
+
+In ngspice the self-test runs the sequencer through Verilator in d_cosim. `rtl/wadtia_seq_cosim.sv` gives it one input vector and one output vector, because `vlnggen` orders the ports its own way, and `make all` builds `build/rtl/wadtia_seq_cosim.so`.
+
+The `flow` bench (`python3 -m wadtia.flow`, or `make flow`) takes the sequencer through the stock OpenROAD flow on sg13g2_stdcell with `flow/run.sh` and `flow/config.mk`, repairing at the slow and fast Liberty corners together, and then times the routed result in OpenROAD with parasitics extracted again and a 5 % derate (`flow/report.tcl`). Its run of 2026-12-21 took 49 s and gave 14 flip-flops in 1,276 um2 of cells after synthesis, a worst setup slack of 58.2 ns (slow), a worst hold slack of 0.117 ns (fast), and no routing DRC or antenna violations.
+
 ## Repository
 
 | Folder | Holds |
 |---|---|
 | `ip/` | one SPICE subcircuit a block, and `wadtia_top` |
-| `rtl/` | the sequencer |
+| `rtl/` | the sequencer, its d_cosim wrapper, its model and its testbenches |
 | `bench/` | ngspice decks, one a bench, the `sipm` detector model and the d_cosim wrapper |
 | `layout/` | the Magic Tcl script that draws the core |
+| `flow/` | the OpenROAD flow configuration, constraints and report script of the sequencer |
 | `wadtia/` | Python: raw-file reader, measurements, bench post-processing, self-test command with the trim search, plots |
 | `signoff/` | the configurations, the limits copies and `pending` |
 | `doc/` | design review, failures, plots |

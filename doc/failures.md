@@ -77,3 +77,11 @@ At slow the burst's pulse integral over charge was 5.67, 6.08, 5.65 and 5.50 kOh
 ## hold timer stalled the DC operating point
 
 The first `hold` timer charged a 1 pF cap_cmim from vss with a mirrored current. Its DC solution has the timer at vdd and `hold` low, but gmin stepping starts with every high-impedance node near vss, where `hold` is high and every park is on, so the homotopy had to flip the whole channel midway. At slow and -20 C the operating point of the `ac`, `noise` and `loop` benches converged only through ngspice's transient fallback, and on the schematic the trim search stopped with "timestep too small". The timer now starts at vdd through a cap to vdd and is emptied by an nbias sink, so its DC state (at vss, `hold` low) is also where gmin stepping starts. The same decks then converge with no stepping at all, and the pulse, ramp, wake and pd rows stay met.
+
+## Sequencer unknown after a power-up in test mode
+
+The reset testbench powers up one sequencer with `test` high, no reset and `ready` low, as a tester that holds `test` through a supply ramp would. With the sequence registers cleared only by `rst_n` and `test`, their clock enable read the unknown `done`, so Icarus kept `inj` and `done` unknown for the whole run and the part never reached done. The sequence registers are now also cleared at every clock edge while the synchronised `ready` is low, which a supply ramp always gives because `hold` is high until the bias is up.
+
+## Raw test term of the select not seen in logic simulation
+
+A trial that dropped the raw `test` from the select (R5) passed the first self-checking bench. In zero-delay simulation the asynchronous clear of the synchroniser takes `test_sync` low in the same instant as `test`, so `pd` follows `pd_in` either way. The bench now forces `test_sync` high with `test` low and the clock stopped, which stands for the power-up with a set flop of R5, and the same trial then fails there.
