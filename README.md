@@ -37,7 +37,7 @@ The table gives each row at the three locked corners, once with every block as i
 | Untrimmed offset sigma, 20 samples (stretch) | at most 5 mV | 3.62 |  |  | 3.48 |  |  | `offset` |
 | Forward bias under mismatch, 10 samples | at most 0.25 V | 0.0139 |  |  | 0.0189 |  |  | `offset` |
 
-The self-test first searches the trim code as a production tester would, at 27 C with a calibrated current through 100 kOhm, and then runs test mode at the corner's own temperature twice, once entered with the supply up (`bench/selftest.sp`) and once with `test` high through a 1 us supply ramp from 0 V (`bench/selftest_ramp.sp`). The row takes the worst pulse of both. It chose code 1000 at tt, 1011 at slow and 0101 at fast (extracted core), so every corner keeps spare steps at both ends. Held at code 1000 instead (`make selftest-nominal`, extracted core, 2026-12-21), the self-test misses at slow with 10.30 % and gives 7.33 % at fast, which is the miss that the trim removes.
+The self-test first searches the trim code as a production tester would, at 27 C with a calibrated current through 100 kOhm, and then runs test mode at the corner's own temperature twice, once entered with the supply up (`bench/selftest.sp`) and once with `test` high through a 1 us supply ramp from 0 V (`bench/selftest_ramp.sp`). The row takes the worst pulse of both. It chose code 1000 at tt, 1011 at slow and 0101 at fast (extracted core), so every corner keeps spare steps at both ends. Held at code 1000 instead (`make selftest-nominal`, extracted core, 2026-12-21), the self-test misses at slow with 10.31 % and gives 7.35 % at fast, which is the miss that the trim removes.
 
 The crossings that the locked corners pair the other way are rows of `signoff/crossings.toml`, with the specification's limits and the drawn core. Its run of 2026-12-21 gave:
 
