@@ -89,3 +89,11 @@ The pole fit takes the eigenvalues of a complex matrix, so real poles came back 
 ## Model fault: bias slips hardly moved bandwidth or noise
 
 The first planted fault for the model was to be a slip in the bias block that fails the bandwidth row. With the pbias sink at one nbias unit instead of two (xmo3 m=1) the bandwidth at slow fell only from 3.65 to 3.30 MHz, and with the pbias diode ten times wider (xmo1 w=40u) to 3.53 MHz, with noise at fast and 85 C at 0.457 mV, all met (extracted core, hand runs of `signoff sim` on patched copies). The closed loop's -3 dB point sits near the 4.5 MHz of Rf Cf and depends little on the OTA's current. The fault was moved to the hold timer's capacitor, which sets the wake-up time that the model takes from the wake bench.
+
+## Sequencer unknown after a power-up in test mode
+
+The reset testbench powers up one sequencer with `test` high, no reset and `ready` low, as a tester that holds `test` through a supply ramp would. With the sequence registers cleared only by `rst_n` and `test`, their clock enable read the unknown `done`, so Icarus kept `inj` and `done` unknown for the whole run and the part never reached done. The sequence registers are now also cleared at every clock edge while the synchronised `ready` is low, which a supply ramp always gives because `hold` is high until the bias is up.
+
+## Raw test term of the select not seen in logic simulation
+
+A trial that dropped the raw `test` from the select (R5) passed the first self-checking bench. In zero-delay simulation the asynchronous clear of the synchroniser takes `test_sync` low in the same instant as `test`, so `pd` follows `pd_in` either way. The bench now forces `test_sync` high with `test` low and the clock stopped, which stands for the power-up with a set flop of R5, and the same trial then fails there.
