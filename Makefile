@@ -5,12 +5,11 @@ PY := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIG := signoff/wadtia.toml
-VVP := build/rtl/wadtia_seq.vvp
 COSIM := build/rtl/wadtia_seq_cosim.so
 
 .PHONY: all setup layout layout-plot test signoff burst crossings selftest-nominal curves flow clean
 
-all: setup $(VVP) $(COSIM) layout
+all: setup $(COSIM) layout
 
 setup: $(VENV)/.done
 
@@ -18,10 +17,6 @@ $(VENV)/.done: requirements.txt
 	$(PYTHON_SYSTEM) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
-
-$(VVP): rtl/wadtia_seq.sv
-	mkdir -p $(dir $@)
-	iverilog -g2012 -s wadtia_seq -o $@ $<
 
 # the sequencer for d_cosim, by ngspice's vlnggen script; it names the library
 # after a .v source, which we have none of, so it comes out as .so

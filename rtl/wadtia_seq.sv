@@ -6,8 +6,9 @@
 // come again. With test low, pd follows pd_in without the clock and every
 // register is held clear, so leaving test mode takes effect at once.
 
-// The timescale must stay, because Icarus inside ngspice's d_cosim advances in
-// units of the time precision and does not run at all with the default 1 s.
+// The timescale must stay, because a design in ngspice's d_cosim advances in
+// units of its time precision, and Icarus there does not run at all with the
+// default 1 s.
 `timescale 1ns / 1ps
 
 module wadtia_seq (
