@@ -164,3 +164,23 @@ A second review read the plan and the specification without simulating. Its thre
      - high
      - As R12.
      - ``signoff/wadtia.toml`` and ``signoff/wadtia_core.toml``.
+
+Findings of the datasheet runs
+------------------------------
+
+The curves of the datasheet were run on the extracted core at the three corners. One of them shows a weakness that no row of the specification reads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - The baseline follows the supply by about 0.24 V/V below 10 kHz (12.2 dB of rejection at tt, 12.5 dB at slow, 12.2 dB at fast), so a slow 10 mV step of vdd moves it by about 2.4 mV. Hand DC sweeps of ``wadtia_bias`` alone at tt put the cause in the beta multiplier. Its current rises by about 48 %/V with vdd, because the drain of the 8-times device and the mirror output that feeds the diode both follow vdd. With every loop device at L = 8 um the rise was still 19 %/V.
+     - low
+     - None in this revision. No row binds supply rejection, and the baseline's slow drift is removed by the pulse integral's own baseline. The fix is a cascoded loop, whose headroom at 1.08 V and start-up need their own review.
+     - The ``psrr`` bench (figures, no row) and its curve in the datasheet.

@@ -20,7 +20,7 @@ The amplifier is a two-stage Miller OTA whose input pair is sg13_lv PMOS driven 
 
 The datasheet (`doc/datasheet.md`) gives the pins, operating conditions, every row with its source and run, and the curves.
 
-The table gives each row at the three locked corners, once with every block as its schematic and once with the core as drawn and extracted (capacitance only) and the other blocks as schematics. Slow is ss, 1.08 V, wcs passives; fast is ff, 1.32 V, bcs passives. Rows judged at -20 and 85 C give the value nearer the limit, or the span where the row has two limits. The schematic figures were made on 2026-12-21 by `signoff sim signoff/wadtia.toml BENCH --schematic`, one run a bench. The extracted-core figures were made the same day by `signoff run signoff/wadtia.toml`, which writes them to `build/signoff/wadtia/spec/values.csv`. Every bench but `selftest` runs with the trim at its nominal code 1000. The `selftest` figures of both columns come from `signoff sim signoff/wadtia.toml selftest` runs of the same day with the sequencer in Verilator and both self-test decks (about 10 minutes a corner with the extracted core).
+The table gives each row at the three locked corners, once with every block as its schematic and once with the core as drawn and extracted (capacitance only) and the other blocks as schematics. Slow is ss, 1.08 V, wcs passives; fast is ff, 1.32 V, bcs passives. Rows judged at -20 and 85 C give the value nearer the limit, or the span where the row has two limits. The schematic figures were made on 2026-12-21 by `signoff sim signoff/wadtia.toml BENCH --schematic`, one run a bench. The extracted-core figures were made the same day by `signoff run signoff/wadtia.toml` inside `.ci/run`, on a clean clone of main at 3aa4294, which writes them to `build/signoff/wadtia/spec/values.csv`. Every bench but `selftest` runs with the trim at its nominal code 1000. The schematic `selftest` figures come from `signoff sim signoff/wadtia.toml selftest --schematic` runs of the same day with the sequencer in Verilator and both self-test decks. The model rows compare the model, fitted at each corner, with the transistors of the same run.
 
 | Row | Limit | Schematic tt | slow | fast | Extracted core tt | slow | fast | Bench |
 |---|---|---|---|---|---|---|---|---|
@@ -38,6 +38,13 @@ The table gives each row at the three locked corners, once with every block as i
 | Self-test, worst of eight pulses in either deck (trimmed) | at most 10 % | 2.02 | 1.43 | 4.38 | 2.02 | 1.39 | 4.49 | `selftest` |
 | Untrimmed offset sigma, 20 samples (stretch) | at most 5 mV | 3.62 |  |  | 3.48 |  |  | `offset` |
 | Forward bias under mismatch, 10 samples | at most 0.25 V | 0.0139 |  |  | 0.0189 |  |  | `offset` |
+| Model peak against transistors, 100-cell burst | at most 5 % | 0.248 | 0.361 | 0.233 | 0.249 | 0.375 | 0.229 | `model` |
+| Pulse-integral nonlinearity up to 0.4 V, model (stretch) | at most 1 % | 0.025 | 0.037 | 0.023 | 0.025 | 0.037 | 0.023 | `model` |
+| Sequencer bench failures, Icarus | 0 |  |  |  | 0 |  |  | `logic` |
+| Sequencer outputs unknown after reset, Icarus | 0 |  |  |  | 0 |  |  | `logic` |
+| Worst setup slack, slow and fast Liberty, 5 % derate | at least 0 ns |  |  |  | 58.2 |  |  | `flow` |
+| Worst hold slack, slow and fast Liberty, 5 % derate | at least 0 ns |  |  |  | 0.117 |  |  | `flow` |
+| Routing and DRC violations after the flow | 0 |  |  |  | 0 |  |  | `flow` |
 
 The self-test first searches the trim code as a production tester would, at 27 C with a calibrated current through 100 kOhm, and then runs test mode at the corner's own temperature twice, once entered with the supply up (`bench/selftest.sp`) and once with `test` high through a 1 us supply ramp from 0 V (`bench/selftest_ramp.sp`). The row takes the worst pulse of both. It chose code 1000 at tt, 1011 at slow and 0101 at fast (extracted core), so every corner keeps spare steps at both ends. Held at code 1000 instead (`make selftest-nominal`, extracted core, 2026-12-21), the self-test misses at slow with 10.31 % and gives 7.35 % at fast, which is the miss that the trim removes.
 
@@ -69,7 +76,7 @@ The project needs the `signoff` command installed on the machine (`signoff help`
 | `signoff/wadtia_core.toml` | analog | the drawn core alone: DRC, LVS and its transimpedance on the extracted netlist, with the locked limits in `signoff/wadtia_core.limits.toml` |
 | `signoff/crossings.toml` | models | the project's own rows at the crossings of transistor and passive corners, with the specification's limits, and the 60 degree phase-margin target at slow |
 
-Today `signoff run signoff/wadtia.toml` ends in SIGNOFF OPEN, because the rows and parts in `signoff/pending` are still open. The other two end in SIGNOFF PASS. Each configuration carries planted faults (`tests/faults/`), patches that signoff applies to a copy of the project and that a check must catch: a VG reference without its `vref` park (caught by the power-down current row), a layout with one n-well over the whole input pair (caught by LVS) and a sequencer whose `ready` passes only one flop (caught by the sequencer's bench).
+In the CI run of 3aa4294 all three configurations ended in SIGNOFF PASS, and `signoff/pending` holds no row. The sequencer's rows judge RTL and a routed netlist, so they have figures only in the column of the sign-off run. Note that signoff's own table (`build/signoff/wadtia/spec/table.md`) marks every row "met on the schematic", although the core in that run is the netlist that Magic extracted from the layout (`build/signoff/wadtia/netlists/wadtia_core.spice`), and the run's notes name only the other three blocks as schematic. Each configuration carries planted faults (`tests/faults/`), patches that signoff applies to a copy of the project and that a check must catch: a VG reference without its `vref` park (caught by the power-down current row), a hold timer capacitor typed 62 um square instead of 26 um, which moves the model's wake-up time from 0.99 to 2.76 us at tt (caught by the wake-up row), a layout with one n-well over the whole input pair (caught by LVS) and a sequencer whose `ready` passes only one flop (caught by the sequencer's bench).
 
 It also needs ngspice 45 with XSPICE, Icarus Verilog (for the sequencer's testbenches), Verilator (for the sequencer under d_cosim), Yosys, OpenROAD and the OpenROAD flow scripts in `$FLOW_HOME` (for the sequencer's flow), Magic, Netgen and KLayout (for the layout and its checks) and the IHP SG13G2 PDK in `$PDK_ROOT`. Python packages (numpy, scipy, matplotlib, pytest) are installed into `build/venv` by the Makefile.
 
@@ -90,6 +97,7 @@ make test     # the tests
 | `make crossings` | `signoff run signoff/crossings.toml` alone |
 | `make flow` | the sequencer through the OpenROAD flow into `build/flow`, with its slack and violations |
 | `make selftest-nominal` | the self-test at slow and fast with the trim held at 1000; it ends in an error because slow misses the row untrimmed |
+| `make curves` | the datasheet's curves at tt, slow and fast (extracted core) into `doc/plots/`, about 5 minutes on 2 cores |
 | `make spectrum` | the model bench at tt, then a Cs-137 spectrum through the model into `doc/plots/spectrum.png` |
 
 While working on one block, run one bench at one corner, for example `signoff sim signoff/wadtia.toml loop --corner slow`.
@@ -181,9 +189,9 @@ The `flow` bench (`python3 -m wadtia.flow`, or `make flow`) takes the sequencer 
 | `bench/` | ngspice decks, one a bench, the `sipm` detector model and the d_cosim wrapper |
 | `layout/` | the Magic Tcl script that draws the core |
 | `flow/` | the OpenROAD flow configuration, constraints and report script of the sequencer |
-| `wadtia/` | Python: raw-file reader, measurements, bench post-processing, self-test command with the trim search, plots |
+| `wadtia/` | Python: raw-file reader, measurements, bench post-processing, the model and its bench, the self-test, logic and flow commands, plots |
 | `signoff/` | the configurations, the limits copies and `pending` |
-| `doc/` | design review, failures, plots |
+| `doc/` | datasheet, design review, failures, plots |
 | `tests/` | pytest tests, `cases/` and `faults/` |
 
 The design review of the plan is in `doc/design_review.rst`, and the design failures met on the way, with their fixes, are in `doc/failures.md`.

@@ -57,7 +57,7 @@ The sequencer (`wadtia_seq`) sits between the tester pins and the channel:
 | `inj` | output | injection strobe to the channel |
 | `done` | output | high after the eighth injection |
 
-In test mode the sequencer releases `pd`, waits 25 clock cycles (2.5 us) for the baseline and fires eight injections 1 us apart, each holding `inj` high for 500 ns. With `vtest` at 0.6 V each injection gives a pulse of about -37 mV at tt (sign-off run below, extracted core). Leaving test mode takes effect at once, so a tester that stops the clock first still gets power-down back. The RTL does not take `ready` yet. It is listed in `signoff/pending` as `ready-sync`, and until then the count starts at the sequencer's own release of `pd`.
+In test mode the sequencer releases `pd`, waits for `ready`, counts 25 clock cycles (2.5 us) and fires eight injections 1 us apart, each holding `inj` high for 500 ns. With `vtest` at 0.6 V each injection gives a pulse of about -37 mV at tt (sign-off run below, extracted core). Leaving test mode takes effect at once, so a tester that stops the clock first still gets power-down back. The count starts only once `ready` has passed its synchroniser, and a low `ready` sends the sequence back to its start. A tester can therefore raise `test` before the supply is up, and the first injection still waits for a settled baseline.
 
 The trim code is found once by the production tester at 27 C, with a calibrated current into `in`. It is the code whose DC transimpedance is closest to 5.0 kOhm, and it holds at every temperature.
 
@@ -87,8 +87,8 @@ Every figure is marked by where it comes from. "Extracted core" means that `wadt
 
 | Run | Command | Source | Made |
 |---|---|---|---|
-| sign-off | `signoff run signoff/wadtia.toml` | extracted core | main at 24b5b19, 2026-12-21 |
-| core | `signoff run signoff/wadtia_core.toml` | extracted core alone, after DRC and LVS | main, 2026-12-21 |
+| sign-off | `signoff run signoff/wadtia.toml`, inside `.ci/run` on a clean clone | extracted core; the model fitted to it | main at 3aa4294, 2026-12-21 |
+| core | `signoff run signoff/wadtia_core.toml`, in the same CI run | extracted core alone, after DRC and LVS | main at 3aa4294, 2026-12-21 |
 | curves | `make curves` (`signoff sim`, each corner at its own temperature) | extracted core | 24b5b19 with the `psrr` bench, 2026-12-21 |
 
 For a row run at -20 and 85 C, a cell gives the value nearer the limit, or the span of both where the row has two limits. A row that the specification sets at one corner leaves the others blank. Every bench except `selftest` runs with the trim at 1000.
@@ -108,18 +108,18 @@ For a row run at -20 and 85 C, a cell gives the value nearer the limit, or the s
 | Active power | at most 1.5 mW | 1.34 | | | extracted core | sign-off |
 | 100-cell burst, pulse integral over charge, 27 C | 4.0 to 6.0 kOhm | 4.99 | | | extracted core | sign-off |
 | 100-cell burst, pulse integral over charge | 4.0 to 6.0 kOhm | 4.96 to 5.04 | 5.48 to 5.53 | 4.47 to 4.54 | extracted core | sign-off |
-| Self-test in d_cosim, worst of eight pulses, trimmed | at most 10 % | 1.88 | 1.27 | 4.49 | extracted core, RTL in d_cosim | sign-off |
-| Model peak for a 100-cell burst against the transistors | at most 5 % | not yet run | not yet run | not yet run | model and extracted core | |
+| Self-test in d_cosim, worst of eight pulses in either deck, trimmed | at most 10 % | 2.02 | 1.39 | 4.49 | extracted core, RTL in Verilator under d_cosim | sign-off |
+| Model peak for a 100-cell burst against the transistors | at most 5 % | 0.249 | 0.375 | 0.229 | model against extracted core | sign-off |
 | Untrimmed offset sigma, 20 fixed-seed samples (stretch) | at most 5 mV | 3.48 | | | extracted core | sign-off |
-| Pulse-integral nonlinearity up to 0.4 V peak (stretch) | at most 1 % | not yet run | | | model | |
-| Sequencer self-checking bench, failures | 0 | not yet run | | | RTL in Icarus | |
-| Sequencer outputs unknown after reset | 0 | not yet run | | | RTL in Icarus | |
-| Worst setup slack, slow and fast with 5 % derate | at least 0 ns | not yet run | | | routed sequencer | |
-| Worst hold slack, slow and fast with 5 % derate | at least 0 ns | not yet run | | | routed sequencer | |
-| Routing and DRC violations after the stock flow | 0 | not yet run | | | routed sequencer | |
+| Pulse-integral nonlinearity up to 0.4 V peak (stretch) | at most 1 % | 0.025 | 0.037 | 0.023 | model, fitted to the extracted core | sign-off |
+| Sequencer self-checking bench, failures | 0 | 0 | | | RTL in Icarus | sign-off |
+| Sequencer outputs unknown after reset | 0 | 0 | | | RTL in Icarus | sign-off |
+| Worst setup slack, slow and fast Liberty with 5 % derate | at least 0 ns | 58.2 | | | routed sequencer | sign-off |
+| Worst hold slack, slow and fast Liberty with 5 % derate | at least 0 ns | 0.117 | | | routed sequencer | sign-off |
+| Routing and DRC violations after the stock flow | 0 | 0 | | | routed sequencer | sign-off |
 | Transimpedance at 100 kHz, drawn core alone | 4.0 to 6.0 kOhm | 4.96 to 5.03 | 5.47 to 5.52 | 4.47 to 4.54 | extracted core alone | core |
 
-The self-test row first searches the trim code as the tester would, at 27 C. It chose 1000 at tt, 1011 at slow and 0101 at fast, so every corner keeps spare steps at both ends. The drawn core is 181 x 178 um, passes DRC with no error and matches its schematic in LVS (47 devices, 13 ports), with 1.08 pF of extracted wiring capacitance (core run).
+The self-test row first searches the trim code as the tester would, at 27 C. It chose 1000 at tt, 1011 at slow and 0101 at fast, so every corner keeps spare steps at both ends. It then runs test mode twice at the corner's own temperature, once entered with the supply up and once with `test` high through a 1 us supply ramp from 0 V, and the row takes the worst pulse of both. The model rows compare the model, fitted at each corner to that corner's own block simulations, with a 100-cell burst on the transistors of the same run. The sequencer's rows have no analog corner. Its testbenches run once in Icarus (43,646 checks), and the flow times the routed sequencer at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners in one run. The drawn core is 181 x 178 um, passes DRC with no error and matches its schematic in LVS (47 devices, 13 ports), with 1.08 pF of extracted wiring capacitance (core run).
 
 Each corner at its own temperature gave these further figures (curves run, extracted core, trim 1000):
 
@@ -163,7 +163,7 @@ The supply ramps from 0 V to its corner value over 1 us. The bias current (lower
 
 ![Supply rejection](plots/psrr.png)
 
-The ac source is on `vdd`, with the detector and the 2 pF load in place and the trim and logic pins on quiet sources. Below about 10 kHz the baseline follows VG, which moves by about 0.24 V per volt of supply. A hand run of the tt deck that printed the inner nodes showed the reference node of `wadtia_vgref` moving by 0.22 V/V, so the reference current that sets VG in its rppd resistor grows with vdd. The rejection rises above 10 kHz, which fits the VG filter's corner near 32 kHz, and falls again above 1 MHz with the loop gain. We have not traced those two slopes node by node. A slow 10 mV change of the supply moves the baseline by about 2.4 mV.
+The ac source is on `vdd`, with the detector and the 2 pF load in place and the trim and logic pins on quiet sources. Below about 10 kHz the baseline follows VG, which moves by about 0.24 V per volt of supply. A hand run of the tt deck that printed the inner nodes showed the reference node of `wadtia_vgref` moving by 0.22 V/V, so the reference current that sets VG in its rppd resistor grows with vdd. Hand DC sweeps of `wadtia_bias` alone at tt trace that to the beta multiplier, whose current rises by about 48 %/V because two of its loop devices see the supply on their drains. This revision keeps it, because no row binds supply rejection, and a cascoded loop is the fix for a later one (design review, finding D1). The rejection rises above 10 kHz, which fits the VG filter's corner near 32 kHz, and falls again above 1 MHz with the loop gain. We have not traced those two slopes node by node. A slow 10 mV change of the supply moves the baseline by about 2.4 mV.
 
 ![Untrimmed offset histogram](plots/offset_histogram.png)
 
@@ -177,6 +177,16 @@ The core is drawn by `layout/wadtia_core.tcl` with the kit's generators. The PMO
 
 ## Energy spectrum
 
-The energy spectrum comes from the Python model, which draws Poisson photoelectron counts and builds each pulse from the micro-cell recovery and the closed-loop poles. The model is not yet run, so the plot below is still to come.
+The energy spectrum comes from the Python model (`wadtia/model.py`), which draws Poisson photoelectron counts, builds each pulse from the micro-cell recovery (tau_slow = Rq (Cd + Cq) = 12 ns) through the closed-loop poles, maps it through the channel's DC transfer and adds the output noise. Its gain, poles, transfer, noise density and wake-up time are fitted by the `model` bench at the same corner. `make spectrum` runs that bench at tt (extracted core) and sends a Cs-137 line at 662 keV through the model.
+
+| Assumption | Value | Source |
+|---|---|---|
+| Scintillator | CHC (Cs2HfCl6) | "A Bulk Driven Transimpedance CMOS Amplifier for SiPM Based Detection", section 4.3 |
+| Photons for a 662 keV gamma | 3600 | same, section 4.3 |
+| Photon detection efficiency | 0.6 | "Multimodal simulation of large area silicon photomultipliers for time resolution optimization", section 1 |
+| Decay time of the light | 4.4 us | assumed, since no cited reference gives it |
+| Light collection, counting pattern | full; 1000 events a second in 100 intervals of 100 ms | assumed |
+
+The line comes out with a FWHM of 5.33 % of its position. Of that, 5.07 % is the statistics of about 2160 photoelectrons and about 1.7 % is the output noise over the 35 us integral. The model leaves out the Compton continuum, cross-talk, after-pulses and gain spread of the SiPM, saturation of its 2500 cells and pile-up.
 
 ![Energy spectrum from the model](plots/spectrum.png)
