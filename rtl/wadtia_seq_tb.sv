@@ -118,6 +118,18 @@ module wadtia_seq_tb;
         pd_in = 1'b1;
     endtask
 
+    // A whole run from now, then test mode left
+    task automatic expect_run;
+        time start = $time;
+        cycles(120);
+        expect_burst(start);
+    endtask
+
+    task automatic leave_test;
+        test = 1'b0;
+        cycles(3);
+    endtask
+
     time start;
 
     // Fixed seed, so every run sees the same random inputs
@@ -206,11 +218,8 @@ module wadtia_seq_tb;
         expect_that(pd === 1'b0, "pd not released while waiting for ready");
         expect_quiet("while ready is low");
         ready = 1'b1;
-        start = $time;
-        cycles(120);
-        expect_burst(start);
-        test = 1'b0;
-        cycles(3);
+        expect_run();
+        leave_test();
 
         // Test during reset
         start_case("test during reset");
@@ -221,11 +230,8 @@ module wadtia_seq_tb;
         expect_pd_follows();
         expect_quiet("in reset");
         rst_n = 1'b1;
-        start = $time;
-        cycles(120);
-        expect_burst(start);
-        test = 1'b0;
-        cycles(3);
+        expect_run();
+        leave_test();
 
         // Test dropped in the middle of the injections, then raised again
         start_case("test dropped");
@@ -237,11 +243,8 @@ module wadtia_seq_tb;
         cycles(5);
         start_case("test raised again");
         test  = 1'b1;
-        start = $time;
-        cycles(120);
-        expect_burst(start);
-        test = 1'b0;
-        cycles(3);
+        expect_run();
+        leave_test();
 
         // Ready drops for one cycle during the wait, and a glitch between edges
         start_case("ready drop in the wait");
@@ -263,11 +266,8 @@ module wadtia_seq_tb;
         cycles(4);
         expect_quiet("with ready low after done");
         ready = 1'b1;
-        start = $time;
-        cycles(120);
-        expect_burst(start);
-        test = 1'b0;
-        cycles(3);
+        expect_run();
+        leave_test();
 
         // Ready drops during the injections
         start_case("ready drop in the injections");
@@ -278,11 +278,8 @@ module wadtia_seq_tb;
         expect_that(inj === 1'b0 && done === 1'b0, "injections go on with ready low");
         start_case("ready back");
         ready = 1'b1;
-        start = $time;
-        cycles(120);
-        expect_burst(start);
-        test = 1'b0;
-        cycles(3);
+        expect_run();
+        leave_test();
 
         // Random inputs and clock stops, fixed seed, against the model alone
         name = "random";

@@ -9,7 +9,7 @@ import numpy as np
 from wadtia import model, post
 from wadtia.measure import MeasureError, baseline, peak, pulse_integral
 from wadtia.rawfile import RawFileError, read_raw
-from wadtia.selftest import RunError, run, write_deck
+from wadtia.selftest import RunError, run, signoff_paths, write_deck
 
 DECKS = ("bench/ac.sp", "bench/noise.sp", "bench/model_dc.sp", "bench/wake.sp", "bench/model_burst.sp")
 
@@ -97,13 +97,8 @@ def label(corner, netlist):
 
 
 def main():
-    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if name not in os.environ]
-    if missing:
-        print(f"error: model: {', '.join(missing)} not set; signoff runs this bench", file=sys.stderr)
-        return 1
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     try:
+        folder, header, netlist = signoff_paths()
         for deck in DECKS:
             write_deck(folder, deck, header, netlist)
         for deck in DECKS:

@@ -100,14 +100,17 @@ def held_code():
     return int(value, 2)
 
 
-def main():
+def signoff_paths():
+    """Run folder, corner header and cells that signoff hands a command bench."""
     missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if name not in os.environ]
     if missing:
-        print(f"error: selftest: {', '.join(missing)} not set; signoff runs this bench", file=sys.stderr)
-        return 1
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        raise RunError(f"{', '.join(missing)} not set; signoff runs this bench")
+    return Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+
+
+def main():
     try:
+        folder, header, netlist = signoff_paths()
         figures = search(folder, header, netlist, held_code())
         for name, value in figures:
             print(f"{name} = {value:.6g}")
