@@ -97,3 +97,7 @@ The reset testbench powers up one sequencer with `test` high, no reset and `read
 ## Raw test term of the select not seen in logic simulation
 
 A trial that dropped the raw `test` from the select (R5) passed the first self-checking bench. In zero-delay simulation the asynchronous clear of the synchroniser takes `test_sync` low in the same instant as `test`, so `pd` follows `pd_in` either way. The bench now forces `test_sync` high with `test` low and the clock stopped, which stands for the power-up with a set flop of R5, and the same trial then fails there.
+
+## Verilator library written as a hidden file
+
+ngspice's `vlnggen` names the shared library after the first `.v` source on its command line. Our sources are `.sv`, so it wrote `.so` with no name, and it exits 0 even when Verilator fails. The Makefile now builds in a folder of its own, checks that the library is there and not empty, and renames it to `build/rtl/wadtia_seq_cosim.so`.
