@@ -301,4 +301,4 @@ def test_selftest_ramp_deck_short_of_pulses_fails(tmp_path):
 def test_selftest_unknown_entry_fails(tmp_path):
     selftest_raws(tmp_path, LOW, LOW)
     with pytest.raises(MeasureError, match="entry"):
-        post.selftest_start(post._plot(tmp_path, "selftest.raw"), "clock")
+        post.selftest_start(post.read_plot(tmp_path, "selftest.raw"), "clock")

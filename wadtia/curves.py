@@ -17,7 +17,7 @@ import numpy as np  # noqa: E402
 
 from wadtia import post  # noqa: E402
 from wadtia.measure import MeasureError  # noqa: E402
-from wadtia.rawfile import RawFileError, read_raw  # noqa: E402
+from wadtia.rawfile import RawFileError, last_plot  # noqa: E402
 
 CONFIG = "signoff/wadtia.toml"
 RUNS = "build/curves"
@@ -71,25 +71,21 @@ def run_folder(out, bench, corner):
 
 # readers
 
-def _plot(path):
-    return read_raw(path)[-1]
-
-
 def transimpedance(path):
     """Frequency in Hz and transimpedance magnitude in kOhm from bench/ac.sp's ac.raw."""
-    plot = _plot(path)
+    plot = last_plot(path)
     return np.real(plot["frequency"]), np.abs(plot["v(out)"]) / 1e3
 
 
 def noise_density(path):
     """Frequency in Hz and output noise density in nV/rtHz from bench/noise.sp's noise.raw."""
-    plot = _plot(path)
+    plot = last_plot(path)
     return np.real(plot["frequency"]), np.real(plot["onoise_spectrum"]) * 1e9
 
 
 def rejection(path):
     """Frequency in Hz and supply rejection in dB (positive is attenuation) from bench/psrr.sp's psrr.raw."""
-    plot = _plot(path)
+    plot = last_plot(path)
     f = np.real(plot["frequency"])
     magnitude = np.abs(plot["v(out)"])
     if np.any(magnitude == 0):
@@ -99,7 +95,7 @@ def rejection(path):
 
 def waveform(path, *names):
     """Time in us and the named vectors of a transient raw file."""
-    plot = _plot(path)
+    plot = last_plot(path)
     return (np.real(plot["time"]) * 1e6, *(np.real(plot[name]) for name in names))
 
 

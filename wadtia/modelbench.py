@@ -7,8 +7,9 @@ from pathlib import Path
 import numpy as np
 
 from wadtia import model, post
+from wadtia.post import read_plot, real
 from wadtia.measure import MeasureError, baseline, peak, pulse_integral
-from wadtia.rawfile import RawFileError, read_raw
+from wadtia.rawfile import RawFileError
 from wadtia.selftest import RunError, run, signoff_paths, write_deck
 
 DECKS = ("bench/ac.sp", "bench/noise.sp", "bench/model_dc.sp", "bench/wake.sp", "bench/model_burst.sp")
@@ -26,35 +27,27 @@ FULL_SCALE = 0.4
 PARAMETERS = "model.json"
 
 
-def _plot(folder, name):
-    return read_raw(Path(folder) / name)[-1]
-
-
-def _real(plot, name):
-    return np.real(plot[name])
-
-
 def fit(folder, corner=""):
     """The channel's model from the raw files of the block simulations in folder."""
-    ac = _plot(folder, "ac.raw")
-    poles, residues, error = model.fit_poles(_real(ac, "frequency"), ac["v(out)"], ORDER, FIT_MAX)
+    ac = read_plot(folder, "ac.raw")
+    poles, residues, error = model.fit_poles(real(ac, "frequency"), ac["v(out)"], ORDER, FIT_MAX)
     if error > FIT_LIMIT:
         raise MeasureError(f"{ORDER} poles fit the closed loop only within {error:.1%} up to {FIT_MAX:g} Hz")
 
-    noise = _plot(folder, "noise.raw")
-    dc = _plot(folder, "model_dc.raw")
-    current, output = model.transfer_table(_real(dc, dc.names[0]), _real(dc, "v(out)"))
+    noise = read_plot(folder, "noise.raw")
+    dc = read_plot(folder, "model_dc.raw")
+    current, output = model.transfer_table(real(dc, dc.names[0]), real(dc, "v(out)"))
     wake = dict(post.wake(folder))["settle_us"] * 1e-6
     channel = model.Channel(model.read_detector(), poles, residues, current, output,
-                            _real(noise, "frequency"), _real(noise, "onoise_spectrum"), wake, corner)
+                            real(noise, "frequency"), real(noise, "onoise_spectrum"), wake, corner)
     return channel, error
 
 
 def transistor_burst(folder):
     """Peak and integral of the transistors' burst, from its baseline before the fire time."""
-    plot = _plot(folder, "model_burst.raw")
-    t = _real(plot, "time")
-    out = _real(plot, "v(out)")
+    plot = read_plot(folder, "model_burst.raw")
+    t = real(plot, "time")
+    out = real(plot, "v(out)")
     base = baseline(t, out, BURST_FIRE - 0.4e-6, BURST_FIRE - 0.05e-6)
     return peak(t, out, base, -1)[0], pulse_integral(t, out, base, BURST_FIRE - 0.05e-6, t[-1])
 

@@ -7,7 +7,7 @@ import numpy as np
 
 from wadtia.measure import (MeasureError, baseline, crossing, f3db, linear_response, nearest, noise_rms, peak,
                             phase_margin, pulse_integral, rejection_db, settle_time, worst)
-from wadtia.rawfile import RawFileError, read_raw
+from wadtia.rawfile import RawFileError, last_plot, read_raw
 
 # fired cells, charge a cell and fire time, as in bench/burst.sp and bench/sipm.spice
 BURST_CELLS = 100
@@ -44,12 +44,11 @@ PSRR_POINTS = {"psrr_1k_db": 1e3, "psrr_100k_db": 100e3, "psrr_1m_db": 1e6, "psr
 PSRR_BAND = (100, 20e6)
 
 
-def _plot(folder, name):
-    plots = read_raw(os.path.join(folder, name))
-    return plots[-1]
+def read_plot(folder, name):
+    return last_plot(os.path.join(folder, name))
 
 
-def _real(plot, name):
+def real(plot, name):
     return np.real(plot[name])
 
 
@@ -58,8 +57,8 @@ def _final(t, v, span):
 
 
 def ac(folder):
-    plot = _plot(folder, "ac.raw")
-    f = _real(plot, "frequency")
+    plot = read_plot(folder, "ac.raw")
+    f = real(plot, "frequency")
     magnitude = np.abs(plot["v(out)"])
     zt_100k = np.exp(np.interp(np.log(100e3), np.log(f), np.log(magnitude)))
     yield "zt_100k_kohm", zt_100k / 1e3
@@ -67,14 +66,14 @@ def ac(folder):
 
 
 def noise(folder):
-    plot = _plot(folder, "noise.raw")
-    rms = noise_rms(_real(plot, "frequency"), _real(plot, "onoise_spectrum"), *NOISE_BAND)
+    plot = read_plot(folder, "noise.raw")
+    rms = noise_rms(real(plot, "frequency"), real(plot, "onoise_spectrum"), *NOISE_BAND)
     yield "vn_out_mv", rms * 1e3
 
 
 def psrr(folder):
-    plot = _plot(folder, "psrr.raw")
-    f = _real(plot, "frequency")
+    plot = read_plot(folder, "psrr.raw")
+    f = real(plot, "frequency")
     transfer = plot["v(out)"]
     for name, frequency in PSRR_POINTS.items():
         yield name, rejection_db(f, transfer, frequency)
@@ -94,10 +93,10 @@ def loop_gain(voltage, current):
 
 
 def loop(folder):
-    voltage = _plot(folder, "loop_voltage.raw")
-    current = _plot(folder, "loop_current.raw")
-    f = _real(voltage, "frequency")
-    if not np.array_equal(f, _real(current, "frequency")):
+    voltage = read_plot(folder, "loop_voltage.raw")
+    current = read_plot(folder, "loop_current.raw")
+    f = real(voltage, "frequency")
+    if not np.array_equal(f, real(current, "frequency")):
         raise MeasureError("the two injections were run on different frequency grids")
     unity, margin = phase_margin(f, loop_gain(voltage, current))
     yield "pm_deg", margin
@@ -105,13 +104,13 @@ def loop(folder):
 
 
 def pulse(folder):
-    plot = _plot(folder, "pulse.raw")
-    t = _real(plot, "time")
-    out = _real(plot, "v(out)")
-    source = _real(plot, "v(xtop.xcore.cs)")
+    plot = read_plot(folder, "pulse.raw")
+    t = real(plot, "time")
+    out = real(plot, "v(out)")
+    source = real(plot, "v(xtop.xcore.cs)")
 
     # forward bias of M1 (bulk on in) and M2 (bulk on vg) over the whole run
-    forward = [np.max(source - _real(plot, "v(in)")), np.max(source - _real(plot, "v(xtop.vg)"))]
+    forward = [np.max(source - real(plot, "v(in)")), np.max(source - real(plot, "v(xtop.vg)"))]
     yield "vsb_fwd_v", worst(forward, "max")[0]
 
     # the wake-up before the pulse swings further, so the peak is looked for only after the fire time
@@ -121,29 +120,29 @@ def pulse(folder):
 
 
 def wake(folder):
-    plot = _plot(folder, "wake.raw")
-    t = _real(plot, "time")
-    out = _real(plot, "v(out)")
-    vg = _real(plot, "v(xtop.vg)")
+    plot = read_plot(folder, "wake.raw")
+    t = real(plot, "time")
+    out = real(plot, "v(out)")
+    vg = real(plot, "v(xtop.vg)")
     yield "settle_us", settle_time(t, out, _final(t, out, 0.5e-6), 5e-3, WAKE_RELEASE) * 1e6
     yield "vg_settle_us", settle_time(t, vg, _final(t, vg, 0.5e-6), 1e-3, WAKE_RELEASE) * 1e6
 
 
 def ramp(folder):
-    plot = _plot(folder, "ramp.raw")
-    t = _real(plot, "time")
-    out = _real(plot, "v(out)")
+    plot = read_plot(folder, "ramp.raw")
+    t = real(plot, "time")
+    out = real(plot, "v(out)")
     yield "settle_us", settle_time(t, out, _final(t, out, 0.5e-6), 5e-3, 0) * 1e6
 
-    bias = np.abs(_real(plot, BIAS_CURRENT))
+    bias = np.abs(real(plot, BIAS_CURRENT))
     final = _final(t, bias, 0.5e-6)
     yield "bias_start_us", settle_time(t, bias, final, 0.1 * final, 0) * 1e6
 
 
 def burst(folder):
-    plot = _plot(folder, "burst.raw")
-    t = _real(plot, "time")
-    out = _real(plot, "v(out)")
+    plot = read_plot(folder, "burst.raw")
+    t = real(plot, "time")
+    out = real(plot, "v(out)")
     base = baseline(t, out, BURST_FIRE - 0.5e-6, BURST_FIRE - 0.05e-6)
     charge = BURST_CELLS * CELL_CHARGE
 
@@ -175,14 +174,14 @@ def selftest_pulses(f, transfer, t, out, inj, injected, start):
 
 def selftest_start(plot, entry):
     """Time after which a self-test deck's injections are searched, by the deck's kind of entry."""
-    t = _real(plot, "time")
+    t = real(plot, "time")
     if entry == "pd":
         # entry is pd falling; the sequencer's outputs start at 0 for the first few ns
-        pd = _real(plot, "v(pd)")
+        pd = real(plot, "v(pd)")
         return crossing(t, pd, (np.max(pd) + np.min(pd)) / 2, "fall", after=100e-9)
     if entry == "supply":
         # test is high from the start, so the search begins once the supply is up
-        supply = _real(plot, "v(vdd)")
+        supply = real(plot, "v(vdd)")
         return crossing(t, supply, 0.99 * supply[-1], "rise")
     raise MeasureError(f"unknown self-test entry {entry!r}")
 
@@ -197,22 +196,22 @@ def trim_transimpedances(folder):
     for code in range(TRIM_CODES):
         levels = plots[2 * code: 2 * code + 2]
         for number, plot in enumerate(levels, 2 * code):
-            supply = _real(plot, "v(vdd)")[0]
-            bits = sum(1 << bit for bit in range(4) if _real(plot, f"v(t{bit})")[0] > supply / 2)
+            supply = real(plot, "v(vdd)")[0]
+            bits = sum(1 << bit for bit in range(4) if real(plot, f"v(t{bit})")[0] > supply / 2)
             if bits != code:
                 raise MeasureError(f"operating point {number} ran code {bits:04b}, not {code:04b}")
 
         # the current comes from the source and the resistor; the source's own
         # ammeter only checks that the resistor matches TESTER_RESISTOR
-        current = [(_real(plot, "v(tester)")[0] - _real(plot, "v(in)")[0]) / TESTER_RESISTOR for plot in levels]
+        current = [(real(plot, "v(tester)")[0] - real(plot, "v(in)")[0]) / TESTER_RESISTOR for plot in levels]
         for plot, value in zip(levels, current):
-            ammeter = -_real(plot, "i(vtester)")[0]
+            ammeter = -real(plot, "i(vtester)")[0]
             if abs(ammeter - value) > 1e-3 * abs(value):
                 raise MeasureError(f"tester current {value:g} A disagrees with its ammeter {ammeter:g} A")
         change = current[1] - current[0]
         if abs(change) < 1e-6:
             raise MeasureError(f"code {code:04b}: the two tester levels differ by only {change:g} A")
-        out = [_real(plot, "v(out)")[0] for plot in levels]
+        out = [real(plot, "v(out)")[0] for plot in levels]
         values.append(-(out[1] - out[0]) / change)
     return values
 
@@ -235,16 +234,16 @@ def trim(folder, held=None):
 
 
 def selftest(folder):
-    ac_plot = _plot(folder, "ac.raw")
+    ac_plot = read_plot(folder, "ac.raw")
     errors = []
     for stem, entry, prefix in SELFTEST_DECKS:
-        plot = _plot(folder, f"{stem}.raw")
-        t = _real(plot, "time")
+        plot = read_plot(folder, f"{stem}.raw")
+        t = real(plot, "time")
 
         # the cap's series resistor carries current from the input into the cap
-        injected = -_real(plot, INJECTOR_CURRENT)
-        pulses = list(selftest_pulses(_real(ac_plot, "frequency"), ac_plot["v(out)"], t, _real(plot, "v(out)"),
-                                      _real(plot, "v(inj)"), injected, selftest_start(plot, entry)))
+        injected = -real(plot, INJECTOR_CURRENT)
+        pulses = list(selftest_pulses(real(ac_plot, "frequency"), ac_plot["v(out)"], t, real(plot, "v(out)"),
+                                      real(plot, "v(inj)"), injected, selftest_start(plot, entry)))
         deck_errors = []
         for number, (measured, charge, predicted) in enumerate(pulses, 1):
             yield f"{prefix}_peak_{number}_mv", measured * 1e3

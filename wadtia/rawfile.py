@@ -72,6 +72,11 @@ def read_raw(path):
     return plots
 
 
+
+def last_plot(path):
+    """The last plot of a raw file, which is the one a deck's last analysis wrote."""
+    return read_raw(path)[-1]
+
 def _next_line(blob, position, path, where):
     end = blob.find(b"\n", position)
     if end < 0:
