@@ -180,7 +180,7 @@ The curves of the datasheet were run on the extracted core at the three corners.
      - Fix, or reason for none
      - Covered by
    * - D1
-     - The baseline follows the supply by about 0.24 V/V below 10 kHz (12.2 dB of rejection at tt, 12.5 dB at slow, 12.2 dB at fast), so a slow 10 mV step of vdd moves it by about 2.4 mV. Hand DC sweeps of ``wadtia_bias`` alone at tt put the cause in the beta multiplier. Its current rises by about 48 %/V with vdd, because the drain of the 8-times device and the mirror output that feeds the diode both follow vdd. With every loop device at L = 8 um the rise was still 19 %/V.
+     - The baseline follows the supply by about 0.24 V/V below 10 kHz (12.2 dB of rejection at tt, 12.5 dB at slow, 12.2 dB at fast), so a slow 10 mV step of vdd moves it by about 2.4 mV. Hand DC sweeps of the ``wadtia_bias`` schematic alone at tt (ngspice, 2026-12-21) put the cause in the beta multiplier. Its current rises by about 48 %/V with vdd, because the drain of the 8-times device and the mirror output that feeds the diode both follow vdd. With every loop device at L = 8 um the rise was still 19 %/V.
      - low
      - None in this revision. No row binds supply rejection, and the baseline's slow drift is removed by the pulse integral's own baseline. The fix is a cascoded loop, whose headroom at 1.08 V and start-up need their own review.
      - The ``psrr`` bench (figures, no row) and its curve in the datasheet.

@@ -76,7 +76,7 @@ The project needs the `signoff` command installed on the machine (`signoff help`
 | `signoff/wadtia_core.toml` | analog | the drawn core alone: DRC, LVS and its transimpedance on the extracted netlist, with the locked limits in `signoff/wadtia_core.limits.toml` |
 | `signoff/crossings.toml` | models | the project's own rows at the crossings of transistor and passive corners, with the specification's limits, and the 60 degree phase-margin target at slow |
 
-In the CI run of 3aa4294 all three configurations ended in SIGNOFF PASS, and `signoff/pending` holds no row. The sequencer's rows judge RTL and a routed netlist, so they have figures only in the column of the sign-off run. Note that signoff's own table (`build/signoff/wadtia/spec/table.md`) marks every row "met on the schematic", although the core in that run is the netlist that Magic extracted from the layout (`build/signoff/wadtia/netlists/wadtia_core.spice`), and the run's notes name only the other three blocks as schematic. Each configuration carries planted faults (`tests/faults/`), patches that signoff applies to a copy of the project and that a check must catch: a VG reference without its `vref` park (caught by the power-down current row), a hold timer capacitor typed 62 um square instead of 26 um, which moves the model's wake-up time from 0.99 to 2.76 us at tt (caught by the wake-up row), a layout with one n-well over the whole input pair (caught by LVS) and a sequencer whose `ready` passes only one flop (caught by the sequencer's bench).
+In the CI run of 3aa4294 all three configurations ended in SIGNOFF PASS, and `signoff/pending` holds no row. The sequencer's rows judge RTL and a routed netlist, so they have figures only in the column of the sign-off run. Note that signoff's own table (`build/signoff/wadtia/spec/table.md`) marks every row "met on the schematic", although the core in that run is the netlist that Magic extracted from the layout (`build/signoff/wadtia/netlists/wadtia_core.spice`), and the run's notes name only the other three blocks as schematic. Each configuration carries planted faults (`tests/faults/`), patches that signoff applies to a copy of the project and that a check must catch: a VG reference without its `vref` park (caught by the power-down current row), a hold timer capacitor typed 62 um square instead of 26 um, which moves the model's wake-up time from 0.99 to 2.76 us at tt (`signoff sim` of the model bench on a patched copy, extracted core, 2026-12-21) and is caught by the wake-up row, a layout with one n-well over the whole input pair (caught by LVS) and a sequencer whose `ready` passes only one flop (caught by the sequencer's bench).
 
 It also needs ngspice 45 with XSPICE, Icarus Verilog (for the sequencer's testbenches), Verilator (for the sequencer under d_cosim), Yosys, OpenROAD and the OpenROAD flow scripts in `$FLOW_HOME` (for the sequencer's flow), Magic, Netgen and KLayout (for the layout and its checks) and the IHP SG13G2 PDK in `$PDK_ROOT`. Python packages (numpy, scipy, matplotlib, pytest) are installed into `build/venv` by the Makefile.
 

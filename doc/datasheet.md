@@ -163,7 +163,7 @@ The supply ramps from 0 V to its corner value over 1 us. The bias current (lower
 
 ![Supply rejection](plots/psrr.png)
 
-The ac source is on `vdd`, with the detector and the 2 pF load in place and the trim and logic pins on quiet sources. Below about 10 kHz the baseline follows VG, which moves by about 0.24 V per volt of supply. A hand run of the tt deck that printed the inner nodes showed the reference node of `wadtia_vgref` moving by 0.22 V/V, so the reference current that sets VG in its rppd resistor grows with vdd. Hand DC sweeps of `wadtia_bias` alone at tt trace that to the beta multiplier, whose current rises by about 48 %/V because two of its loop devices see the supply on their drains. This revision keeps it, because no row binds supply rejection, and a cascoded loop is the fix for a later one (design review, finding D1). The rejection rises above 10 kHz, which fits the VG filter's corner near 32 kHz, and falls again above 1 MHz with the loop gain. We have not traced those two slopes node by node. A slow 10 mV change of the supply moves the baseline by about 2.4 mV.
+The ac source is on `vdd`, with the detector and the 2 pF load in place and the trim and logic pins on quiet sources. Below about 10 kHz the baseline follows VG, which moves by about 0.24 V per volt of supply. A hand run of the tt deck (extracted core) that printed the inner nodes showed the reference node of `wadtia_vgref` moving by 0.22 V/V, so the reference current that sets VG in its rppd resistor grows with vdd. Hand DC sweeps of the `wadtia_bias` schematic alone at tt trace that to the beta multiplier, whose current rises by about 48 %/V because two of its loop devices see the supply on their drains. This revision keeps it, because no row binds supply rejection, and a cascoded loop is the fix for a later one (design review, finding D1). The rejection rises above 10 kHz, which fits the VG filter's corner near 32 kHz, and falls again above 1 MHz with the loop gain. We have not traced those two slopes node by node. A slow 10 mV change of the supply moves the baseline by about 2.4 mV.
 
 ![Untrimmed offset histogram](plots/offset_histogram.png)
 
