@@ -1,4 +1,4 @@
-* wadtia offset: untrimmed baseline against vg, and the pair's bulk-source bias at rest
+* wadtia offset: untrimmed baseline on the pin, its VG and OTA shares, and the pair's bulk-source bias at rest
 .include ip/wadtia_top.spice
 .include bench/sipm.spice
 .param cells=0 tfire=1u
@@ -10,10 +10,13 @@ rinj 0 inj 1k
 
 .control
 op
-let vos_mv = (v(out) - v(xtop.vg))*1e3
+* the row judges the baseline itself; vg_mv and ota_mv split it
+let vos_mv = v(out)*1e3
+let vg_mv = v(xtop.vg)*1e3
+let ota_mv = (v(out) - v(xtop.vg))*1e3
 let fwd_in = v(xtop.xcore.cs) - v(in)
 let fwd_vg = v(xtop.xcore.cs) - v(xtop.vg)
 let vsb_fwd_v = (fwd_in + fwd_vg + abs(fwd_in - fwd_vg))/2
-print vos_mv vsb_fwd_v
+print vos_mv vg_mv ota_mv vsb_fwd_v
 .endc
 .end
