@@ -124,13 +124,21 @@ def offset_logs(out, values, line="vos_mv = {:.9e}"):
     for sample, value in enumerate(values, 1):
         folder = out / "spec" / "offset" / f"tt_sample_{sample}"
         folder.mkdir(parents=True)
-        (folder / "run.log").write_text(f"No. of Data Rows : 1\n{line.format(value)}\nvsb_fwd_v = 1.0e-02\n")
+        (folder / "run.log").write_text(f"No. of Data Rows : 1\n{line.format(value)}\nvg_mv = {value + 3:.9e}\n"
+                                        f"ota_mv = -3.0e+00\nvsb_fwd_v = 1.0e-02\n")
 
 
 def test_offset_samples_read_in_order(tmp_path):
-    values = np.linspace(-8, 2, 20)
+    values = np.linspace(650, 730, 20)
     offset_logs(tmp_path, values)
     assert curves.offset_samples(tmp_path) == pytest.approx(values)
+
+
+def test_offset_share_read_by_name(tmp_path):
+    values = np.linspace(650, 730, 20)
+    offset_logs(tmp_path, values)
+    assert curves.offset_samples(tmp_path, name="vg_mv") == pytest.approx(values + 3)
+    assert curves.offset_samples(tmp_path, name="ota_mv") == pytest.approx(np.full(20, -3.0))
 
 
 def test_offset_sample_missing_fails(tmp_path):

@@ -99,22 +99,23 @@ def waveform(path, *names):
     return (np.real(plot["time"]) * 1e6, *(np.real(plot[name]) for name in names))
 
 
-_PRINTED = re.compile(r"^\s*vos_mv\s*=\s*(\S+)\s*$")
+def offset_samples(out, count=OFFSET_SAMPLES, corner="tt", name="vos_mv"):
+    """One printed figure in mV of each mismatch sample of bench/offset.sp, from its run log.
 
-
-def offset_samples(out, count=OFFSET_SAMPLES, corner="tt"):
-    """Untrimmed offset in mV of each mismatch sample, from the print line of bench/offset.sp in its run log."""
+    vos_mv is the baseline on the pin; vg_mv and ota_mv are its two shares.
+    """
+    printed = re.compile(rf"^\s*{name}\s*=\s*(\S+)\s*$")
     values = []
     for sample in range(1, count + 1):
         log = os.path.join(out, "spec", "offset", f"{corner}_sample_{sample}", "run.log")
         try:
             with open(log) as handle:
-                lines = [line for line in handle if line.lstrip().startswith("vos_mv")]
+                lines = [line for line in handle if line.split("=")[0].strip() == name]
         except OSError as error:
             raise CurveError(f"{log}: cannot read ({error.strerror})") from error
         if len(lines) != 1:
-            raise CurveError(f"{log}: {len(lines)} vos_mv lines, not one")
-        match = _PRINTED.match(lines[0])
+            raise CurveError(f"{log}: {len(lines)} {name} lines, not one")
+        match = printed.match(lines[0])
         try:
             value = float(match.group(1)) if match else None
         except ValueError:
@@ -228,17 +229,21 @@ def plot_ramp(raws, png, schematic=False):
             "bench ramp")
 
 
-def plot_offset(values, png, schematic=False):
+def plot_offset(values, png, schematic=False, shares=None):
+    """Histogram of the baseline's deviation from its mean, with the sigma of each share in the legend text."""
     figure, axes = _figure()
     sigma = np.std(values, ddof=1)
-    axes.hist(values, bins=np.arange(np.floor(values.min()) - 1, np.ceil(values.max()) + 2, 1.0),
+    deviation = values - values.mean()
+    axes.hist(deviation, bins=np.arange(np.floor(deviation.min()) - 1, np.ceil(deviation.max()) + 2, 1.0),
               color="tab:blue", edgecolor="white")
-    axes.set_xlabel("untrimmed offset, out - vg (mV)")
+    axes.set_xlabel("untrimmed baseline less its mean (mV)")
     axes.set_ylabel("samples")
     axes.yaxis.set_major_locator(matplotlib.ticker.MaxNLocator(integer=True))
-    axes.text(0.02, 0.95, f"{values.size} samples, mean {values.mean():.2f} mV, sigma {sigma:.2f} mV",
-              transform=axes.transAxes, fontsize=8, va="top")
-    _finish(figure, axes, f"Untrimmed offset under mismatch, tt 27 C, fixed seeds, {_netlist(schematic)}", png,
+    text = f"{values.size} samples, mean {values.mean():.1f} mV, sigma {sigma:.2f} mV"
+    for label, share in (shares or {}).items():
+        text += f"\n{label}: sigma {np.std(share, ddof=1):.2f} mV"
+    axes.text(0.02, 0.95, text, transform=axes.transAxes, fontsize=8, va="top")
+    _finish(figure, axes, f"Untrimmed baseline under mismatch, tt 27 C, fixed seeds, {_netlist(schematic)}", png,
             "bench offset")
 
 
@@ -283,9 +288,13 @@ def main(argv=None):
                 for corner, path in raws.items():
                     figures = post.psrr(os.path.dirname(path))
                     print(f"psrr {corner}: " + ", ".join(f"{key} = {value:.4g}" for key, value in figures))
-        values = offset_samples(os.path.join(RUNS, "offset" + tag))
-        plot_offset(values, os.path.join(PLOTS, "offset_histogram" + tag + ".png"), arguments.schematic)
-        print(f"offset tt: {values.size} samples, mean {values.mean():.3f} mV, sigma {np.std(values, ddof=1):.3f} mV")
+        offset_runs = os.path.join(RUNS, "offset" + tag)
+        values = offset_samples(offset_runs)
+        shares = {"VG": offset_samples(offset_runs, name="vg_mv"), "OTA (out - vg)": offset_samples(offset_runs, name="ota_mv")}
+        plot_offset(values, os.path.join(PLOTS, "offset_histogram" + tag + ".png"), arguments.schematic, shares)
+        for label, figure in [("baseline", values), *shares.items()]:
+            print(f"offset tt, {label}: {figure.size} samples, mean {figure.mean():.3f} mV, "
+                  f"sigma {np.std(figure, ddof=1):.3f} mV")
     except (CurveError, RawFileError, MeasureError) as error:
         print(f"error: curves: {error}", file=sys.stderr)
         return 1
