@@ -7,7 +7,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/wadtia.toml
 COSIM := build/rtl/wadtia_seq_cosim.so
 
-.PHONY: all setup layout layout-plot test signoff burst crossings selftest-nominal curves flow clean
+.PHONY: all setup layout layout-plot test signoff burst crossings selftest-nominal curves flow noise-split clean
 
 all: setup $(COSIM) layout
 
@@ -82,6 +82,16 @@ selftest-nominal: all
 # runs go to build/curves, plots to doc/plots
 curves: all
 	$(PY) -m wadtia.curves -j 2
+
+# output noise by block and by device at the fast corner (85 C), against the noise row of the same corner;
+# the table goes to build/noise_split/table.md
+NOISE_SPLIT := build/noise_split
+
+noise-split: all
+	signoff sim $(CONFIG) noise --corner fast --out $(NOISE_SPLIT)/row
+	signoff sim signoff/targets.toml noise_split --corner fast --out $(NOISE_SPLIT)/split
+	$(PY) -m wadtia.noisesplit $(NOISE_SPLIT)/split/spec/noise_split/fast $(NOISE_SPLIT)/row/spec/noise/fast_temp_85 \
+		$(NOISE_SPLIT)/table.md
 
 # the sequencer through the stock OpenROAD flow into build/flow, with its slack and violations
 flow: setup

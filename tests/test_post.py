@@ -78,10 +78,10 @@ def gauss(t, center, width):
     return np.exp(-(((t - center) / width) ** 2))
 
 
-def pulse_raw(path, m1_dip, m2_dip, drop=None):
-    """A pulse-bench record: a sag of in or vg during the ramp, a wake dip of 0.6 V, then a -0.4 V pulse."""
+def pulse_raw(path, m1_dip, m2_dip, drop=None, depth=0.4):
+    """A pulse-bench record: a sag of in or vg during the ramp, a wake dip of 0.6 V, then a pulse of depth."""
     t = np.linspace(0, 6.2e-6, 12401)
-    out = 0.7 - 0.6 * gauss(t, 3.7e-6, 40e-9) - 0.4 * gauss(t, post.PULSE_FIRE + 50e-9, 30e-9)
+    out = 0.7 - 0.6 * gauss(t, 3.7e-6, 40e-9) - depth * gauss(t, post.PULSE_FIRE + 50e-9, 30e-9)
     source = np.full_like(t, 0.72)
     vin = 0.70 - m1_dip * gauss(t, 0.6e-6, 50e-9)
     vg = 0.70 - m2_dip * gauss(t, 0.8e-6, 50e-9)
@@ -99,10 +99,18 @@ def test_pulse_forward_bias_is_the_worse_device_over_the_whole_run(tmp_path, m1_
     assert result["vsb_fwd_v"] == pytest.approx(0.22, abs=1e-6)
 
 
-def test_pulse_peak_ignores_the_wake_dip(tmp_path):
-    pulse_raw(tmp_path / "pulse.raw", 0.2, 0.1)
+@pytest.mark.parametrize("depth", [0.4, 0.2])
+def test_pulse_peak_and_depth_ignore_the_wake_dip(tmp_path, depth):
+    pulse_raw(tmp_path / "pulse.raw", 0.2, 0.1, depth=depth)
     result = figures(post.pulse(tmp_path))
-    assert result["peak_v"] == pytest.approx(-0.4, rel=1e-3)
+    assert result["peak_v"] == pytest.approx(-depth, rel=1e-3)
+    assert result["depth_v"] == pytest.approx(depth, rel=1e-3)
+
+
+def test_pulse_that_rises_has_no_depth(tmp_path):
+    pulse_raw(tmp_path / "pulse.raw", 0.2, 0.1, depth=-0.4)
+    result = figures(post.pulse(tmp_path))
+    assert 0 < result["depth_v"] < 1e-3
 
 
 def test_pulse_without_common_source_fails(tmp_path, capsys):
@@ -302,3 +310,73 @@ def test_selftest_unknown_entry_fails(tmp_path):
     selftest_raws(tmp_path, LOW, LOW)
     with pytest.raises(MeasureError, match="entry"):
         post.selftest_start(post.read_plot(tmp_path, "selftest.raw"), "clock")
+
+
+def pad_ac_raw(folder, capacitance=0.3e-12, leakage=1e-9):
+    """ac_pad's files: a 5 kOhm single pole at 4 MHz, a pad cell of capacitance, leakage into the pin."""
+    f = np.logspace(3, np.log10(2e9), 301)
+    pin = 1e-3 * (1 + 1j * f / 1e5)
+    vectors = {"frequency": f + 0j, "v(out)": 5e3 / (1 + 1j * f / 4e6), "v(pad)": pin,
+               "i(vpad)": 2j * np.pi * f * capacitance * pin}
+    write_raw(folder / "ac.raw", [("AC Analysis", vectors)])
+    point = {"v(out)": np.array([0.7]), "v(pad)": np.array([0.7]), "i(vpad)": np.array([-leakage])}
+    write_raw(folder / "pad_op.raw", [("Operating Point", point)])
+
+
+@pytest.mark.parametrize("leakage", [1e-9, -0.5e-9])
+def test_ac_pad_capacitance_leakage_and_shift(tmp_path, leakage):
+    pad_ac_raw(tmp_path, leakage=leakage)
+    result = figures(post.ac_pad(tmp_path))
+    assert result["f3db_mhz"] == pytest.approx(4.0, rel=0.01)
+    assert result["pad_cap_pf"] == pytest.approx(0.3, rel=1e-3)
+    assert result["pad_leak_na"] == pytest.approx(leakage * 1e9, rel=1e-6)
+
+    # current into the pin leaves through Rf, so the output falls
+    assert result["pad_shift_uv"] == pytest.approx(-leakage * 5e3 * 1e6, rel=1e-3)
+
+
+def test_ac_pad_inductive_cell_fails(tmp_path):
+    pad_ac_raw(tmp_path, capacitance=-0.3e-12)
+    with pytest.raises(MeasureError):
+        figures(post.ac_pad(tmp_path))
+
+
+def test_ac_pad_without_operating_point_fails(tmp_path, capsys):
+    pad_ac_raw(tmp_path)
+    (tmp_path / "pad_op.raw").unlink()
+    assert post.main(["post", "ac_pad", str(tmp_path)]) == 1
+    assert "pad_op.raw" in capsys.readouterr().err
+
+
+def pad_series_raw(path, resistances, bandwidth=lambda ohms: 3.6e6 - 2e3 * ohms):
+    """pad_series.raw: one sweep a resistance, each a single pole at bandwidth(ohms)."""
+    f = np.logspace(3, 8, 251)
+    plots = []
+    for ohms in resistances:
+        current = 0.999 + 0.01j
+        pin = 1e-3 + 0j
+        vectors = {"frequency": f + 0j, "v(out)": 5.4e3 / (1 + 1j * f / bandwidth(ohms)),
+                   "v(in)": np.full(f.size, pin + ohms * current), "v(pad)": np.full(f.size, pin),
+                   "i(vseries)": np.full(f.size, current)}
+        plots.append(("AC Analysis", vectors))
+    write_raw(path, plots)
+
+
+def test_pad_series_limit(tmp_path):
+    # 3.6 MHz less 2 kHz an Ohm reaches 3 MHz at 300 Ohm
+    pad_series_raw(tmp_path / "pad_series.raw", [1e-3, 100, 200, 250, 350, 400])
+    result = figures(post.pad_series(tmp_path))
+    assert result["series_limit_ohm"] == pytest.approx(300, rel=1e-3)
+    assert result["f3db_series_0_mhz"] == pytest.approx(3.6, rel=1e-3)
+
+
+def test_pad_series_that_never_reaches_the_limit_fails(tmp_path):
+    pad_series_raw(tmp_path / "pad_series.raw", [1e-3, 100, 200])
+    with pytest.raises(MeasureError, match="stays above"):
+        figures(post.pad_series(tmp_path))
+
+
+def test_pad_series_out_of_order_fails(tmp_path):
+    pad_series_raw(tmp_path / "pad_series.raw", [1e-3, 400, 200])
+    with pytest.raises(MeasureError, match="do not rise"):
+        figures(post.pad_series(tmp_path))

@@ -36,6 +36,10 @@ TESTER_RESISTOR = 100e3
 # the beta multiplier's diode, probed in bench/ramp.sp
 BIAS_CURRENT = "i(@n.xtop.xbias.xmn1.nsg13_lv_nmos[ids])"
 
+# frequency at which the pad cell's shunt capacitance is read, and the bandwidth row's limit
+PAD_CAP_FREQUENCY = 1e6
+PAD_BANDWIDTH = 3e6
+
 # band of the noise row
 NOISE_BAND = (1e3, 20e6)
 
@@ -63,6 +67,55 @@ def ac(folder):
     zt_100k = np.exp(np.interp(np.log(100e3), np.log(f), np.log(magnitude)))
     yield "zt_100k_kohm", zt_100k / 1e3
     yield "f3db_mhz", f3db(f, magnitude, magnitude[0]) / 1e6
+
+
+def ac_pad(folder):
+    yield from ac(folder)
+
+    # the cell's admittance at the pin, read as a capacitance
+    plot = read_plot(folder, "ac.raw")
+    f = real(plot, "frequency")
+    if not f[0] <= PAD_CAP_FREQUENCY <= f[-1]:
+        raise MeasureError(f"{PAD_CAP_FREQUENCY:g} Hz lies outside the grid {f[0]:g} to {f[-1]:g} Hz")
+    admittance = plot["i(vpad)"] / plot["v(pad)"]
+    susceptance = np.interp(np.log(PAD_CAP_FREQUENCY), np.log(f), np.imag(admittance))
+    if susceptance <= 0:
+        raise MeasureError(f"the pad cell's susceptance at {PAD_CAP_FREQUENCY:g} Hz is {susceptance:g} S, "
+                           "not a capacitance")
+    yield "pad_cap_pf", susceptance / (2 * np.pi * PAD_CAP_FREQUENCY) * 1e12
+
+    # the loop takes the leakage through the feedback, so it moves the baseline by leakage x Zt
+    leakage = -real(read_plot(folder, "pad_op.raw"), "i(vpad)")[0]
+    yield "pad_leak_na", leakage * 1e9
+    yield "pad_shift_uv", -leakage * np.abs(plot["v(out)"][0]) * 1e6
+
+
+def pad_series(folder):
+    """Series resistance between detector and pin at which the bandwidth falls to the row's limit."""
+    plots = read_raw(os.path.join(folder, "pad_series.raw"))
+    if len(plots) < 2:
+        raise MeasureError(f"pad_series.raw holds {len(plots)} sweeps, at least 2 are needed")
+
+    # each sweep's resistance is read back from its own low-frequency drop and current
+    resistances, bandwidths = [], []
+    for plot in plots:
+        f = real(plot, "frequency")
+        drop = plot["v(in)"][0] - plot["v(pad)"][0]
+        resistances.append(float(np.real(drop / plot["i(vseries)"][0])))
+        magnitude = np.abs(plot["v(out)"])
+        bandwidths.append(f3db(f, magnitude, magnitude[0]))
+    if np.any(np.diff(resistances) <= 0):
+        raise MeasureError(f"the sweeps' resistances do not rise: {resistances}")
+
+    below = np.flatnonzero(np.array(bandwidths) < PAD_BANDWIDTH)
+    if below.size == 0:
+        raise MeasureError(f"the bandwidth stays above {PAD_BANDWIDTH / 1e6:g} MHz up to {resistances[-1]:g} Ohm")
+    index = int(below[0])
+    if index == 0:
+        raise MeasureError(f"the bandwidth is below {PAD_BANDWIDTH / 1e6:g} MHz already at {resistances[0]:g} Ohm")
+    fraction = (bandwidths[index - 1] - PAD_BANDWIDTH) / (bandwidths[index - 1] - bandwidths[index])
+    yield "series_limit_ohm", resistances[index - 1] + fraction * (resistances[index] - resistances[index - 1])
+    yield "f3db_series_0_mhz", bandwidths[0] / 1e6
 
 
 def noise(folder):
@@ -116,7 +169,9 @@ def pulse(folder):
     # the wake-up before the pulse swings further, so the peak is looked for only after the fire time
     base = baseline(t, out, PULSE_FIRE - 0.5e-6, PULSE_FIRE - 0.05e-6)
     after = t >= PULSE_FIRE
-    yield "peak_v", peak(t[after], out[after], base, -1)[0]
+    lowest = peak(t[after], out[after], base, -1)[0]
+    yield "peak_v", lowest
+    yield "depth_v", -lowest
 
 
 def wake(folder):
@@ -255,7 +310,8 @@ def selftest(folder):
 
 
 BENCHES = {"ac": ac, "noise": noise, "loop": loop, "pulse": pulse, "wake": wake, "ramp": ramp, "burst": burst,
-           "selftest": selftest, "trim": trim, "psrr": psrr}
+           "selftest": selftest, "trim": trim, "psrr": psrr, "ac_pad": ac_pad, "loop_pad": loop,
+           "pad_series": pad_series}
 
 
 def main(argv):
