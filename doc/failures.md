@@ -101,3 +101,19 @@ A trial that dropped the raw `test` from the select (R5) passed the first self-c
 ## Verilator library written as a hidden file
 
 ngspice's `vlnggen` names the shared library after the first `.v` source on its command line. Our sources are `.sv`, so it wrote `.so` with no name, and it exits 0 even when Verilator fails. The Makefile now builds in a folder of its own, checks that the library is there and not empty, and renames it to `build/rtl/wadtia_seq_cosim.so`.
+
+## Pad cell: its rppd bodies floated
+
+The kit's `sg13g2_IOPadAnalog` ties the bodies of its rppd to `sub!`, which ngspice keeps local to each subcircuit instance. Left floating, the operating point of the first pad bench found a singular matrix and quietly fell back to a transient one. `bench/pad.inc` now makes `sub!` global and holds it at 0 V.
+
+## Pad leakage: a shift below the solver's precision
+
+The baseline shift from the pad's leakage was first taken as the difference of two operating points, with and without the cell's leakage. It came out at 26 uV where about 3 uV was expected, because `reltol=1e-4` leaves tens of uV of error in an operating point, and a run at `reltol=1e-7` did not converge. The shift is now the leakage times the measured transimpedance.
+
+## Noise split: per-device vectors that the raw reader refused
+
+ngspice names a device's noise sources with spaces and writes the PSP flicker source twice, so the project's raw reader rejected the per-device noise file. `wadtia/noisesplit.py` renames the variable list before reading it. ngspice's own integrated noise plot appeared to give some devices' figures under other labels, so the split integrates each device's density itself, and checks that the blocks add up to the noise row's total within 1 %.
+
+## Pulse bench: 150 cells fell short under mismatch
+
+With 150 cells the `pulse` bench reached only 0.395 V in one of ten mismatch samples at slow and 0.399 V at slow and -20 C, so the forward-bias row was not judged at a full 0.4 V pulse there. It now fires 155 cells.
