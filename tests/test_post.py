@@ -302,3 +302,118 @@ def test_selftest_unknown_entry_fails(tmp_path):
     selftest_raws(tmp_path, LOW, LOW)
     with pytest.raises(MeasureError, match="entry"):
         post.selftest_start(post.read_plot(tmp_path, "selftest.raw"), "clock")
+
+
+# supply dip
+
+def dip_raw(path, settle_tau=0.4e-6, offset=-0.03, m1_bump=0.15, m2_bump=0.1, hold_span=(20.3e-6, 21.7e-6),
+            step_hold=None, drop=None, dip_depth=0.3, ringing=0.0):
+    """A dip-bench record: the 50 mV step, a dip of dip_depth, hold high over hold_span, then out settling."""
+    full = 1.08
+    t = np.linspace(0, 32e-6, 32001)
+    supply = np.interp(t, [0, 16e-6, 16.01e-6, 17.01e-6, 17.02e-6, 20e-6, 20.1e-6, 21.1e-6, post.DIP_RETURN, 32e-6],
+                       [full, full, full - 0.05, full - 0.05, full, full, full - dip_depth, full - dip_depth, full, full])
+
+    after = np.clip(t - post.DIP_RETURN, 0, None)
+    out = np.where(t < post.DIP_RETURN, 0.64, 0.64 + offset * np.exp(-after / settle_tau))
+    out += ringing * np.cos(2 * np.pi * after / 0.3e-6)
+
+    # the source sits 10 mV above its wells except for one bump under each device
+    source = np.full_like(t, 0.65)
+    vin = 0.64 - m1_bump * gauss(t, 21.5e-6, 50e-9)
+    vg = 0.64 - m2_bump * gauss(t, 5e-6, 50e-9)
+
+    # hold follows the supply while high, with 10 ns edges
+    hold = np.zeros_like(t)
+    for first, last in [hold_span] + ([step_hold] if step_hold else []):
+        hold = np.maximum(hold, np.clip(np.minimum(t - first + 5e-9, last + 5e-9 - t) / 10e-9, 0, 1))
+    hold *= supply
+
+    vectors = {"time": t, "v(out)": out, "v(in)": vin, "v(xtop.vg)": vg, "v(xtop.xcore.cs)": source,
+               "v(hold)": hold, "v(vdd)": supply}
+    if drop:
+        del vectors[drop]
+    write_raw(path, [("Transient Analysis", vectors)])
+
+
+@pytest.mark.parametrize("offset", [-0.03, 0.02])
+def test_dip_settling_from_the_return_of_vdd(tmp_path, offset):
+    dip_raw(tmp_path / "dip.raw", offset=offset)
+    result = figures(post.dip(tmp_path))
+    assert result["settle_us"] == pytest.approx(0.4 * np.log(abs(offset) / 5e-3), rel=1e-3)
+
+
+@pytest.mark.parametrize("m1_bump, m2_bump", [(0.15, 0.1), (0.1, 0.15)])
+def test_dip_forward_bias_is_the_worse_device_over_the_whole_run(tmp_path, m1_bump, m2_bump):
+    dip_raw(tmp_path / "dip.raw", m1_bump=m1_bump, m2_bump=m2_bump)
+    result = figures(post.dip(tmp_path))
+    assert result["vsb_fwd_v"] == pytest.approx(0.16, abs=1e-6)
+
+
+def test_dip_hold_time_at_half_the_dipped_supply(tmp_path):
+    dip_raw(tmp_path / "dip.raw", hold_span=(20.3e-6, 21.7e-6))
+    result = figures(post.dip(tmp_path))
+    assert result["hold_high_us"] == pytest.approx(1.4, abs=2e-3)
+    assert result["step_hold_high_us"] == 0
+
+
+def test_dip_hold_during_the_step_is_counted_apart(tmp_path):
+    dip_raw(tmp_path / "dip.raw", step_hold=(16.2e-6, 16.45e-6))
+    result = figures(post.dip(tmp_path))
+    assert result["step_hold_high_us"] == pytest.approx(0.25, abs=2e-3)
+    assert result["hold_high_us"] == pytest.approx(1.4, abs=2e-3)
+
+
+def test_dip_where_hold_never_rises(tmp_path):
+    dip_raw(tmp_path / "dip.raw", hold_span=(40e-6, 41e-6))
+    result = figures(post.dip(tmp_path))
+    assert result["hold_high_us"] == 0
+    assert result["step_hold_high_us"] == 0
+
+
+def test_high_time_interpolates_the_crossings():
+    # a triangle from 0 to 1.2 V and back over 2 us on a 1.2 V supply sits above 0.6 V for 1 us
+    t = np.array([0, 1e-6, 2e-6, 3e-6])
+    level = np.array([0, 1.2, 0, 0])
+    supply = np.full(4, 1.2)
+    assert post.high_time(t, level, supply, 0, 3e-6) == pytest.approx(1e-6, rel=1e-9)
+    assert post.high_time(t, level, supply, 1e-6, 3e-6) == pytest.approx(0.5e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("window", [(-1e-6, 2e-6), (1e-6, 4e-6), (2e-6, 1e-6)])
+def test_high_time_outside_the_record_fails(window):
+    t = np.array([0, 1e-6, 2e-6, 3e-6])
+    with pytest.raises(MeasureError):
+        post.high_time(t, np.zeros(4), np.full(4, 1.2), *window)
+
+
+def test_high_time_with_nan_fails():
+    t = np.array([0, 1e-6, 2e-6, 3e-6])
+    with pytest.raises(MeasureError):
+        post.high_time(t, np.array([0, np.nan, 0, 0]), np.full(4, 1.2), 0, 3e-6)
+
+
+def test_dip_missing_from_the_record_fails(tmp_path):
+    dip_raw(tmp_path / "dip.raw", dip_depth=0.0)
+    with pytest.raises(MeasureError, match="does not dip"):
+        figures(post.dip(tmp_path))
+
+
+def test_dip_that_never_settles_fails(tmp_path, capsys):
+    dip_raw(tmp_path / "dip.raw", ringing=0.02)
+    assert post.main(["post", "dip", str(tmp_path)]) == 1
+    assert "settle" in capsys.readouterr().err
+
+
+def test_dip_without_hold_fails(tmp_path, capsys):
+    dip_raw(tmp_path / "dip.raw", drop="v(hold)")
+    assert post.main(["post", "dip", str(tmp_path)]) == 1
+    assert "v(hold)" in capsys.readouterr().err
+
+
+def test_dip_missing_or_garbled_raw_fails(tmp_path):
+    assert post.main(["post", "dip", str(tmp_path)]) == 1
+    dip_raw(tmp_path / "dip.raw")
+    data = (tmp_path / "dip.raw").read_bytes()
+    (tmp_path / "dip.raw").write_bytes(data[: len(data) // 2])
+    assert post.main(["post", "dip", str(tmp_path)]) == 1

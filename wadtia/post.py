@@ -20,6 +20,11 @@ WAKE_RELEASE = 1e-6
 # fire time of the 0.4 V pulse in bench/pulse.sp, after its supply ramp and power-down
 PULSE_FIRE = 5.5e-6
 
+# bench/dip.sp: a 50 mV supply step, then a dip that is back at full supply at DIP_RETURN
+DIP_STEP = (16e-6, 17.02e-6)
+DIP_START = 20e-6
+DIP_RETURN = 21.2e-6
+
 # self-test: eight pulses against charge x 5 kOhm x closed-loop shaping
 SELFTEST_PULSES = 8
 SELFTEST_RF = 5e3
@@ -139,6 +144,63 @@ def ramp(folder):
     yield "bias_start_us", settle_time(t, bias, final, 0.1 * final, 0) * 1e6
 
 
+def high_time(t, level, supply, t0, t1):
+    """Time within [t0, t1] during which level is above half of supply, crossings interpolated."""
+    t = np.asarray(t, dtype=float)
+    above = np.asarray(level, dtype=float) - np.asarray(supply, dtype=float) / 2
+    if not (t.shape == above.shape and t.ndim == 1 and t.size >= 2):
+        raise MeasureError("time, level and supply must be 1-D records of equal length")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(above))):
+        raise MeasureError("the record contains NaN or infinity")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("time goes backwards")
+    if not t[0] <= t0 < t1 <= t[-1]:
+        raise MeasureError(f"window [{t0:g}, {t1:g}] s is empty or leaves the record [{t[0]:g}, {t[-1]:g}] s")
+
+    inside = (t > t0) & (t < t1)
+    times = np.concatenate(([t0], t[inside], [t1]))
+    values = np.concatenate(([np.interp(t0, t, above)], above[inside], [np.interp(t1, t, above)]))
+    start, end = values[:-1], values[1:]
+    span = np.diff(times)
+
+    # a segment that crosses half supply counts up to its interpolated crossing
+    fraction = np.where((start > 0) & (end > 0), 1.0, 0.0)
+    rising = (start <= 0) & (end > 0)
+    falling = (start > 0) & (end <= 0)
+    fraction[rising] = end[rising] / (end[rising] - start[rising])
+    fraction[falling] = start[falling] / (start[falling] - end[falling])
+    return float(np.sum(fraction * span))
+
+
+def dip(folder):
+    plot = read_plot(folder, "dip.raw")
+    t = real(plot, "time")
+    out = real(plot, "v(out)")
+    supply = real(plot, "v(vdd)")
+    hold = real(plot, "v(hold)")
+
+    # the supply must show the step and the dip where this function looks for them
+    full = supply[-1]
+    step = (t >= DIP_STEP[0]) & (t <= DIP_STEP[1])
+    if not np.any(step) or abs(full - np.min(supply[step]) - 0.05) > 5e-3:
+        raise MeasureError(f"vdd does not step down by 50 mV between {DIP_STEP[0]:g} and {DIP_STEP[1]:g} s")
+    during = (t >= DIP_START) & (t <= DIP_RETURN)
+    if not np.any(during) or full - np.min(supply[during]) < 0.04:
+        raise MeasureError(f"vdd does not dip between {DIP_START:g} and {DIP_RETURN:g} s")
+    if np.max(np.abs(supply[t >= DIP_RETURN] - full)) > 1e-3:
+        raise MeasureError(f"vdd is not back at {full:g} V from {DIP_RETURN:g} s")
+
+    yield "settle_us", settle_time(t, out, _final(t, out, 0.5e-6), 5e-3, DIP_RETURN) * 1e6
+
+    # forward bias of M1 (bulk on in) and M2 (bulk on vg) over the whole run, as in the pulse bench
+    source = real(plot, "v(xtop.xcore.cs)")
+    forward = [np.max(source - real(plot, "v(in)")), np.max(source - real(plot, "v(xtop.vg)"))]
+    yield "vsb_fwd_v", worst(forward, "max")[0]
+
+    yield "hold_high_us", high_time(t, hold, supply, DIP_START, t[-1]) * 1e6
+    yield "step_hold_high_us", high_time(t, hold, supply, DIP_STEP[0], DIP_START) * 1e6
+
+
 def burst(folder):
     plot = read_plot(folder, "burst.raw")
     t = real(plot, "time")
@@ -255,7 +317,7 @@ def selftest(folder):
 
 
 BENCHES = {"ac": ac, "noise": noise, "loop": loop, "pulse": pulse, "wake": wake, "ramp": ramp, "burst": burst,
-           "selftest": selftest, "trim": trim, "psrr": psrr}
+           "selftest": selftest, "trim": trim, "psrr": psrr, "dip": dip}
 
 
 def main(argv):
