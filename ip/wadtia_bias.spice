@@ -1,32 +1,69 @@
-* wadtia_bias: beta-multiplier current reference
-.subckt wadtia_bias vdd vss pd nbias pbias hold
+* wadtia_bias: regulated beta-multiplier current reference
+.subckt wadtia_bias vdd vss pd nbias pbias hold ploop
 
 * core loop, weak inversion
-xmn1 core core vss vss sg13_lv_nmos w=10u l=0.5u ng=1 m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ W/L 40 at 10 uA, weak inversion
-xmn2 branch core source vss sg13_lv_nmos w=10u l=0.5u ng=1 m=16 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 8 times xmn1, about 75 mV across xr1
-xr1 source vss vss rppd w=1u l=29.4u b=0 $ 7.7 kOhm, 10 uA at typical
-xmp1 mirror ploop vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ one loop unit
-xr2 mirror core vss rppd w=1u l=130u b=0 $ 34 kOhm, gives xmp1 the Vsd of xmp2
-xmp2 ploop ploop vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ loop diode, one unit at 10 uA
+xmn1 core core vss vss sg13_lv_nmos w=120u l=3u ng=6 as=28.8p ad=22.8p ps=162.9u pd=122.3u $ W/L 40 at 10 uA, 360 um2 for matching
+xmn2 branch core source vss sg13_lv_nmos w=960u l=3u ng=48 as=188.4p ad=182.4p ps=1019u pd=978.2u $ 8 times xmn1, about 75 mV across xr1
+xr1 source vss vss rppd w=1u l=26.8u b=0 $ 7.0 kOhm, 10 uA at typical
+xmp1 mirror ploop vdd vdd sg13_lv_pmos w=25u l=4u ng=2 as=8.5p ad=4.75p ps=51.36u pd=25.76u $ loop unit, 100 um2 for matching
+xml core core mirror mirror sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ level shift in its own n-well, lifts the amplifier's inputs near 0.55 V
+xmp2 branch ploop vdd vdd sg13_lv_pmos w=25u l=4u ng=2 as=8.5p ad=4.75p ps=51.36u pd=25.76u $ as xmp1
+
+* amplifier holding branch at mirror, so both loop units see the same Vsd
+xma1 adiode branch tail vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ weak inversion near 0.55 V inputs
+xma2 ploop mirror tail vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xma1
+xma3 adiode adiode vdd vdd sg13_lv_pmos w=12.5u l=4u ng=1 as=4.25p ad=4.25p ps=25.68u pd=25.68u $ at the loop units' current density, so the output balances where ploop sits
+xma4 ploop adiode vdd vdd sg13_lv_pmos w=12.5u l=4u ng=1 as=4.25p ad=4.25p ps=25.68u pd=25.68u $ as xma3
+xma5 tail ndiode tailsw vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ one nbias unit, 10 uA
+xma6 tailsw run vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch, off during the start phase
+xcm ploop zero cap_cmim w=44.7u l=44.7u $ 3 pF Miller cap, crossover near 2 MHz
+xrz zero branch vss rppd w=1u l=152u b=0 $ 40 kOhm, Miller zero in the left half-plane
 
 * nbias output
-xmp3 output ploop vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two loop units, 20 uA
-xr3 output nbias vss rppd w=1u l=33u b=0 $ 8.6 kOhm, gives xmp3 the Vsd of xmp2
-xmn3 nbias nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ nbias diode, two units at 10 uA each
+xmp3a ndiode ploop vdd vdd sg13_lv_pmos w=25u l=4u ng=2 as=8.5p ad=4.75p ps=51.36u pd=25.76u $ loop unit, 10 uA
+xmp3b ndiode ploop vdd vdd sg13_lv_pmos w=25u l=4u ng=2 as=8.5p ad=4.75p ps=51.36u pd=25.76u $ loop unit, 10 uA
+xmn3a ndiode ndiode vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ nbias unit
+xmn3b ndiode ndiode vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ nbias unit
+xrn ndiode nbias vss rppd w=0.5u l=192u b=0 $ 100 kOhm
+xcn nbias vss cap_cmim w=57.7u l=57.7u $ 5 pF, with xrn a corner near 300 kHz that keeps the loop's ripple off nbias
+xmn4 ndiode hold nbias vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ bypass while hold
 
-* start-up
+* kick, out of the zero-current state
 xms1 enable pd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, off in power-down
-xms2 kick nbias enable vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u $ weak pull-up, 0.3 uA at most once running
-xms3 kick nbias vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ trips when nbias is near its final value
+xms2 kick ndiode enable vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u $ weak pull-up, 0.3 uA at most once running
+xms3 kick ndiode vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ trips when nbias is near its final value
 xms4 kick pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch
-xms5 branch kick core vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ injects tens of uA from ploop into the core
+xms5 branch kick core vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ injects some tens of uA from ploop into the core
+xms10 kickb kick vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ inverter, minimum size
+xms11 kickb kick vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ inverter, minimum size
+
+* start phase: xmp2 as a diode and the amplifier off until stimer runs down
+* The loop then runs as a plain beta multiplier, which settles by itself, and the
+* amplifier takes over from there with its inputs held together for a moment.
+xmc1 stimer ndiode vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ an eighth of an nbias unit
+xcc stimer vdd cap_cmim w=20u l=20u $ 0.6 pF, about 0.25 us of start phase after the kick
+xmc3 stimer pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ reset in power-down
+xmc14 stimer kickb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ reset while the kick runs
+xmc4 run stimer vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ inverter, minimum size
+xmc5 run stimer vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ inverter, minimum size
+xmc6 startp run vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ nor of run and pd, twice minimum for the stack
+xmc15 start pd startp vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xmc6
+xmc7 start run vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum size
+xmc16 start pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum size; in power-down branch must not sit at vdd, where xmn2 leaks microamperes
+xma7 ploop start branch vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ makes xmp2 a diode; at least 0.5 V of gate drive at every corner
+xmc8 settle stimer vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u $ weak, so settle trips well below run
+xmc9 settle stimer vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ strong, as xmc8
+xmc12 settleb settle vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ inverter, minimum size
+xmc13 settleb settle vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ inverter, minimum size
+xmc10 equal run mirror vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds branch at mirror between run and settle
+xmc11 branch settleb equal vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xmc10
 
 * power-down
 xmi1 pdb pd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ inverter, minimum size
 xmi2 pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ inverter, minimum size
 xmd1 nbias pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ parks nbias at vss
+xmd5 ndiode pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ parks the nbias diode
 xmd2 ploop pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ parks ploop at vdd
-xmd3 ploop pdb branch vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ wide so its drop is small, stacks xmn2 leakage
 xmd4 core pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ parks the core at vss
 
 * hold: xch1 starts at vdd and a mirrored current empties it; hold falls once it trips
@@ -40,10 +77,11 @@ xmh4 ready timer vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1
 xmh7 hold ready vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives the gates of both blocks
 xmh8 hold ready vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xmh7
 
-* pbias for the core from its own diode, parked at vdd while hold
+* pbias for the core from its own diode, parked at vdd in power-down
 * A switch from the loop's diode would dump the core's gate charge into the loop and stall it at release.
-xmo1 pbias pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two loop units at 20 uA, so pbias matches ploop
-xmo2 pbias ready sink vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switch, drops a few mV
-xmo3 sink nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two nbias units, 20 uA; slews the core's gates in about 0.1 us
-xmo4 pbias ready vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ park
+xmo1 pbias pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two pbias units at 20 uA
+xmo2 pbias pdb sink vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switch, drops a few mV
+xmo3 sink nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two nbias units, 20 uA
+xmo4 pbias pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ park
+xcp pbias vdd cap_cmim w=81.6u l=81.6u $ 10 pF, holds pbias to vdd at high frequency
 .ends wadtia_bias

@@ -1,18 +1,30 @@
 * wadtia_vgref: virtual-ground reference
-.subckt wadtia_vgref vdd vss hold nbias vg
+.subckt wadtia_vgref vdd vss hold nbias ploop vg
 
 * power-down inverter
 xmi1 holdb hold vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum size
 xmi2 holdb hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum size
 
 * reference current and Vref
-xmn1 mirrordrain nbias vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half an nbias unit, about 5 uA
+xmn1 mirrordrain nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ one nbias unit, 10 uA; pulls xc3 down in about 0.2 us
 xmn2 pmirror holdb mirrordrain vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switch, stacks xmn1 leakage
-xmp1 pmirror pmirror vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ diode, half a pbias unit
-xmp2 vref pmirror vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 4 times xmp1, about 20 uA
+xmp1 pmirror pmirror vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ diode, one pbias unit
+* The copies' drains sit one level shift above a replica of the loop's core node, which is
+* where the loop units' drains sit, so copies and loop see the same Vsd at every corner and vdd.
+xmp2a copy pcopy vdd vdd sg13_lv_pmos w=25u l=4u ng=2 as=8.5p ad=4.75p ps=51.36u pd=25.76u $ loop unit, 10 uA, 100 um2 for matching
+xmp2b copy pcopy vdd vdd sg13_lv_pmos w=25u l=4u ng=2 as=8.5p ad=4.75p ps=51.36u pd=25.76u $ loop unit, 10 uA
+xmp16 vref cgate copy copy sg13_lv_pmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u $ cascode in its own n-well, twice xml of the bias block at twice its current
+xmp17 cgate pcopy vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ a tenth of a loop unit in W, about 0.4 uA
+xmn15 cgate cgate vss vss sg13_lv_nmos w=12u l=3u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ a thirtieth of xmn1 of the bias block, near its current density
 xr1 vref rbottom vss rppd w=1u l=60u b=0 $ 15.6 kOhm, VG of 0.70 V at typical
-xmn3 rbottom holdb rmiddle vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two stacked switches, low leakage
-xmn4 rmiddle holdb vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ second of the stack
+xmn3 rbottom holdb rmiddle vss sg13_lv_nmos w=40u l=1u ng=4 as=8.2p ad=7.6p ps=44.92u pd=41.52u $ two stacked switches, low leakage; wide, so their drop hardly moves with vdd
+xmn4 rmiddle holdb vss vss sg13_lv_nmos w=40u l=1u ng=4 as=8.2p ad=7.6p ps=44.92u pd=41.52u $ second of the stack
+
+* copy gate filter
+xr7 ploop pcopy vss rppd w=0.5u l=510u b=0 $ 265 kOhm, corner near 150 kHz with the copies' gates and xc7
+xc7 pcopy vdd cap_cmim w=36.5u l=36.5u $ 2 pF to vdd
+xmn16 ploop bypass pcopy vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ bypass switch
+xmp18 ploop bypassb pcopy vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ bypass switch
 
 * Vref filter
 xr2 vref vgate vss rppd w=0.5u l=1900u b=0 $ 1 MOhm, corner near 32 kHz with xc1
@@ -28,7 +40,7 @@ xmp6 nbias bypassb nfiltered vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36
 
 * source gate filter
 xr4 pmirror pfiltered vss rppd w=0.5u l=780u b=0 $ 400 kOhm
-xc3 pfiltered vdd cap_cmim w=20u l=20u $ 0.6 pF, small so xmn1 can pull it down quickly
+xc3 pfiltered vdd cap_cmim w=44.7u l=44.7u $ 3 pF, holds xmp9's gate to vdd at high frequency
 xmn7 pmirror bypass pfiltered vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ bypass switch
 xmp7 pmirror bypassb pfiltered vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ bypass switch
 
@@ -37,7 +49,7 @@ xmp8 shunt vgate vg vg sg13_lv_pmos w=10u l=0.5u ng=1 m=8 as=3.4p ad=3.4p ps=20.
 xmn8 shunt nfiltered vss vss sg13_lv_nmos w=2u l=1u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two nbias units, sets the follower current
 xmn9 vg shunt shuntsource vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ shunt, takes what the load leaves
 xmn10 shuntsource holdb vss vss sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ switch, stacks shunt leakage
-xmp9 vg pfiltered vdd vdd sg13_lv_pmos w=4.5u l=1u ng=1 m=4 as=1.53p ad=1.53p ps=9.68u pd=9.68u $ 9 times xmp1, about 42 uA
+xmp9 vg pfiltered vdd vdd sg13_lv_pmos w=4.5u l=1u ng=1 m=4 as=1.53p ad=1.53p ps=9.68u pd=9.68u $ 4.5 times xmp1, about 45 uA
 xr5 shunt zero vss rppd w=0.5u l=58u b=0 $ 30 kOhm, lag network
 xc4 zero vss cap_cmim w=36.5u l=36.5u $ 2 pF, zero near 2.7 MHz
 xc5 vg vss cap_cmim w=115u l=115u $ 20 pF, dominant pole of the loop

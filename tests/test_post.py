@@ -302,3 +302,63 @@ def test_selftest_unknown_entry_fails(tmp_path):
     selftest_raws(tmp_path, LOW, LOW)
     with pytest.raises(MeasureError, match="entry"):
         post.selftest_start(post.read_plot(tmp_path, "selftest.raw"), "clock")
+
+
+# supply sweep of the reference current
+
+def supply_raw(path, slopes, nominal=1.2, drop=None, sign=-1):
+    """A DC sweep from 1.08 to 1.32 V whose current changes by slopes[0] %/V below nominal and slopes[1] above."""
+    v = np.linspace(1.08, 1.32, 25)
+    relative = np.where(v < nominal, slopes[0] * (v - nominal), slopes[1] * (v - nominal)) / 100
+    vectors = {"v(vdd)": v, "v(high)": np.full_like(v, nominal), post.IREF_CURRENT: sign * 20e-6 * (1 + relative)}
+    if drop:
+        del vectors[drop]
+    write_raw(path, [("DC transfer characteristic", vectors)])
+
+
+@pytest.mark.parametrize("slopes", [(0.3, -0.8), (-0.8, 0.3)])
+def test_supply_worst_slope_either_side(tmp_path, slopes):
+    supply_raw(tmp_path / "supply.raw", slopes)
+    result = figures(post.supply(tmp_path))
+    assert result["iref_sens_pct_v"] == pytest.approx(0.8, rel=1e-6)
+    assert result["iref_ua"] == pytest.approx(20.0, rel=1e-9)
+
+
+def test_supply_slope_is_relative_to_nominal(tmp_path):
+    # 2 %/V about a nominal of 1.08 V, the slow corner's own supply
+    supply_raw(tmp_path / "supply.raw", (2.0, 2.0), nominal=1.08, sign=1)
+    result = figures(post.supply(tmp_path))
+    assert result["iref_sens_pct_v"] == pytest.approx(2.0, rel=1e-6)
+    assert result["iref_ua"] == pytest.approx(20.0, rel=1e-9)
+
+
+def test_supply_current_changing_sign_fails(tmp_path):
+    supply_raw(tmp_path / "supply.raw", (0.0, 0.0))
+    data = post.read_plot(tmp_path, "supply.raw")
+    vectors = {name: np.real(data[name]) for name in ("v(vdd)", "v(high)", post.IREF_CURRENT)}
+    vectors[post.IREF_CURRENT][5] = 1e-6
+    write_raw(tmp_path / "supply.raw", [("DC transfer characteristic", vectors)])
+    with pytest.raises(MeasureError, match="sign"):
+        figures(post.supply(tmp_path))
+
+
+def test_supply_nominal_outside_sweep_fails(tmp_path):
+    supply_raw(tmp_path / "supply.raw", (0.1, 0.1), nominal=1.4)
+    with pytest.raises(MeasureError, match="outside"):
+        figures(post.supply(tmp_path))
+
+
+def test_supply_without_current_fails(tmp_path, capsys):
+    supply_raw(tmp_path / "supply.raw", (0.1, 0.1), drop=post.IREF_CURRENT)
+    assert post.main(["post", "supply", str(tmp_path)]) == 1
+    assert "ibody" in capsys.readouterr().err
+
+
+def test_supply_nan_fails(tmp_path):
+    supply_raw(tmp_path / "supply.raw", (0.1, 0.1))
+    data = post.read_plot(tmp_path, "supply.raw")
+    vectors = {name: np.real(data[name]) for name in ("v(vdd)", "v(high)", post.IREF_CURRENT)}
+    vectors[post.IREF_CURRENT][3] = np.nan
+    write_raw(tmp_path / "supply.raw", [("DC transfer characteristic", vectors)])
+    with pytest.raises(MeasureError, match="NaN"):
+        figures(post.supply(tmp_path))

@@ -43,6 +43,9 @@ NOISE_BAND = (1e3, 20e6)
 PSRR_POINTS = {"psrr_1k_db": 1e3, "psrr_100k_db": 100e3, "psrr_1m_db": 1e6, "psrr_10m_db": 10e6}
 PSRR_BAND = (100, 20e6)
 
+# current in VG's reference resistor, from the r3_cmc instance inside xr1, in bench/supply.sp
+IREF_CURRENT = "i(@n.xtop.xvgref.xr1.nr1[ibody])"
+
 
 def read_plot(folder, name):
     return last_plot(os.path.join(folder, name))
@@ -83,6 +86,32 @@ def psrr(folder):
     lowest, index = worst(rejection, "min")
     yield "psrr_min_db", lowest
     yield "psrr_min_khz", f[band][index] / 1e3
+
+
+def supply(folder):
+    plot = read_plot(folder, "supply.raw")
+    v = real(plot, "v(vdd)")
+    current = real(plot, IREF_CURRENT)
+    nominal = real(plot, "v(high)")
+    if not all(np.all(np.isfinite(vector)) for vector in (v, current, nominal)):
+        raise MeasureError("supply.raw holds NaN or infinity")
+    if v.size < 3 or np.any(np.diff(v) <= 0):
+        raise MeasureError("the supply sweep must rise through at least three points")
+    if np.ptp(nominal) > 1e-6 * abs(nominal[0]):
+        raise MeasureError("node high moved during the sweep, so it does not give the nominal supply")
+    if not v[0] <= nominal[0] <= v[-1]:
+        raise MeasureError(f"nominal supply {nominal[0]:g} V lies outside the sweep [{v[0]:g}, {v[-1]:g}] V")
+
+    # the sign of ibody follows the terminal order, so only a current that keeps one sign is accepted
+    if not (np.all(current > 0) or np.all(current < 0)):
+        raise MeasureError("the reference current is zero or changes sign over the sweep")
+    current = np.abs(current)
+    at_nominal = np.interp(nominal[0], v, current)
+
+    # slope between neighbouring points, relative to the current at nominal
+    slopes = np.diff(current) / np.diff(v) / at_nominal * 100
+    yield "iref_sens_pct_v", worst(np.abs(slopes), "max")[0]
+    yield "iref_ua", at_nominal * 1e6
 
 
 def loop_gain(voltage, current):
@@ -255,7 +284,7 @@ def selftest(folder):
 
 
 BENCHES = {"ac": ac, "noise": noise, "loop": loop, "pulse": pulse, "wake": wake, "ramp": ramp, "burst": burst,
-           "selftest": selftest, "trim": trim, "psrr": psrr}
+           "selftest": selftest, "trim": trim, "psrr": psrr, "supply": supply}
 
 
 def main(argv):
