@@ -1,8 +1,8 @@
 * wadtia pulse: bulk-source bias of the input pair from a supply ramp, through power-down and a 0.4 V pulse
 .include ip/wadtia_top.spice
 .include bench/sipm.spice
-* 155 cells keep the pulse at least 0.40 V deep at slow under mismatch
-.param cells=155 tfire=5.5u
+* 165 cells keep the pulse at least 0.40 V deep at slow under mismatch
+.param cells=165 tfire=5.5u
 .include bench/channel.inc
 xtop vdd 0 pd t3 t2 t1 t0 inj vtest in out out hold wadtia_top
 rinj 0 inj 1k
