@@ -42,7 +42,19 @@ The channel (`wadtia_top`) has these pins. Logic inputs switch between vss and v
 | `trim[3:0]` | input | Rf trim with 1000 as nominal, in steps of about 3.4 % of conductance (a higher code lowers Rf) |
 | `inj` | input | injection strobe, whose rising edge steps the injector from vss to `vtest` |
 | `vtest` | analog input | tester level that sets the test charge (1 pF x `vtest`) |
-| `hold` | output | high from 0 V until a timer on the bias current has run, and while `pd` is high |
+| `hold` | output | high from 0 V until a timer on the bias current has run, while `pd` is high, and again after a supply dip that drops the bias |
+
+### Connecting `in` to a pad
+
+`in` is the n-well of the input device, so it has no gate oxide to protect. It must join the pad node (`pad`) of the kit's analog pad cell `sg13g2_IOPadAnalog`, and the cell's protected node `padres` is left open. The cell's secondary-protection rppd (about 600 Ohm) would otherwise sit in series with the detector's 50 pF and put a pole near 5 MHz outside the loop, which took the bandwidth at slow down to 2.4 MHz. The benches that judge the pad (`ac_pad`, `loop_pad`, `pad_series`) tie the cell's `iovdd` to a 3.3 V IO ring and `iovss`, `vss` and `vdd` to the core's ground and supply.
+
+| What `in` tolerates | Figure | Run |
+|---|---|---|
+| Shunt capacitance of the pad cell at `in` | 0.25 to 0.27 pF over the three corners | PAD_RUN |
+| Series resistance between detector and `in` that keeps 3 MHz | at most 290 Ohm at slow (483 Ohm at tt, 613 Ohm at fast) | PAD_RUN |
+| Leakage of the pad cell into `in`, 85 C | at most 1 nA (1.4 nA with the IO ring at 3.6 V), a baseline shift under 10 uV | PAD_RUN |
+
+The capacitance comes from the kit's schematic netlist of the cell, whose clamp transistors carry the kit's default diffusion sizes, so a drawn cell can add more. A board or package that puts more than about 290 Ohm between the SiPM and the pin costs the bandwidth row at slow.
 
 The sequencer (`wadtia_seq`) sits between the tester pins and the channel:
 
