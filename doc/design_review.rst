@@ -165,6 +165,91 @@ A second review read the plan and the specification without simulating. Its thre
      - As R12.
      - ``signoff/wadtia.toml`` and ``signoff/wadtia_core.toml``.
 
+Review of the signed-off channel
+--------------------------------
+
+The channel as signed off at 0020f57 (core extracted, the other blocks schematic) was read as a designer would and run by hand at the corners. Every row of the specification held there. These findings are what the rows did not see, and they set the second revision. The failing cases give the figures of those hand runs. The fixes and the runs that cover them are those of this revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R19
+     - The baseline follows the supply. VG is the reference current times an rppd resistor, and the beta multiplier's current rose by about 48 %/V with vdd because two loop devices saw vdd on their drains. The baseline moved by 0.24 V/V (12 dB) below 10 kHz at every corner and by 0.16 V/V (15.9 dB) at 10 MHz at slow, where the sequencer's clock sits. A 50 mV supply step moved it 6 mV at tt. This replaces finding D1.
+     - high
+     - The beta multiplier is regulated. An NMOS-input amplifier holds the drain of the 8-times branch at the drain of the diode branch, so both loop PMOS units see the same Vsd, and the current in VG's resistor is copied from the loop's PMOS gate (``ploop``, filtered to vdd near 150 kHz) by two loop units, whose drains a cascode holds at the loop units' own drain level. ``pbias`` carries 10 pF to vdd and ``nbias`` is filtered to vss, so the second stage and the tail keep their gates on their own rails at high frequency. A DC sweep of vdd from 1.08 to 1.32 V moves the current in VG's resistor by 0.18 %/V at tt, 0.19 %/V at slow and 0.25 %/V at fast (``supply`` bench, 27, -20 and 85 C, extracted core, other blocks schematic). The ``psrr`` bench gives 62.8 to 64.1 dB at 1 kHz and at least 29.7 dB from 100 Hz to 20 MHz (slow, near 3 MHz).
+     - Rows ``iref_supply``, ``psrr_1k`` and ``psrr_band`` of ``signoff/targets.toml`` at tt, slow and fast, -20 and 85 C.
+   * - R20
+     - The ``offset`` bench printed ``out`` less VG, so ``offset_sigma`` read 3.5 mV while VG itself spread by 18.5 mV sigma over the same 20 samples at tt (650 to 727 mV). The pin's baseline spread by 18.7 mV.
+     - high
+     - The ``offset`` bench prints the baseline on the pin as ``vos_mv``, with VG (``vg_mv``) and the OTA's share (``ota_mv``) beside it, so ``offset_sigma`` judges the baseline. The devices that set the current in VG's resistor are sized for matching (R29).
+     - ``offset_sigma`` (stretch, 20 samples at tt) and ``bulk_forward_mismatch``.
+   * - R21
+     - Only ``pd`` reset the ``hold`` timer. A dip of the running supply to 0.9 V (tt) or 0.6 V (slow, fast) for 0.7 us left ``hold`` low and VG's filter closed, so the baseline came back 19 to 57 mV off and took 5 to 12 us to settle within 5 mV while the sequencer could already count.
+     - medium
+     - A detector in the bias block copies the current of the loop's nbias diode onto a PMOS gate held on 5 pF through 400 kOhm (about 2 us) and compares it with the present current scaled up by 4 %. When the present current falls below the held one it holds the ``hold`` timer at vdd, so the whole start-up order runs again once the supply is back, VG's filter bypass included, because ``hold`` resets the VG reference's bypass timer.
+     - Rows ``dip_settle_deep``, ``dip_settle``, ``dip_settle_typ``, ``dip_bulk_forward`` and ``dip_step_hold`` on the ``dip`` bench in ``signoff/targets.toml``, and the planted fault ``dip_reset_open``, which leaves the detector's reset off the timer and is caught by ``dip_settle_deep``.
+   * - R22
+     - With the kit's analog pad cell (``sg13g2_IOPadAnalog``) between the detector and ``in``, and ``in`` on its protected node behind the secondary-protection resistor, the bandwidth fell to 2.4 MHz at slow and 3.2 MHz at fast.
+     - high
+     - ``in`` joins the pad node of the pad cell and its protected node stays open (R28). The datasheet's pin table gives what ``in`` tolerates: 0.25 to 0.27 pF from the cell, at most about 290 Ohm of series resistance at slow, and about 1 nA of leakage at 85 C.
+     - Rows ``pad_bandwidth`` and ``pad_phase_margin`` (``ac_pad`` and ``loop_pad`` benches with the kit's cell) at slow and fast in ``signoff/targets.toml``, and at the three crossings in ``signoff/crossings.toml``.
+   * - R23
+     - The ``pulse`` bench fires enough cells for a 0.4 V pulse, but no row held its size. It reached 0.40 V at slow, so a change that shrank the gain would have weakened the forward-bias row without a sign.
+     - low
+     - The ``pulse`` bench prints ``depth_v``, the pulse's depth below its baseline, and fires 165 cells. With 150 and 155 cells one mismatch sample at slow and -20 C stayed above 0.40 V by too little or fell below it (0.397 V with 155 cells and the second revision's bias).
+     - Rows ``pulse_depth`` at every corner, -20 and 85 C, and ``pulse_depth_mismatch`` and ``bulk_forward_pulse_mismatch`` under 10 samples at slow.
+   * - R24
+     - The noise row held with 25 % margin, but no run split it by device.
+     - low
+     - ``make noise-split`` runs ``.noise`` with a summary by device at fast and 85 C, integrates each device from 1 kHz to 20 MHz, groups them by block, and fails if the blocks do not add up to the noise row within 1 %.
+     - The noise table of the datasheet, made by ``make noise-split`` (not a row).
+
+Review of the second revision's plan
+------------------------------------
+
+The plan of the second revision was reviewed once more by reading the circuits and the kit's files and by hand calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R25
+     - A regulated beta multiplier has a second stable state: with no current the amplifier's inputs sit at vss, its tail is off and ``ploop`` stays at vdd where power-down parked it. The first revision's kick only joined two floating nodes.
+     - high
+     - The start-up kicks the loop out of the zero-current state with the amplifier's tail off and the 8-times branch's PMOS joined to its gate as a diode, so the loop first runs as a plain beta multiplier. A timer on the loop current then turns the amplifier's tail on, holds its two inputs together for a moment and hands the loop to the amplifier. In power-down ``ploop`` is parked at vdd and the diode switch is held open, because a ``branch`` node at vdd put the 8-times device's leakage (several uA at fast and 85 C) across the supply.
+     - ``wake_ramp``, ``bias_startup`` and ``wake_pd`` at every corner, -20 and 85 C, from ``ploop`` parked at vdd, and ``pd_current``.
+   * - R26
+     - Mirrors sized for matching slow the wake-up. After release only the small nbias copy pulls a large PMOS mirror gate down from vdd, and 500 um^2 or more of gate there would add about 1 us at slow against the 2 us row.
+     - high
+     - VG's resistor takes its current from two 100 um^2 PMOS copies on ``ploop``, which the loop's amplifier drives, so no small nbias copy has to slew a large mirror gate at release. The bias block's ``pbias`` now runs while ``hold`` is high and is parked only in power-down, so its 10 pF to vdd is settled before release, and the core's own tail switch still keeps the tail off while ``hold`` is high.
+     - ``wake_pd`` (1.81 us worst, slow at -20 C) and ``wake_ramp``.
+   * - R27
+     - A detector on a fixed bias threshold must sit below the slow corner's bias, so at fast, where the bias runs about 1.7 times higher, it would ignore a loss of up to 40 %, which still moves VG's filtered gate by about 66 mV and takes about 10 us to settle.
+     - medium
+     - The detector compares the bias with its own value of about 2 us before (R21), not with a fixed threshold, so it trips at every corner on a loss of a few percent and ignores a 50 mV supply step.
+     - ``dip_settle_deep`` and ``dip_settle`` at 0.6, 0.8 and 0.9 V at slow and fast, and ``dip_step_hold``.
+   * - R28
+     - The pad's secondary resistor (a 2 um x 1 um rppd, about 590 Ohm at typical and 640 Ohm at wcs) and the detector's 50 pF make a pole near 5 MHz outside the loop.
+     - high
+     - As R22.
+     - As R22.
+   * - R29
+     - Sizing only the VG reference's mirrors would leave the baseline near 15 to 20 mV sigma. The beta multiplier's 1:8 pair (10 and 80 um^2) alone gives 1.3 mV of threshold difference against about 75 mV across its resistor, 1.7 % of current and about 12 mV of VG.
+     - high
+     - The 1:8 pair is 360 and 2880 um^2 (120u/3u and 960u/3u), the loop's PMOS units and the two copies into VG's resistor are 100 um^2 each (25u/4u), and each unit is its own instance, so every one gets its own mismatch draw.
+     - ``offset_sigma`` on the baseline, and ``pulse_depth_mismatch`` and ``bulk_forward_pulse_mismatch`` at slow.
+
 Findings of the datasheet runs
 ------------------------------
 
@@ -182,5 +267,5 @@ The curves of the datasheet were run on the extracted core at the three corners.
    * - D1
      - The baseline follows the supply by about 0.24 V/V below 10 kHz (12.2 dB of rejection at tt, 12.5 dB at slow, 12.2 dB at fast), so a slow 10 mV step of vdd moves it by about 2.4 mV. Hand DC sweeps of the ``wadtia_bias`` schematic alone at tt (ngspice, 2026-12-21) put the cause in the beta multiplier. Its current rises by about 48 %/V with vdd, because the drain of the 8-times device and the mirror output that feeds the diode both follow vdd. With every loop device at L = 8 um the rise was still 19 %/V.
      - low
-     - None in this revision. No row binds supply rejection, and the baseline's slow drift is removed by the pulse integral's own baseline. The fix is a cascoded loop, whose headroom at 1.08 V and start-up need their own review.
-     - The ``psrr`` bench (figures, no row) and its curve in the datasheet.
+     - None in the first revision. The second revision mends it with a regulated loop (R19).
+     - As R19.

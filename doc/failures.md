@@ -117,3 +117,27 @@ ngspice names a device's noise sources with spaces and writes the PSP flicker so
 ## Pulse bench: 150 cells fell short under mismatch
 
 With 150 cells the `pulse` bench reached only 0.395 V in one of ten mismatch samples at slow and 0.399 V at slow and -20 C, so the forward-bias row was not judged at a full 0.4 V pulse there. It now fires 155 cells.
+
+## Dip detector: a node name shared with the loop
+
+The first supply-dip detector named one of its nodes `mirror`, which is already the drain of a loop unit in the beta multiplier. ngspice joined the two without a word, the hold timer stayed at vdd, and the channel stayed parked from power-up at tt and slow. Every node of the detector now begins with `dip`.
+
+## Dip detector: a one-stage comparator tripped with no dip
+
+The first comparator's diode and output sat at different drain voltages, so its trip point moved with vdd, from 0.8 mV below the held level at tt and 1.2 V to 1.4 mV above it at fast and 1.32 V, which is a trip with no dip at all. A second stage now switches where the output meets the diode's voltage, and a wide PMOS keeps the first stage working down to 0.6 V. The trip point then stayed 6 to 8 mV below the held level from 0.9 V up (first-revision bias block, hand runs).
+
+## Dip detector: too slow at low supply
+
+With branches of about 0.8 uA and 80 um^2 PMOS devices, the detector tripped only 0.9 us into a dip to 0.6 V at slow and never tripped on a dip to 0.9 V at tt, although nbias fell 14 mV below its held copy. Branches of about 2.5 uA and 40 um^2 PMOS devices trip in 0.17 to 0.46 us.
+
+## Dip detector: a held copy that loaded nbias
+
+A held copy filtered straight off nbias drew about 1 uA from the nbias diode while its capacitor charged after each release, so VG crept for 3.6 to 4.7 us and the wake-up at slow and -20 C reached 1.72 us. The copy is now held on the detector's own PMOS mirror gate, with its capacitor to vdd, and draws nothing from the bias.
+
+## Dip bench: the supply step came too early
+
+The dip bench first stepped vdd by 50 mV at 10 us, when the detector's held copy was still 5.6 mV below its final level at tt, which would have hidden a false trip. The step now comes at 16 us.
+
+## Regulated loop: the diode switch leaked across the supply in power-down
+
+An early regulated loop joined `ploop` to the 8-times branch while `hold` was high, to start the loop as a plain beta multiplier. In power-down `ploop` is parked at vdd, so the branch sat at vdd and the 960 um NMOS leaked 7.5 uA at fast and 85 C, against 2 uA (`pd` bench, hand run on that version). The switch is now held open while `pd` is high, and the row gives 1.77 uA there.
