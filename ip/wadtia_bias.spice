@@ -84,19 +84,4 @@ xmo2 pbias pdb sink vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68
 xmo3 sink nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two nbias units, 20 uA
 xmo4 pbias pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ park
 xcp pbias vdd cap_cmim w=81.6u l=81.6u $ 10 pF, holds pbias to vdd at high frequency
-* supply-dip detector
-* xmw4 repeats the loop's nbias-diode current of about 2 us ago from a Vsg held on xcw1, and xmw2 takes the present
-* current 4 % larger. Once nbias has fallen 6 to 8 mV below its held level, xmw7 holds the timer at vdd,
-* so the whole start-up order runs again when the bias is back. Sized for nbias at 0.40 to 0.45 V, where a
-* dip that moves VG lowers it by 9 mV (slow, to 0.9 V) to 77 mV (fast, to 0.6 V) within 0.2 us, and a
-* 50 mV supply step by 2.4 mV. Its gates add about 1 pF to nbias at tt.
-xmw1 dipmirror ndiode vss vss sg13_lv_nmos w=4u l=16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ a quarter of an nbias unit, long for matching
-xmw3 dipmirror dipmirror vdd vdd sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ low Vsg, keeps xmw1 in saturation down to vdd = 0.6 V
-xrw1 dipmirror dipheld vss rppd w=0.5u l=780u b=0 $ 400 kOhm, about 2 us with xcw1
-xcw1 dipheld vdd cap_cmim w=57.7u l=57.7u $ 5 pF to vdd, so the held Vsg rides through the dip itself
-xmw4 dipsense dipheld vdd vdd sg13_lv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ as xmw3
-xmw2 dipsense ndiode vss vss sg13_lv_nmos w=4.16u l=16u ng=1 as=1.41p ad=1.41p ps=9u pd=9u $ 4 % wider than xmw1, sets the trip point
-xmw5 dipresetb dipsense vdd vdd sg13_lv_pmos w=2.5u l=4u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ a quarter of xmw4, switches where dipsense meets dipmirror
-xmw6 dipresetb ndiode vss vss sg13_lv_nmos w=0.5u l=16u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ an eighth of xmw1, half of what xmw5 gives at balance
-xmw7 timer dipresetb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ reset, as xmh2
 .ends wadtia_bias
