@@ -192,8 +192,8 @@ The channel as signed off at 0020f57 (core extracted, the other blocks schematic
    * - R21
      - Only ``pd`` reset the ``hold`` timer. A dip of the running supply to 0.9 V (tt) or 0.6 V (slow, fast) for 0.7 us left ``hold`` low and VG's filter closed, so the baseline came back 19 to 57 mV off and took 5 to 12 us to settle within 5 mV while the sequencer could already count.
      - medium
-     - A detector in the bias block copies the current of the loop's nbias diode onto a PMOS gate held on 5 pF through 400 kOhm (about 2 us) and compares it with the present current scaled up by 4 %. When the present current falls below the held one it holds the ``hold`` timer at vdd, so the whole start-up order runs again once the supply is back, VG's filter bypass included, because ``hold`` resets the VG reference's bypass timer.
-     - Rows ``dip_settle_deep``, ``dip_settle``, ``dip_settle_typ``, ``dip_bulk_forward`` and ``dip_step_hold`` on the ``dip`` bench in ``signoff/targets.toml``, and the planted fault ``dip_reset_open``, which leaves the detector's reset off the timer and is caught by ``dip_settle_deep``.
+     - Not mended in this revision. A detector that copies the bias current onto a PMOS gate held on 5 pF through 400 kOhm (about 2 us) and compares it with the present current scaled up by 4 % holds the ``hold`` timer at vdd while the bias has dropped, so the whole start-up order runs again, VG's filter bypass included. On the first revision's loop it brought the baseline back within 0.69 to 1.19 us of a dip to 0.6, 0.8 or 0.9 V at slow and fast. Merged on the regulated loop it broke the operating point of the ``loop`` bench at slow ("timestep too small" after the transient fallback), so it is left out, and the ``dip`` rows are listed as open. Without it a dip to 0.6 V takes 5.2 us (fast, 85 C) to 8.0 us (slow, -20 C) to settle.
+     - Rows ``dip_settle_deep``, ``dip_settle`` and ``dip_settle_typ`` (open, in ``signoff/pending``), ``dip_bulk_forward`` and ``dip_step_hold`` on the ``dip`` bench in ``signoff/targets.toml``. The planted fault that leaves the detector's reset off the timer waits for the detector.
    * - R22
      - With the kit's analog pad cell (``sg13g2_IOPadAnalog``) between the detector and ``in``, and ``in`` on its protected node behind the secondary-protection resistor, the bandwidth fell to 2.4 MHz at slow and 3.2 MHz at fast.
      - high
@@ -237,8 +237,8 @@ The plan of the second revision was reviewed once more by reading the circuits a
    * - R27
      - A detector on a fixed bias threshold must sit below the slow corner's bias, so at fast, where the bias runs about 1.7 times higher, it would ignore a loss of up to 40 %, which still moves VG's filtered gate by about 66 mV and takes about 10 us to settle.
      - medium
-     - The detector compares the bias with its own value of about 2 us before (R21), not with a fixed threshold, so it trips at every corner on a loss of a few percent and ignores a 50 mV supply step.
-     - ``dip_settle_deep`` and ``dip_settle`` at 0.6, 0.8 and 0.9 V at slow and fast, and ``dip_step_hold``.
+     - The detector of R21 compares the bias with its own value of about 2 us before, not with a fixed threshold. It is not in this revision (R21).
+     - As R21.
    * - R28
      - The pad's secondary resistor (a 2 um x 1 um rppd, about 590 Ohm at typical and 640 Ohm at wcs) and the detector's 50 pF make a pole near 5 MHz outside the loop.
      - high

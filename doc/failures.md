@@ -141,3 +141,7 @@ The dip bench first stepped vdd by 50 mV at 10 us, when the detector's held copy
 ## Regulated loop: the diode switch leaked across the supply in power-down
 
 An early regulated loop joined `ploop` to the 8-times branch while `hold` was high, to start the loop as a plain beta multiplier. In power-down `ploop` is parked at vdd, so the branch sat at vdd and the 960 um NMOS leaked 7.5 uA at fast and 85 C, against 2 uA (`pd` bench, hand run on that version). The switch is now held open while `pd` is high, and the row gives 1.77 uA there.
+
+## Dip detector: the slow operating point failed on the regulated loop
+
+The supply-dip detector worked on the first revision's loop, and on the regulated loop in dip runs at slow and fast. In the first whole run of `signoff/crossings.toml` with both, the `loop` bench at slow found its first operating point only through the transient fallback, and the second one, which the ac analysis computes again, failed with "timestep too small". The same bench without the detector converged by gmin stepping alone (hand runs of `signoff sim signoff/crossings.toml loop --corner slow` with and without it). There was no time left to find which of the detector's nodes held the solver up, so the detector is out of this revision and the dip rows are open.
