@@ -192,7 +192,7 @@ The channel as signed off at 0020f57 (core extracted, the other blocks schematic
    * - R21
      - Only ``pd`` reset the ``hold`` timer. A dip of the running supply to 0.9 V (tt) or 0.6 V (slow, fast) for 0.7 us left ``hold`` low and VG's filter closed, so the baseline came back 19 to 57 mV off and took 5 to 12 us to settle within 5 mV while the sequencer could already count.
      - medium
-     - Not mended in this revision. A detector that copies the bias current onto a PMOS gate held on 5 pF through 400 kOhm (about 2 us) and compares it with the present current scaled up by 4 % holds the ``hold`` timer at vdd while the bias has dropped, so the whole start-up order runs again, VG's filter bypass included. On the first revision's loop it brought the baseline back within 0.69 to 1.19 us of a dip to 0.6, 0.8 or 0.9 V at slow and fast. Merged on the regulated loop it broke the operating point of the ``loop`` bench at slow ("timestep too small" after the transient fallback), so it is left out, and the ``dip`` rows are listed as open. Without it a dip to 0.6 V takes 5.2 us (fast, 85 C) to 8.0 us (slow, -20 C) to settle.
+     - Not mended in this revision. A detector that copies the bias current onto a PMOS gate held on 5 pF through 400 kOhm (about 2 us) and compares it with the present current scaled up by 4 % holds the ``hold`` timer at vdd while the bias has dropped, so the whole start-up order runs again, VG's filter bypass included. On the first revision's loop it brought the baseline back within 0.69 to 1.19 us of a dip to 0.6, 0.8 or 0.9 V at slow and fast. Merged on the regulated loop it broke the operating point of the ``loop`` bench at slow ("timestep too small" after the transient fallback), so it is left out, and the ``dip`` rows are listed as open. With the detector in place but its reset left off the timer (hand runs of the dip bench), a dip to 0.6 V took 5.2 us (fast, 85 C) to 8.0 us (slow, -20 C) to settle.
      - Rows ``dip_settle_deep``, ``dip_settle`` and ``dip_settle_typ`` (open, in ``signoff/pending``), ``dip_bulk_forward`` and ``dip_step_hold`` on the ``dip`` bench in ``signoff/targets.toml``. The planted fault that leaves the detector's reset off the timer waits for the detector.
    * - R22
      - With the kit's analog pad cell (``sg13g2_IOPadAnalog``) between the detector and ``in``, and ``in`` on its protected node behind the secondary-protection resistor, the bandwidth fell to 2.4 MHz at slow and 3.2 MHz at fast.
