@@ -21,8 +21,8 @@ The channel contains four analog blocks and the sequencer:
 
 | Block | Function |
 |---|---|
-| `wadtia_bias` | beta-multiplier reference with start-up and power-down, 10 uA units on `nbias` and `pbias`, and `hold` |
-| `wadtia_vgref` | VG from a reference current in rppd and a PMOS follower |
+| `wadtia_bias` | regulated beta-multiplier reference with start-up and power-down, 10 uA units on `nbias` and `pbias`, the loop gate `ploop`, and `hold` |
+| `wadtia_vgref` | VG from a copy of the loop current in rppd and a PMOS follower |
 | `wadtia_core` | bulk-driven OTA, replica gate bias, Miller compensation, trimmed Rf and Cf (the drawn block) |
 | `wadtia_inject` | 1 pF cap_cmim stepped from `vtest` by `inj` through a transmission gate |
 | `wadtia_seq` | test-mode sequencer at 10 MHz, SystemVerilog on sg13g2_stdcell |
@@ -50,11 +50,11 @@ The channel (`wadtia_top`) has these pins. Logic inputs switch between vss and v
 
 | What `in` tolerates | Figure | Run |
 |---|---|---|
-| Shunt capacitance of the pad cell at `in` | 0.25 to 0.27 pF over the three corners | PAD_RUN |
-| Series resistance between detector and `in` that keeps 3 MHz | at most 290 Ohm at slow (483 Ohm at tt, 613 Ohm at fast) | PAD_RUN |
-| Leakage of the pad cell into `in`, 85 C | at most 1 nA (1.4 nA with the IO ring at 3.6 V), a baseline shift under 10 uV | PAD_RUN |
+| Shunt capacitance of the pad cell at `in` | 0.25 to 0.27 pF over the three corners | pad |
+| Series resistance between detector and `in` that keeps 3 MHz | at most 290 Ohm at slow (483 Ohm at tt, 613 Ohm at fast) | pad |
+| Leakage of the pad cell into `in`, 85 C | at most 1 nA (1.4 nA with the IO ring at 3.6 V), a baseline shift under 10 uV | pad |
 
-The capacitance comes from the kit's schematic netlist of the cell, whose clamp transistors carry the kit's default diffusion sizes, so a drawn cell can add more. A board or package that puts more than about 290 Ohm between the SiPM and the pin costs the bandwidth row at slow.
+The pad run is a set of `signoff sim signoff/targets.toml` runs of the `ac_pad` and `pad_series` benches on the first revision's bias and VG reference (extracted core, other blocks schematic, 2026-12-22); the pad cell sits on `in` alone, so the second revision's bias does not bear on these figures. The capacitance comes from the kit's schematic netlist of the cell, whose clamp transistors carry the kit's default diffusion sizes, so a drawn cell can add more. A board or package that puts more than about 290 Ohm between the SiPM and the pin costs the bandwidth row at slow.
 
 The sequencer (`wadtia_seq`) sits between the tester pins and the channel:
 
@@ -142,16 +142,56 @@ Each corner at its own temperature gave these further figures (curves run, extra
 | Closed-loop -3 dB bandwidth | 4.42 | 3.65 | 5.33 | MHz |
 | Output noise, 1 kHz to 20 MHz | 0.411 | 0.373 | 0.453 | mV rms |
 | 100-cell burst peak | -0.295 | -0.267 | -0.320 | V |
-| Supply rejection at 1 kHz | 12.2 | 12.5 | 12.2 | dB |
-| Supply rejection at 100 kHz | 21.9 | 23.4 | 20.5 | dB |
-| Supply rejection at 1 MHz | 34.5 | 34.9 | 33.1 | dB |
-| Supply rejection at 10 MHz | 19.9 | 15.9 | 23.3 | dB |
+| Supply rejection at 1 kHz | 63.9 | 62.8 | 64.1 | dB |
+| Supply rejection at 100 kHz | 34.2 | 34.8 | 34.8 | dB |
+| Supply rejection at 1 MHz | 35.7 | 41.2 | 34.5 | dB |
+| Supply rejection at 10 MHz | 41.0 | 40.1 | 35.7 | dB |
+| Least supply rejection, 100 Hz to 20 MHz | 32.3 | 29.3 | 32.2 | dB |
 
-The specification has no supply-rejection row, so these figures gate nothing. The `psrr` bench is listed in `signoff/wadtia.toml` and is run only by `signoff sim` and `make curves`.
+The baseline, transimpedance, bandwidth, noise and burst figures of this table are those of the first revision's curves run. The supply-rejection figures come from the second revision's curves run (`make curves` on cecf840, extracted core, 2026-12-22), whose bias block still held the supply-dip detector that this revision leaves out. The detector sits on the loop's nbias diode and not in the path from vdd to VG. The supply-rejection rows of `signoff/targets.toml` hold at least 40 dB at 1 kHz and 26 dB from 100 Hz to 20 MHz.
+
+### Second revision targets
+
+These rows are the project's own, in `signoff/targets.toml`, at the specification's corners with -20 and 85 C where temperature bears on them. Figures are from hand runs of `signoff sim` on the merged second revision (extracted core, other blocks schematic, 2026-12-22), each naming its state.
+
+| Row | Target | tt | slow | fast | Run |
+|---|---|---|---|---|---|
+| Current in VG's resistor per volt of supply, DC sweep 1.08 to 1.32 V | at most 1 %/V | 0.18 | 0.19 | 0.25 | `supply`, 4f99ad9 |
+| Supply rejection at 1 kHz | at least 40 dB | 63.9 | 62.8 | 64.1 | `psrr`, cecf840 |
+| Least supply rejection, 100 Hz to 20 MHz | at least 26 dB | 32.3 | 29.3 | 32.2 | `psrr`, cecf840 |
+| Bandwidth with the kit's pad cell on `in` | at least 3 MHz | | 3.65 | 5.33 | `ac_pad`, pad run |
+| Phase margin with the kit's pad cell on `in` | at least 50 deg | | 70.2 | 78.3 | `loop_pad`, pad run |
+| Depth of the forward-bias bench's pulse, 165 cells | at least 0.40 V | | 0.433 | | `pulse`, b8458a0 |
+| Same, worst of 10 mismatch samples at slow | at least 0.40 V | | 0.425 | | `pulse`, b8458a0 |
+| Forward bias, worst of the same 10 samples | at most 0.25 V | | 0.141 | | `pulse`, b8458a0 |
+| Baseline within 5 mV after a 1 us dip to 0.6 V | at most 4 us | | 8.0 | 6.0 | `dip`, open (see below) |
+
+The supply-dip rows are open. A dip of the running supply leaves `hold` low and VG's filter closed, so the baseline takes several microseconds to come back, and the detector that mends this is not in this revision (design review, finding R21). The dip figures above are from hand runs with the detector's reset left off the timer, which is the state without a working detector.
+
+### Baseline under mismatch
+
+The offset bench prints the baseline on `out` itself. Over 20 fixed-seed samples at tt its sigma is 2.94 mV, of which VG gives 1.63 mV and the OTA (`out` less VG) 2.49 mV (`make curves` on cecf840, extracted core). In the first revision VG alone spread by 18.5 mV, because the small devices that carried the reference current into VG's resistor set it. The second revision sizes the beta multiplier's 1:8 pair at 360 and 2880 um^2 and the loop's PMOS units and the two copies into VG's resistor at 100 um^2 each.
+
+### Noise by block
+
+`make noise-split` integrates each device's output noise density from 1 kHz to 20 MHz at the worst corner (fast, 85 C), on cecf840 with the extracted core. The blocks add up to the noise row's 0.396 mV.
+
+| Block | Noise (mV rms) | Share of power |
+|---|---|---|
+| core pair | 0.314 | 63.0 % |
+| VG reference | 0.170 | 18.4 % |
+| core mirror | 0.157 | 15.6 % |
+| bias | 0.045 | 1.3 % |
+| core tail, replica and park switches | 0.032 | 0.7 % |
+| SiPM model | 0.028 | 0.5 % |
+| Rf and trim | 0.023 | 0.3 % |
+| second stage | 0.021 | 0.3 % |
+
+The largest single device is the VG follower (`xmp8` of `wadtia_vgref`, 12.3 % of the power), and the pair's 60 fingers share 63 % between them. The rppd resistors of every block together give 3.2 % of the power.
 
 ## Curves
 
-Every curve is made by `make curves` (curves run, extracted core) unless it says otherwise. Each corner is at its own temperature.
+Every curve is made by `make curves` (extracted core) and was last run on the second revision (cecf840, 2026-12-22). Each corner is at its own temperature. The figures quoted beside the transimpedance, noise, burst and wake-up curves are those of the first revision's curves run, and the second revision's own figures for the rows are in the tables above and in the README.
 
 ![Transimpedance against frequency](plots/transimpedance.png)
 
@@ -175,11 +215,11 @@ The supply ramps from 0 V to its corner value over 1 us. The bias current (lower
 
 ![Supply rejection](plots/psrr.png)
 
-The ac source is on `vdd`, with the detector and the 2 pF load in place and the trim and logic pins on quiet sources. Below about 10 kHz the baseline follows VG, which moves by about 0.24 V per volt of supply. A hand run of the tt deck (extracted core) that printed the inner nodes showed the reference node of `wadtia_vgref` moving by 0.22 V/V, so the reference current that sets VG in its rppd resistor grows with vdd. Hand DC sweeps of the `wadtia_bias` schematic alone at tt trace that to the beta multiplier, whose current rises by about 48 %/V because two of its loop devices see the supply on their drains. This revision keeps it, because no row binds supply rejection, and a cascoded loop is the fix for a later one (design review, finding D1). The rejection rises above 10 kHz, which fits the VG filter's corner near 32 kHz, and falls again above 1 MHz with the loop gain. We have not traced those two slopes node by node. A slow 10 mV change of the supply moves the baseline by about 2.4 mV.
+The ac source is on `vdd`, with the detector and the 2 pF load in place and the trim and logic pins on quiet sources. Below about 10 kHz the baseline follows VG, and VG is the loop current times an rppd resistor. The regulated beta multiplier holds that current within 0.25 %/V of supply, so the rejection there is above 62 dB. It is least near 2 to 4 MHz (29.3 dB at slow), where the loop gain of the OTA has fallen and `pbias` is held to vdd by its 10 pF. The curve is from the second revision's curves run (cecf840).
 
 ![Untrimmed offset histogram](plots/offset_histogram.png)
 
-The untrimmed offset (`out` less VG) of the 20 fixed-seed mismatch samples of the `offset` bench at tt has a sigma of 3.48 mV about a mean of -4.48 mV. The trim does not correct it, because it sets Rf, not the offset.
+The histogram shows the untrimmed baseline of the 20 fixed-seed mismatch samples of the `offset` bench at tt, less its mean, with the sigma of VG and of the OTA's share. The trim does not correct it, because it sets Rf, not the offset.
 
 ## Layout
 
