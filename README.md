@@ -74,9 +74,12 @@ The project needs the `signoff` command installed on the machine (`signoff help`
 |---|---|---|
 | `signoff/wadtia.toml` | models | every row of the specification at tt, slow and fast, with the locked limits in `signoff/wadtia.limits.toml`; the core is simulated as extracted from its layout |
 | `signoff/wadtia_core.toml` | analog | the drawn core alone: DRC, LVS and its transimpedance on the extracted netlist, with the locked limits in `signoff/wadtia_core.limits.toml` |
-| `signoff/crossings.toml` | models | the project's own rows at the crossings of transistor and passive corners, with the specification's limits, and the 60 degree phase-margin target at slow |
+| `signoff/crossings.toml` | models | the project's own rows at the crossings of transistor and passive corners, with the specification's limits, the 60 degree phase-margin target at slow, and the pad rows |
+| `signoff/targets.toml` | models | the second revision's own targets: supply rejection and the supply sensitivity of VG's reference current, recovery from supply dips, bandwidth and phase margin with the kit's analog pad cell on `in`, and the depth of the forward-bias bench's pulse, also under mismatch at slow |
 
 In the CI run of 3aa4294 all three configurations ended in SIGNOFF PASS, and `signoff/pending` holds no row. The sequencer's rows judge RTL and a routed netlist, so they have figures only in the column of the sign-off run. Note that signoff's own table (`build/signoff/wadtia/spec/table.md`) marks every row "met on the schematic", although the core in that run is the netlist that Magic extracted from the layout (`build/signoff/wadtia/netlists/wadtia_core.spice`), and the run's notes name only the other three blocks as schematic. Each configuration carries planted faults (`tests/faults/`), patches that signoff applies to a copy of the project and that a check must catch: a VG reference without its `vref` park (caught by the power-down current row), a hold timer capacitor typed 62 um square instead of 26 um, which moves the model's wake-up time from 0.99 to 2.76 us at tt (`signoff sim` of the model bench on a patched copy, extracted core, 2026-12-21) and is caught by the wake-up row, a layout with one n-well over the whole input pair (caught by LVS) and a sequencer whose `ready` passes only one flop (caught by the sequencer's bench).
+
+The second revision regulates the beta multiplier, so VG's reference current moves by 0.18 to 0.25 %/V of supply and the baseline rejects the supply by at least 62.8 dB at 1 kHz and 29.3 dB from 100 Hz to 20 MHz. It sizes every device that sets that current for matching, so the baseline's own spread over 20 mismatch samples at tt is 2.94 mV sigma, and the offset row now judges the baseline on the pin rather than `out` less VG. These figures come from hand runs of `signoff sim` on the merged revision (extracted core, other blocks schematic), which the datasheet names one by one. The `pulse` bench now fires 165 cells so that its pulse is at least 0.40 V deep at slow under mismatch, and `in` is meant to join the pad node of the kit's analog pad cell, as the datasheet's pin table says. Recovery from a dip of the running supply is not mended in this revision: the detector that was tried broke the slow operating point on the regulated loop, so its rows stand open in `signoff/pending`, which CI prints. `make noise-split` gives the output noise by block at fast and 85 C.
 
 It also needs ngspice 45 with XSPICE, Icarus Verilog (for the sequencer's testbenches), Verilator (for the sequencer under d_cosim), Yosys, OpenROAD and the OpenROAD flow scripts in `$FLOW_HOME` (for the sequencer's flow), Magic, Netgen and KLayout (for the layout and its checks) and the IHP SG13G2 PDK in `$PDK_ROOT`. Python packages (numpy, scipy, matplotlib, pytest) are installed into `build/venv` by the Makefile.
 
@@ -97,7 +100,8 @@ make test     # the tests
 | `make crossings` | `signoff run signoff/crossings.toml` alone |
 | `make flow` | the sequencer through the OpenROAD flow into `build/flow`, with its slack and violations |
 | `make selftest-nominal` | the self-test at slow and fast with the trim held at 1000; it ends in an error because slow misses the row untrimmed |
-| `make curves` | the datasheet's curves at tt, slow and fast (extracted core) into `doc/plots/`, about 5 minutes on 2 cores |
+| `make curves` | the datasheet's curves at tt, slow and fast (extracted core) into `doc/plots/`, about 9 minutes on 2 cores |
+| `make noise-split` | the output noise by block and by device at fast and 85 C, into `build/noise_split/table.md` |
 | `make spectrum` | the model bench at tt, then a Cs-137 spectrum through the model into `doc/plots/spectrum.png` |
 
 While working on one block, run one bench at one corner, for example `signoff sim signoff/wadtia.toml loop --corner slow`.
@@ -106,8 +110,8 @@ While working on one block, run one bench at one corner, for example `signoff si
 
 | Block | File | Function |
 |---|---|---|
-| `wadtia_bias` | `ip/wadtia_bias.spice` | beta multiplier with start-up and power-down; 10 uA units on `nbias` and `pbias`; `hold` high from 0 V until a timer on the bias current has run, and while `pd` is high |
-| `wadtia_vgref` | `ip/wadtia_vgref.spice` | VG from a reference current in rppd and a PMOS follower, with filters bypassed at wake-up; parked at vdd while `hold` |
+| `wadtia_bias` | `ip/wadtia_bias.spice` | regulated beta multiplier with start-up and power-down; 10 uA units on `nbias` and `pbias`, the loop gate `ploop`; `hold` high from 0 V until a timer on the bias current has run, and while `pd` is high |
+| `wadtia_vgref` | `ip/wadtia_vgref.spice` | VG from a cascoded copy of the loop current in rppd and a PMOS follower, with filters bypassed at wake-up; parked at vdd while `hold` |
 | `wadtia_core` | `ip/wadtia_core.spice` | bulk-driven OTA, replica gate bias, Miller compensation, trimmed Rf, Cf; parked while `hold` |
 | `wadtia_inject` | `ip/wadtia_inject.spice` | 1 pF cap_cmim stepped from `vtest` by `inj`, reset to vss |
 | `wadtia_seq` | `rtl/wadtia_seq.sv` | test sequencer at 10 MHz |
