@@ -79,7 +79,7 @@ The project needs the `signoff` command installed on the machine (`signoff help`
 
 In the CI run of 3aa4294 (first revision) all three configurations then listed ended in SIGNOFF PASS. In the second revision `signoff/pending` holds the open supply-dip rows of `signoff/targets.toml`, the dip detector's planted fault, and the three blocks not yet drawn. The sequencer's rows judge RTL and a routed netlist, so they have figures only in the column of the sign-off run. Note that signoff's own table (`build/signoff/wadtia/spec/table.md`) marks every row "met on the schematic", although the core in that run is the netlist that Magic extracted from the layout (`build/signoff/wadtia/netlists/wadtia_core.spice`), and the run's notes name only the other three blocks as schematic. Each configuration carries planted faults (`tests/faults/`), patches that signoff applies to a copy of the project and that a check must catch: a VG reference without its `vref` park (caught by the power-down current row), a hold timer capacitor typed 62 um square instead of 26 um, which moves the model's wake-up time from 0.99 to 2.76 us at tt (`signoff sim` of the model bench on a patched copy, extracted core, 2026-12-21) and is caught by the wake-up row, a layout with one n-well over the whole input pair (caught by LVS) and a sequencer whose `ready` passes only one flop (caught by the sequencer's bench).
 
-The second revision regulates the beta multiplier, so VG's reference current moves by 0.18 to 0.25 %/V of supply and the baseline rejects the supply by at least 62.8 dB at 1 kHz and 29.3 dB from 100 Hz to 20 MHz. It sizes every device that sets that current for matching, so the baseline's own spread over 20 mismatch samples at tt is 2.94 mV sigma, and the offset row now judges the baseline on the pin rather than `out` less VG. These figures come from hand runs of `signoff sim` on the merged revision (extracted core, other blocks schematic), which the datasheet names one by one. The `pulse` bench now fires 165 cells so that its pulse is at least 0.40 V deep at slow under mismatch, and `in` is meant to join the pad node of the kit's analog pad cell, as the datasheet's pin table says. Recovery from a dip of the running supply is not mended in this revision: the detector that was tried broke the slow operating point on the regulated loop, so its rows stand open in `signoff/pending`, which CI prints. `make noise-split` gives the output noise by block at fast and 85 C.
+The second revision regulates the beta multiplier, so VG's reference current moves by 0.18 to 0.25 %/V of supply and the baseline rejects the supply by at least 61.9 dB at 1 kHz and 26.4 dB from 100 Hz to 20 MHz (the `signoff run` of `signoff/targets.toml` on b6a0520, slow and fast at -20 and 85 C, worst at slow and 85 C). It sizes every device that sets that current for matching, so the baseline's own spread over 20 mismatch samples at tt is 2.94 mV sigma, and the offset row now judges the baseline on the pin rather than `out` less VG. These figures come from hand runs of `signoff sim` on the merged revision (extracted core, other blocks schematic), which the datasheet names one by one. The `pulse` bench now fires 165 cells so that its pulse is at least 0.40 V deep at slow under mismatch, and `in` is meant to join the pad node of the kit's analog pad cell, as the datasheet's pin table says. Recovery from a dip of the running supply is not mended in this revision: the detector that was tried broke the slow operating point on the regulated loop, so its rows stand open in `signoff/pending`, which CI prints. `make noise-split` gives the output noise by block at fast and 85 C.
 
 It also needs ngspice 45 with XSPICE, Icarus Verilog (for the sequencer's testbenches), Verilator (for the sequencer under d_cosim), Yosys, OpenROAD and the OpenROAD flow scripts in `$FLOW_HOME` (for the sequencer's flow), Magic, Netgen and KLayout (for the layout and its checks) and the IHP SG13G2 PDK in `$PDK_ROOT`. Python packages (numpy, scipy, matplotlib, pytest) are installed into `build/venv` by the Makefile.
 

@@ -159,6 +159,7 @@ These rows are the project's own, in `signoff/targets.toml`, at the specificatio
 | Current in VG's resistor per volt of supply, DC sweep 1.08 to 1.32 V | at most 1 %/V | 0.18 | 0.19 | 0.25 | `supply`, 4f99ad9 |
 | Supply rejection at 1 kHz | at least 40 dB | 63.9 | 62.8 | 64.1 | `psrr`, cecf840 |
 | Least supply rejection, 100 Hz to 20 MHz | at least 26 dB | 32.3 | 29.3 | 32.2 | `psrr`, cecf840 |
+| Same, worst of -20 and 85 C | at least 26 dB | | 26.4 | | `signoff run signoff/targets.toml`, b6a0520 |
 | Bandwidth with the kit's pad cell on `in` | at least 3 MHz | | 3.65 | 5.33 | `ac_pad`, pad run |
 | Phase margin with the kit's pad cell on `in` | at least 50 deg | | 70.2 | 78.3 | `loop_pad`, pad run |
 | Depth of the forward-bias bench's pulse, 165 cells | at least 0.40 V | | 0.433 | | `pulse`, b8458a0 |
