@@ -145,3 +145,11 @@ An early regulated loop joined `ploop` to the 8-times branch while `hold` was hi
 ## Dip detector: the slow operating point failed on the regulated loop
 
 The supply-dip detector worked on the first revision's loop, and on the regulated loop in dip runs at slow and fast. In the first whole run of `signoff/crossings.toml` with both, the `loop` bench at slow found its first operating point only through the transient fallback, and the second one, which the ac analysis computes again, failed with "timestep too small". The same bench without the detector converged by gmin stepping alone (hand runs of `signoff sim signoff/crossings.toml loop --corner slow` with and without it). There was no time left to find which of the detector's nodes held the solver up, so the detector is out of this revision and the dip rows are open.
+
+## Regulated loop: latch at power-up, oscillation and level shifts
+
+The first regulated beta multiplier, with its amplifier's tail on `nbias` and a weak load, latched at power-up with `ploop` at 0.23 V, both amplifier devices in triode and 2.3 times the loop current. A mirror load stronger than any tail current and, later, the start phase mended it. A 35 kOhm level shift in series with the loop diode then made a positive path from `ploop` to the amplifier's inverting input and oscillated with a period near 1 us, so the level shift became a PMOS diode. An NMOS diode level shift put the loop drains 0.35 to 0.6 V from the copies' drains over the corners and left the copy current moving 1.6 %/V at slow, so the copies got a cascode that holds their drains one level shift above a replica of the loop's core node. Source degeneration of the amplifier pair made the slow operating point fall back to a transient one and was dropped. Handing the loop from the start phase to the amplifier at `ready` bumped the loop current by up to 80 % as VG woke (bias start-up 1.99 us at slow), so the hand-over has its own short timer and briefly shorts the amplifier's inputs. (Hand runs of the bias helper's decks, extracted core.)
+
+## Supply rejection near 3 MHz
+
+The Miller capacitor from `ploop` to `branch` carried supply ripple into the loop's high-impedance node (out at -14 dB near 2 MHz), and near 3 MHz `out` follows VG times the noise gain of about 8, so the 0.6 pF on the VG source's gate set the rejection there near 22 dB. A smaller Miller capacitor, filters on `nbias` and on the copies' gates, and 3 pF on the VG source's gate bring the band's worst to 26.4 dB (slow, 85 C).
