@@ -319,3 +319,38 @@ def test_nearest_fails_out_of_reach(values):
 def test_nearest_rejects(values):
     with pytest.raises(MeasureError):
         measure.nearest(values, 5.0)
+
+
+# final value of a settling record
+
+def test_settled_final_of_a_flat_tail():
+    t = np.linspace(0, 25e-6, 25001)
+    v = 0.7 + 0.3 * np.exp(-t / 1e-6)
+    assert measure.settled_final(t, v, 5e-6, 0.5e-3) == pytest.approx(0.7, abs=1e-9)
+
+
+@pytest.mark.parametrize("slope", [150.0, -150.0])
+def test_settled_final_refuses_a_drift(slope):
+    # 150 V/s moves 0.75 mV in 5 us, over the 0.5 mV allowed; half of it passes
+    t = np.linspace(0, 25e-6, 25001)
+    with pytest.raises(MeasureError, match="still moves"):
+        measure.settled_final(t, 0.7 + slope * t, 5e-6, 0.5e-3)
+    final = measure.settled_final(t, 0.7 + slope / 2 * t, 5e-6, 0.5e-3)
+    assert final == pytest.approx(0.7 + slope / 2 * 24.75e-6, abs=1e-9)
+
+
+def test_settled_final_looks_only_at_the_span():
+    # a step 6 us before the end lies outside a 5 us span and inside a 7 us one
+    t = np.linspace(0, 25e-6, 25001)
+    v = np.where(t < 19e-6, 0.75, 0.7)
+    assert measure.settled_final(t, v, 5e-6, 0.5e-3) == pytest.approx(0.7)
+    with pytest.raises(MeasureError):
+        measure.settled_final(t, v, 7e-6, 0.5e-3)
+
+
+def test_settled_final_refuses_a_short_record():
+    t = np.linspace(0, 4e-6, 401)
+    with pytest.raises(MeasureError, match="shorter"):
+        measure.settled_final(t, np.full_like(t, 0.7), 5e-6, 0.5e-3)
+    with pytest.raises(MeasureError):
+        measure.settled_final(t, np.full(t.size, np.nan), 1e-6, 0.5e-3)

@@ -146,6 +146,30 @@ def settle_time(t, v, final, tolerance, t_start):
     return float(settled - t_start)
 
 
+def settled_final(t, v, span, drift, average=0.5e-6):
+    """Final value of v, the mean of its last `average` seconds, once it has stopped moving.
+
+    The record is refused if v spans more than `drift` over its last `span` seconds, because a
+    final value taken from inside a slow drift makes every settling time read short.
+    """
+    t, v = _waveform(t, v)
+    span = _scalar("span", span)
+    drift = _scalar("drift", drift)
+    average = _scalar("average", average)
+    if span <= 0 or drift <= 0 or average <= 0:
+        raise MeasureError("span, drift and average must be positive")
+    if average > span:
+        raise MeasureError(f"average {average:g} s is longer than the span {span:g} s")
+    if t[-1] - t[0] < span:
+        raise MeasureError(f"the record lasts {t[-1] - t[0]:g} s, shorter than the span {span:g} s")
+    times, values = _window(t, v, t[-1] - span, t[-1])
+    moved = float(np.max(values) - np.min(values))
+    if moved > drift:
+        raise MeasureError(f"v still moves by {moved:g} over the last {span:g} s of the record, "
+                           f"more than {drift:g}, so it has no final value yet")
+    return baseline(t, v, t[-1] - average, t[-1])
+
+
 def crossing(t, v, level, edge, after=0):
     """First interpolated time after `after` at which v crosses level on a 'rise' or 'fall' edge."""
     t, v = _waveform(t, v)

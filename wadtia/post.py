@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from wadtia.measure import (MeasureError, baseline, crossing, f3db, linear_response, nearest, noise_rms, peak,
-                            phase_margin, pulse_integral, rejection_db, settle_time, worst)
+                            phase_margin, pulse_integral, rejection_db, settle_time, settled_final, worst)
 from wadtia.rawfile import RawFileError, last_plot, read_raw
 
 # fired cells, charge a cell and fire time, as in bench/burst.sp and bench/sipm.spice
@@ -66,6 +66,15 @@ def real(plot, name):
 
 def _final(t, v, span):
     return baseline(t, v, t[-1] - span, t[-1])
+
+
+# a settling bench's final value must not move by more than 0.5 mV over its last 5 us
+SETTLED_SPAN = 5e-6
+SETTLED_DRIFT = 0.5e-3
+
+
+def _settled(t, v):
+    return settled_final(t, v, SETTLED_SPAN, SETTLED_DRIFT)
 
 
 def ac(folder):
