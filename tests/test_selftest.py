@@ -85,3 +85,20 @@ def test_ramp_deck_takes_the_code_and_the_local_cosim(tmp_path):
     lines = (tmp_path / "selftest_ramp.sp").read_text().splitlines()
     assert lines[lines.index(f".include {selftest.CHANNEL}") + 1] == ".param trim3=1 trim2=0 trim1=1 trim0=1"
     assert ".include seq_cosim.spice" in lines
+
+
+def test_run_all_runs_every_deck_and_reports_a_failure(tmp_path, monkeypatch):
+    ran = []
+
+    def fake_run(folder, deck):
+        ran.append(deck)
+        if deck == "bench/bad.sp":
+            raise selftest.RunError("ngspice on bad.sp printed 'error'")
+        return ""
+
+    monkeypatch.setattr(selftest, "run", fake_run)
+    selftest.run_all(tmp_path, ("bench/a.sp", "bench/b.sp"))
+    assert sorted(ran) == ["bench/a.sp", "bench/b.sp"]
+    with pytest.raises(selftest.RunError, match="bad.sp"):
+        selftest.run_all(tmp_path, ("bench/a.sp", "bench/bad.sp", "bench/c.sp"))
+    assert ran.count("bench/c.sp") == 1

@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from wadtia import post
@@ -76,6 +77,14 @@ def run(folder, deck):
     return text
 
 
+def run_all(folder, decks):
+    """Run the decks side by side, one ngspice each, and raise the first failure in deck order."""
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        futures = [pool.submit(run, folder, deck) for deck in decks]
+    for future in futures:
+        future.result()
+
+
 def search(folder, header, netlist, held):
     write_deck(folder, TRIM_DECK, header, netlist)
     text = run(folder, TRIM_DECK)
@@ -119,8 +128,7 @@ def main():
         link_design(folder)
         for deck in DECKS:
             write_deck(folder, deck, header, netlist, code_lines(code))
-        for deck in DECKS:
-            run(folder, deck)
+        run_all(folder, DECKS)
         for name, value in post.selftest(folder):
             print(f"{name} = {value:.6g}")
     except (RunError, MeasureError, RawFileError) as error:
