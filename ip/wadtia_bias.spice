@@ -11,13 +11,15 @@ xmp2 branch ploop vdd vdd sg13_lv_pmos w=25u l=4u ng=2 as=8.5p ad=4.75p ps=51.36
 
 * amplifier holding branch at mirror, so both loop units see the same Vsd
 xma1 adiode branch tail vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ weak inversion near 0.55 V inputs
-xma2 ploop mirror tail vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xma1
-xma3 adiode adiode vdd vdd sg13_lv_pmos w=12.5u l=4u ng=1 as=4.25p ad=4.25p ps=25.68u pd=25.68u $ at the loop units' current density, so the output balances where ploop sits
-xma4 ploop adiode vdd vdd sg13_lv_pmos w=12.5u l=4u ng=1 as=4.25p ad=4.25p ps=25.68u pd=25.68u $ as xma3
+xma2 drive mirror tail vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xma1
+xma3 adiode adiode vdd vdd sg13_lv_pmos w=6.25u l=2u ng=1 as=2.13p ad=2.13p ps=13.18u pd=13.18u $ at the loop units' current density, so the output balances where ploop sits; short, so its pole sits near 10 MHz
+xma4 drive adiode vdd vdd sg13_lv_pmos w=6.25u l=2u ng=1 as=2.13p ad=2.13p ps=13.18u pd=13.18u $ as xma3
 xma5 tail ndiode tailsw vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ one nbias unit, 10 uA
 xma6 tailsw run vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch, off during the start phase
-xcm ploop zero cap_cmim w=44.7u l=44.7u $ 3 pF Miller cap, crossover near 2 MHz
-xrz zero branch vss rppd w=1u l=152u b=0 $ 40 kOhm, Miller zero in the left half-plane
+xcm ploop zero cap_cmim w=51.6u l=51.6u $ 4 pF Miller cap, crossover near 2 MHz
+xrz zero branch vss rppd w=1u l=190u b=0 $ 50 kOhm, Miller zero in the left half-plane
+* The amplifier reaches ploop through xrbreak alone, so the loop bench can inject across it.
+xrbreak drive ploop vss rppd w=2u l=0.5u b=0 $ 100 Ohm, far below every impedance at the break
 
 * nbias output
 xmp3a ndiode ploop vdd vdd sg13_lv_pmos w=25u l=4u ng=2 as=8.5p ad=4.75p ps=51.36u pd=25.76u $ loop unit, 10 uA
@@ -38,12 +40,11 @@ xms10 kickb kick vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1
 xms11 kickb kick vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ inverter, minimum size
 
 * start phase: xmp2 as a diode and the amplifier off until stimer runs down
-* The loop then runs as a plain beta multiplier, which settles by itself, and the
-* amplifier takes over from there with its inputs held together for a moment.
 xmc1 stimer ndiode vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ an eighth of an nbias unit
 xcc stimer vdd cap_cmim w=20u l=20u $ 0.6 pF, about 0.25 us of start phase after the kick
 xmc3 stimer pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ reset in power-down
 xmc14 stimer kickb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ reset while the kick runs
+xmc17 stimer movedb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ reset while moved, which also resets the hold timer through settle
 xmc4 run stimer vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ inverter, minimum size
 xmc5 run stimer vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ inverter, minimum size
 xmc6 startp run vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ nor of run and pd, twice minimum for the stack
@@ -55,8 +56,11 @@ xmc8 settle stimer vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 as=0.05p ad=0.05p ps=0
 xmc9 settle stimer vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ strong, as xmc8
 xmc12 settleb settle vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ inverter, minimum size
 xmc13 settleb settle vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ inverter, minimum size
-xmc10 equal run mirror vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds branch at mirror between run and settle
-xmc11 branch settleb equal vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xmc10
+
+* restart on moved, as at a release but with nothing parked
+xmv1 movedb moved vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ inverter, minimum size
+xmv2 movedb moved vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ inverter, minimum size
+xmovedtie moved vdd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ until the detector lands
 
 * power-down
 xmi1 pdb pd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ inverter, minimum size
@@ -66,12 +70,12 @@ xmd5 ndiode pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 xmd2 ploop pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ parks ploop at vdd
 xmd4 core pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ parks the core at vss
 
-* hold: xch1 starts at vdd and a mirrored current empties it; hold falls once it trips
+* hold: xch1 starts at vdd and a mirrored current empties it once settle rises; hold falls once it trips
 * The timer discharges rather than charges, so that the DC solution (timer at vss) is also the one that
 * gmin stepping starts from; a timer charged towards vdd flipped every park midway and stalled the op.
 xmh1 timer nbias vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ an eighth of an nbias unit, about 1.3 uA
 xch1 timer vdd cap_cmim w=26u l=26u $ 1 pF to vdd, so timer rises with a supply ramp; trips about 0.45 us after release at tt
-xmh2 timer pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ reset, fills xch1 in a few ns
+xmh2 timer settle vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ reset until the hand-over ends, fills xch1 in a few ns
 xmh3 ready timer vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum size
 xmh4 ready timer vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum size
 xmh7 hold ready vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives the gates of both blocks
@@ -79,9 +83,11 @@ xmh8 hold ready vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68
 
 * pbias for the core from its own diode, parked at vdd in power-down
 * A switch from the loop's diode would dump the core's gate charge into the loop and stall it at release.
-xmo1 pbias pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two pbias units at 20 uA
+xmo1a pbias pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ pbias unit, 10 uA
+xmo1b pbias pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ pbias unit, 10 uA
 xmo2 pbias pdb sink vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switch, drops a few mV
-xmo3 sink nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ two nbias units, 20 uA
+xmo3a sink nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ nbias unit, 10 uA
+xmo3b sink nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ nbias unit, 10 uA
 xmo4 pbias pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ park
 xcp pbias vdd cap_cmim w=81.6u l=81.6u $ 10 pF, holds pbias to vdd at high frequency
 .ends wadtia_bias

@@ -33,6 +33,53 @@ def test_loop_margin_of_known_two_pole_loop(tmp_path):
     assert result["unity_mhz"] == pytest.approx(f[index] / 1e6, rel=0.01)
 
 
+def run_break_resistor_case(folder):
+    shutil.copy(CASES / "tian_break_resistor.sp", folder)
+    subprocess.run(["ngspice", "-b", "tian_break_resistor.sp"], cwd=folder, check=True, capture_output=True)
+
+
+def test_bias_loop_margin_across_break_resistor(tmp_path):
+    run_break_resistor_case(tmp_path)
+
+    # the same loop as the plain two-pole case, with its second pole's 1 kOhm as the break
+    f = np.logspace(6, 9, 200001)
+    s = 2j * np.pi * f
+    gain = 100 / ((1 + s * 100e3 * 1.59e-12) * (1 + s * 1e3 * 1.59e-12))
+    index = np.argmin(np.abs(np.abs(gain) - 1))
+    expected = 180 + np.degrees(np.angle(gain[index]))
+
+    result = figures(post.bias_loop(tmp_path))
+    assert result["pm_deg"] == pytest.approx(expected, abs=0.5)
+    assert result["unity_mhz"] == pytest.approx(f[index] / 1e6, rel=0.01)
+
+
+def test_bias_loop_swapped_injections_fail(tmp_path):
+    run_break_resistor_case(tmp_path)
+    voltage = tmp_path / "bias_loop_voltage.raw"
+    current = tmp_path / "bias_loop_current.raw"
+    voltage.rename(tmp_path / "swap.raw")
+    current.rename(voltage)
+    (tmp_path / "swap.raw").rename(current)
+    with pytest.raises(MeasureError):
+        figures(post.bias_loop(tmp_path))
+
+
+def test_bias_loop_missing_run_fails(tmp_path):
+    run_break_resistor_case(tmp_path)
+    (tmp_path / "bias_loop_current.raw").unlink()
+    with pytest.raises(RawFileError):
+        figures(post.bias_loop(tmp_path))
+
+
+def test_bias_loop_grids_must_match(tmp_path):
+    f = np.logspace(3, 9, 61)
+    for name, grid in (("bias_loop_voltage.raw", f), ("bias_loop_current.raw", f * 1.01)):
+        write_raw(tmp_path / name, [("AC Analysis", {"frequency": grid, "vload": np.ones(61) + 0j,
+                                                     "iprobe": np.ones(61) + 0j})])
+    with pytest.raises(MeasureError):
+        figures(post.bias_loop(tmp_path))
+
+
 def burst_raw(path, amplitude, tau_fall=40e-9, tau_rise=10e-9):
     t = np.linspace(0, 4e-6, 40001)
     after = np.clip(t - post.BURST_FIRE, 0, None)

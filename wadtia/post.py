@@ -199,6 +199,18 @@ def loop(folder):
     yield "unity_mhz", unity / 1e6
 
 
+def bias_loop(folder):
+    voltage = read_plot(folder, "bias_loop_voltage.raw")
+    current = read_plot(folder, "bias_loop_current.raw")
+    f = real(voltage, "frequency")
+    if not np.array_equal(f, real(current, "frequency")):
+        raise MeasureError("the two injections were run on different frequency grids")
+    runs = [{"v(fb)": plot["vload"], "i(vprobe)": plot["iprobe"]} for plot in (voltage, current)]
+    unity, margin = phase_margin(f, loop_gain(*runs))
+    yield "pm_deg", margin
+    yield "unity_mhz", unity / 1e6
+
+
 def pulse(folder):
     plot = read_plot(folder, "pulse.raw")
     t = real(plot, "time")
@@ -411,7 +423,7 @@ def selftest(folder):
 
 BENCHES = {"ac": ac, "noise": noise, "loop": loop, "pulse": pulse, "wake": wake, "ramp": ramp, "burst": burst,
            "selftest": selftest, "trim": trim, "psrr": psrr, "ac_pad": ac_pad, "loop_pad": loop,
-           "pad_series": pad_series, "dip": dip, "supply": supply}
+           "pad_series": pad_series, "dip": dip, "supply": supply, "bias_loop": bias_loop}
 
 
 def main(argv):
