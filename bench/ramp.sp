@@ -10,7 +10,7 @@ rinj 0 inj 1k
 
 .control
 save v(out) @n.xtop.xbias.xmn1.nsg13_lv_nmos[ids]
-tran 1n 8u
+tran 10n 21u
 write ramp.raw v(out) @n.xtop.xbias.xmn1.nsg13_lv_nmos[ids]
 .endc
 .end

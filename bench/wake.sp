@@ -10,8 +10,8 @@ rpd pddrv pd 1k
 rinj 0 inj 1k
 
 .control
-save v(out) v(xtop.vg)
-tran 1n 7u
-write wake.raw v(out) v(xtop.vg)
+save v(vdd) v(out) v(xtop.vg) v(hold) v(xtop.xvgref.bypass) @n.xtop.xbias.xmn1.nsg13_lv_nmos[ids]
+tran 10n 22u
+write wake.raw v(vdd) v(out) v(xtop.vg) v(hold) v(xtop.xvgref.bypass) @n.xtop.xbias.xmn1.nsg13_lv_nmos[ids]
 .endc
 .end

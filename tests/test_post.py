@@ -124,33 +124,184 @@ def settling(t, start, final, step, tau):
     return np.where(t < start, final + step, final + step * np.exp(-after / tau))
 
 
+def edge(t, time, rising):
+    """A 0-to-1 step at time with a 10 ns ramp, or its complement."""
+    step = np.clip((t - time) / 10e-9 + 0.5, 0, 1)
+    return step if rising else 1 - step
+
+
+def wake_raw(path, out_step=0.5, vg_step=0.5, hold_falls=(1.4e-6,), hold_rise=None, bypass_fall=2.6e-6,
+             bias_error=0.004, drift=0.0, ring=0.0, drop=None, full=1.2):
+    """A wake-bench record to 22 us: out and vg settle from release, hold and bypass fall, the bias rings out."""
+    t = np.linspace(0, 22e-6, 22001)
+    out = settling(t, post.WAKE_RELEASE, 0.7, out_step, 0.2e-6) + drift * t / 22e-6
+    out += ring * np.sin(2 * np.pi * t / 0.3e-6)
+    vg = settling(t, post.WAKE_RELEASE, 0.69, vg_step, 0.1e-6)
+
+    # hold is high in power-down and falls at each entry of hold_falls, rising again 0.1 us later but after the last
+    hold = edge(t, hold_falls[-1], rising=False)
+    for fall in hold_falls[:-1]:
+        hold = np.maximum(hold, edge(t, fall, rising=False) * edge(t, fall + 0.1e-6, rising=True))
+    if hold_rise:
+        hold = np.maximum(hold, edge(t, hold_rise, rising=True))
+    bypass = np.where(t < post.WAKE_RELEASE, 0, edge(t, bypass_fall, rising=False))
+
+    # the bias current decays linearly from 10 % to bias_error at the bypass fall and is final 1 us later
+    final = 10e-6
+    error = np.interp(t, [0, bypass_fall, bypass_fall + 1e-6, 22e-6], [0.1, bias_error, 0, 0])
+    current = final * (1 + error)
+    vectors = {"time": t, "v(out)": out, "v(xtop.vg)": vg, "v(vdd)": np.full_like(t, full), "v(hold)": hold * full,
+               post.BYPASS: bypass * full, post.BIAS_CURRENT: current}
+    if drop:
+        del vectors[drop]
+    write_raw(path, [("Transient Analysis", vectors)])
+
+
 @pytest.mark.parametrize("step", [0.5, -0.3])
 def test_wake_settling_from_release(tmp_path, step):
-    t = np.linspace(0, 7e-6, 7001)
-    out = settling(t, post.WAKE_RELEASE, 0.7, step, 0.2e-6)
-    vg = settling(t, post.WAKE_RELEASE, 0.69, step, 0.1e-6)
-    write_raw(tmp_path / "wake.raw", [("Transient Analysis", {"time": t, "v(out)": out, "v(xtop.vg)": vg})])
+    wake_raw(tmp_path / "wake.raw", out_step=step, vg_step=step)
     result = figures(post.wake(tmp_path))
     assert result["settle_us"] == pytest.approx(0.2 * np.log(abs(step) / 5e-3), rel=1e-3)
     assert result["vg_settle_us"] == pytest.approx(0.1 * np.log(abs(step) / 1e-3), rel=1e-3)
 
 
+def test_wake_hold_fall_is_the_last_one(tmp_path):
+    wake_raw(tmp_path / "wake.raw", hold_falls=(1.2e-6, 1.7e-6))
+    result = figures(post.wake(tmp_path))
+    assert result["hold_fall_us"] == pytest.approx(0.7, abs=1e-3)
+
+
+@pytest.mark.parametrize("error", [0.004, -0.002])
+def test_wake_bias_distance_at_the_end_of_the_bypass(tmp_path, error):
+    # the bias rings down linearly, so a fall read 0.1 us early or late would give another figure
+    wake_raw(tmp_path / "wake.raw", bias_error=error)
+    result = figures(post.wake(tmp_path))
+    assert result["bypass_bias_pct"] == pytest.approx(100 * abs(error), rel=2e-2)
+
+
 def test_wake_that_never_settles_fails(tmp_path, capsys):
-    t = np.linspace(0, 7e-6, 7001)
-    out = 0.7 + 0.02 * np.sin(2 * np.pi * t / 0.3e-6)
-    write_raw(tmp_path / "wake.raw", [("Transient Analysis", {"time": t, "v(out)": out, "v(xtop.vg)": out})])
+    wake_raw(tmp_path / "wake.raw", ring=0.02)
     assert post.main(["post", "wake", str(tmp_path)]) == 1
-    assert "settle" in capsys.readouterr().err
+    assert "moves" in capsys.readouterr().err
+
+
+def test_wake_that_still_drifts_fails(tmp_path, capsys):
+    # 2 mV over 22 us is 0.45 mV over the last 5 us, so 3 mV is refused
+    wake_raw(tmp_path / "wake.raw", drift=2e-3)
+    assert figures(post.wake(tmp_path))["settle_us"] > 0
+    wake_raw(tmp_path / "wake.raw", drift=3e-3)
+    assert post.main(["post", "wake", str(tmp_path)]) == 1
+    assert "moves" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("falls, rise", [((30e-6,), None), ((1.4e-6,), 21.5e-6)])
+def test_wake_where_hold_stays_high_fails(tmp_path, capsys, falls, rise):
+    # hold that never falls, or that falls and rises again near the end, leaves the channel parked
+    wake_raw(tmp_path / "wake.raw", hold_falls=falls, hold_rise=rise)
+    assert post.main(["post", "wake", str(tmp_path)]) == 1
+    assert "hold" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("vector", ["v(vdd)", post.BYPASS, post.BIAS_CURRENT])
+def test_wake_without_a_vector_fails(tmp_path, vector):
+    wake_raw(tmp_path / "wake.raw", drop=vector)
+    with pytest.raises(RawFileError):
+        figures(post.wake(tmp_path))
+
+
+def test_last_fall_interpolates_at_half_supply():
+    t = np.array([0, 1e-6, 2e-6, 3e-6, 4e-6])
+    level = np.array([1.2, 0, 1.2, 0.9, 0.3])
+    assert post.last_fall(t, level, np.full(5, 1.2), "x") == pytest.approx(3.5e-6, rel=1e-9)
+    assert post.last_fall(t, level, np.full(5, 1.2), "x", after=0) == pytest.approx(3.5e-6, rel=1e-9)
+    with pytest.raises(MeasureError, match="never falls"):
+        post.last_fall(t, level, np.full(5, 1.2), "x", after=4e-6)
+    with pytest.raises(MeasureError, match="high at the end"):
+        post.last_fall(t, level[::-1], np.full(5, 1.2), "x")
 
 
 def test_ramp_settling_and_bias_start(tmp_path):
-    t = np.linspace(0, 8e-6, 8001)
+    t = np.linspace(0, 21e-6, 21001)
     out = settling(t, 1.5e-6, 0.7, -0.6, 0.3e-6)
     current = settling(t, 0.8e-6, -10e-6, 10e-6, 0.1e-6)
     write_raw(tmp_path / "ramp.raw", [("Transient Analysis", {"time": t, "v(out)": out, post.BIAS_CURRENT: current})])
     result = figures(post.ramp(tmp_path))
     assert result["settle_us"] == pytest.approx(1.5 + 0.3 * np.log(0.6 / 5e-3), rel=1e-3)
     assert result["bias_start_us"] == pytest.approx(0.8 + 0.1 * np.log(10), rel=1e-3)
+
+
+def test_ramp_with_a_moving_bias_fails(tmp_path):
+    # 0.2 % of current over the last 5 us is more than the 0.1 % allowed
+    t = np.linspace(0, 21e-6, 21001)
+    out = settling(t, 1.5e-6, 0.7, -0.6, 0.3e-6)
+    current = 10e-6 * (1 + 0.002 * np.clip(t - 16e-6, 0, None) / 5e-6)
+    write_raw(tmp_path / "ramp.raw", [("Transient Analysis", {"time": t, "v(out)": out, post.BIAS_CURRENT: current})])
+    with pytest.raises(MeasureError, match="moves"):
+        figures(post.ramp(tmp_path))
+
+
+def glitch_raw(path, start_offset=0.03, run_offset=-0.02, m1_bump=0.15, m2_bump=0.1, pulses=None, drop=None):
+    """A glitch-bench record: out steps away at the end of each pd pulse and settles with 0.3 us."""
+    full = 1.2
+    t = np.linspace(0, 18e-6, 36001)
+    pulses = pulses if pulses is not None else (post.GLITCH_START, post.GLITCH_RUN)
+    pd = np.zeros_like(t)
+    for first, last in pulses:
+        pd = np.maximum(pd, edge(t, first, rising=True) * edge(t, last, rising=False))
+    pd = np.maximum(pd, edge(t, post.GLITCH_RELEASE, rising=False)) * full
+
+    # the baseline before the second glitch is 2 mV above the final one
+    out = np.full_like(t, 0.64)
+    first_end, run_end = post.GLITCH_START[1], post.GLITCH_RUN[1]
+    out += np.where((t > first_end) & (t <= post.GLITCH_RUN[0]), 2e-3 + start_offset * np.exp(-(t - first_end) / 0.3e-6), 0)
+    out += np.where(t > run_end, run_offset * np.exp(-(t - run_end) / 0.3e-6), 0)
+
+    source = np.full_like(t, 0.65)
+    vin = 0.64 - m1_bump * gauss(t, 9.2e-6, 50e-9)
+    vg = 0.64 - m2_bump * gauss(t, 1.3e-6, 50e-9)
+    vectors = {"time": t, "v(pd)": pd, "v(out)": out, "v(in)": vin, "v(xtop.vg)": vg, "v(xtop.xcore.cs)": source}
+    if drop:
+        del vectors[drop]
+    write_raw(path, [("Transient Analysis", vectors)])
+
+
+@pytest.mark.parametrize("start_offset, run_offset", [(0.03, -0.02), (-0.02, 0.03)])
+def test_glitch_settling_after_each_pulse(tmp_path, start_offset, run_offset):
+    glitch_raw(tmp_path / "glitch.raw", start_offset, run_offset)
+    result = figures(post.glitch(tmp_path))
+    assert result["start_settle_us"] == pytest.approx(0.3 * np.log(abs(start_offset) / 5e-3), rel=1e-3)
+    assert result["run_settle_us"] == pytest.approx(0.3 * np.log(abs(run_offset) / 5e-3), rel=1e-3)
+
+
+@pytest.mark.parametrize("m1_bump, m2_bump", [(0.15, 0.1), (0.1, 0.15)])
+def test_glitch_forward_bias_is_the_worse_device(tmp_path, m1_bump, m2_bump):
+    glitch_raw(tmp_path / "glitch.raw", m1_bump=m1_bump, m2_bump=m2_bump)
+    assert figures(post.glitch(tmp_path))["vsb_fwd_v"] == pytest.approx(0.16, abs=1e-6)
+
+
+@pytest.mark.parametrize("pulses", [(post.GLITCH_START,), ((1.13e-6, 1.3e-6), post.GLITCH_RUN),
+                                    (post.GLITCH_START, (9.05e-6, 9.1e-6))])
+def test_glitch_without_its_pulses_fails(tmp_path, capsys, pulses):
+    glitch_raw(tmp_path / "glitch.raw", pulses=pulses)
+    assert post.main(["post", "glitch", str(tmp_path)]) == 1
+    assert "pd" in capsys.readouterr().err
+
+
+def test_glitch_unsettled_before_the_second_pulse_fails(tmp_path):
+    # a 30 us time constant still moves by far more than 0.5 mV when the second pulse comes
+    glitch_raw(tmp_path / "glitch.raw")
+    plot = {name: np.real(vector) for name, vector in post.read_plot(tmp_path, "glitch.raw").vectors.items()}
+    t = plot["time"]
+    plot["v(out)"] = plot["v(out)"] + np.where(t < post.GLITCH_RUN[0], 0.01 * np.exp(-t / 30e-6), 0)
+    write_raw(tmp_path / "glitch.raw", [("Transient Analysis", plot)])
+    with pytest.raises(MeasureError, match="moves"):
+        figures(post.glitch(tmp_path))
+
+
+def test_glitch_without_common_source_fails(tmp_path):
+    glitch_raw(tmp_path / "glitch.raw", drop="v(xtop.xcore.cs)")
+    with pytest.raises(RawFileError):
+        figures(post.glitch(tmp_path))
 
 
 def test_missing_raw_fails(tmp_path, capsys):

@@ -17,6 +17,14 @@ BURST_FIRE = 2e-6
 # release of power-down in bench/wake.sp
 WAKE_RELEASE = 1e-6
 
+# the VG reference's bypass control, probed in bench/wake.sp
+BYPASS = "v(xtop.xvgref.bypass)"
+
+# bench/glitch.sp: release at 1 us, a pd pulse in the bias start phase, then one while running
+GLITCH_RELEASE = 1e-6
+GLITCH_START = (1.13e-6, 1.16e-6)
+GLITCH_RUN = (9.0e-6, 9.1e-6)
+
 # fire time of the 0.4 V pulse in bench/pulse.sp, after its supply ramp and power-down
 PULSE_FIRE = 5.5e-6
 
@@ -75,6 +83,36 @@ SETTLED_DRIFT = 0.5e-3
 
 def _settled(t, v):
     return settled_final(t, v, SETTLED_SPAN, SETTLED_DRIFT)
+
+
+# the bias current's final value, refused while it moves by more than 0.1 % over the same span
+BIAS_DRIFT = 1e-3
+
+
+def _settled_current(t, current):
+    span = np.asarray(current, dtype=float)[np.asarray(t, dtype=float) >= t[-1] - SETTLED_SPAN]
+    level = abs(float(np.mean(span))) if span.size else 0.0
+    if not level > 0:
+        raise MeasureError("the bias current is zero at the end of the record")
+    return settled_final(t, current, SETTLED_SPAN, BIAS_DRIFT * level)
+
+
+def last_fall(t, level, supply, what, after=0.0):
+    """Time of the last fall of level through half of supply, interpolated; level must end low."""
+    t = np.asarray(t, dtype=float)
+    above = np.asarray(level, dtype=float) - np.asarray(supply, dtype=float) / 2
+    if not (t.shape == above.shape and t.ndim == 1 and t.size >= 2):
+        raise MeasureError("time, level and supply must be 1-D records of equal length")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(above))):
+        raise MeasureError("the record contains NaN or infinity")
+    falls = np.flatnonzero((above[:-1] > 0) & (above[1:] <= 0) & (t[1:] > after))
+    if falls.size == 0:
+        raise MeasureError(f"{what} never falls after {after:g} s")
+    if above[-1] > 0:
+        raise MeasureError(f"{what} is high at the end of the record")
+    index = int(falls[-1])
+    fraction = above[index] / (above[index] - above[index + 1])
+    return float(t[index] + fraction * (t[index + 1] - t[index]))
 
 
 def ac(folder):
@@ -222,19 +260,62 @@ def wake(folder):
     t = real(plot, "time")
     out = real(plot, "v(out)")
     vg = real(plot, "v(xtop.vg)")
-    yield "settle_us", settle_time(t, out, _final(t, out, 0.5e-6), 5e-3, WAKE_RELEASE) * 1e6
-    yield "vg_settle_us", settle_time(t, vg, _final(t, vg, 0.5e-6), 1e-3, WAKE_RELEASE) * 1e6
+    supply = real(plot, "v(vdd)")
+    yield "settle_us", settle_time(t, out, _settled(t, out), 5e-3, WAKE_RELEASE) * 1e6
+    yield "vg_settle_us", settle_time(t, vg, _settled(t, vg), 1e-3, WAKE_RELEASE) * 1e6
+
+    # a sample whose hold stays high never wakes, so it fails here rather than reading short
+    hold_fall = last_fall(t, real(plot, "v(hold)"), supply, "hold", WAKE_RELEASE)
+    yield "hold_fall_us", (hold_fall - WAKE_RELEASE) * 1e6
+
+    # distance of the bias current from final when the VG reference's filters close
+    bypass_end = last_fall(t, real(plot, BYPASS), supply, "the VG reference's bypass", WAKE_RELEASE)
+    bias = np.abs(real(plot, BIAS_CURRENT))
+    final = _settled_current(t, bias)
+    yield "bypass_bias_pct", abs(np.interp(bypass_end, t, bias) - final) / final * 100
 
 
 def ramp(folder):
     plot = read_plot(folder, "ramp.raw")
     t = real(plot, "time")
     out = real(plot, "v(out)")
-    yield "settle_us", settle_time(t, out, _final(t, out, 0.5e-6), 5e-3, 0) * 1e6
+    yield "settle_us", settle_time(t, out, _settled(t, out), 5e-3, 0) * 1e6
 
     bias = np.abs(real(plot, BIAS_CURRENT))
-    final = _final(t, bias, 0.5e-6)
+    final = _settled_current(t, bias)
     yield "bias_start_us", settle_time(t, bias, final, 0.1 * final, 0) * 1e6
+
+
+def _pd_pulse(t, pd, first, last):
+    """Refuse a record whose pd pin is not high between first and last and low on either side."""
+    high = np.max(pd)
+    quarter = (last - first) / 4
+    inside = (t > first + quarter) & (t < last - quarter)
+    around = ((t > first - 30e-9) & (t < first - 5e-9)) | ((t > last + 10e-9) & (t < last + 30e-9))
+    if not (np.any(inside) and np.any(around)):
+        raise MeasureError(f"the record holds no samples around the pd pulse at {first:g} s")
+    if np.min(pd[inside]) < 0.8 * high or np.max(pd[around]) > 0.2 * high:
+        raise MeasureError(f"pd is not a pulse from {first:g} to {last:g} s")
+
+
+def glitch(folder):
+    plot = read_plot(folder, "glitch.raw")
+    t = real(plot, "time")
+    out = real(plot, "v(out)")
+    pd = real(plot, "v(pd)")
+    for first, last in (GLITCH_START, GLITCH_RUN):
+        _pd_pulse(t, pd, first, last)
+
+    # the first glitch settles against the baseline just before the second
+    before = t <= GLITCH_RUN[0]
+    first_final = _settled(t[before], out[before])
+    yield "start_settle_us", settle_time(t[before], out[before], first_final, 5e-3, GLITCH_START[1]) * 1e6
+    yield "run_settle_us", settle_time(t, out, _settled(t, out), 5e-3, GLITCH_RUN[1]) * 1e6
+
+    # forward bias of M1 (bulk on in) and M2 (bulk on vg) over the whole run, as in the pulse bench
+    source = real(plot, "v(xtop.xcore.cs)")
+    forward = [np.max(source - real(plot, "v(in)")), np.max(source - real(plot, "v(xtop.vg)"))]
+    yield "vsb_fwd_v", worst(forward, "max")[0]
 
 
 def high_time(t, level, supply, t0, t1):
@@ -411,7 +492,7 @@ def selftest(folder):
 
 BENCHES = {"ac": ac, "noise": noise, "loop": loop, "pulse": pulse, "wake": wake, "ramp": ramp, "burst": burst,
            "selftest": selftest, "trim": trim, "psrr": psrr, "ac_pad": ac_pad, "loop_pad": loop,
-           "pad_series": pad_series, "dip": dip, "supply": supply}
+           "pad_series": pad_series, "dip": dip, "supply": supply, "glitch": glitch}
 
 
 def main(argv):
