@@ -8,7 +8,7 @@ xmi2 holdb hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.
 * reference current and Vref
 xmn1 mirrordrain nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ one nbias unit, 10 uA; pulls xc3 down in about 0.2 us
 xmn2 pmirror holdb mirrordrain vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switch, stacks xmn1 leakage
-xmp1 pmirror pmirror vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ diode, one pbias unit
+xmp1 pmirror pmirror vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ diode, one pbias unit at twice the length, so xmp9 copies it with less Vsd ripple
 * The copies' drains sit one level shift above a replica of the loop's core node, which is
 * where the loop units' drains sit, so copies and loop see the same Vsd at every corner and vdd.
 xmp2a copy pcopy vdd vdd sg13_lv_pmos w=25u l=4u ng=2 as=8.5p ad=4.75p ps=51.36u pd=25.76u $ loop unit, 10 uA, 100 um2 for matching
@@ -30,8 +30,8 @@ xmp18 ploop bypassb pcopy vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p p
 * Vref filter
 xr2 vref vgate vss rppd w=0.5u l=1900u b=0 $ 1 MOhm, corner near 32 kHz with xc1
 xc1 vgate vss cap_cmim w=57.7u l=57.7u $ 5 pF, xr1 recharges it in about 0.5 us
-xmn5 vref bypass vgate vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ bypass switch
-xmp5 vref bypassb vgate vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ bypass switch
+xmn5 vref bypass vgate vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ bypass switch, wide, carries xc1's charge near Vref at 1.08 V
+xmp5 vref bypassb vgate vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ bypass switch, small because its well couples vdd into vgate
 
 * sink gate filter
 xr3 nbias nfiltered vss rppd w=0.5u l=780u b=0 $ 400 kOhm, keeps bias noise out of the sink
@@ -40,10 +40,10 @@ xmn6 nbias bypass nfiltered vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p
 xmp6 nbias bypassb nfiltered vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ wide, as xmn6
 
 * source gate filter
-xr4 pmirror pfiltered vss rppd w=0.5u l=780u b=0 $ 400 kOhm
-xc3 pfiltered vdd cap_cmim w=44.7u l=44.7u $ 3 pF, holds xmp9's gate to vdd at high frequency
-xmn7 pmirror bypass pfiltered vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ bypass switch
-xmp7 pmirror bypassb pfiltered vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ bypass switch
+xr4 pmirror pfiltered vdd rppd w=0.5u l=780u b=0 $ 400 kOhm, drawn over an n-well at vdd so its substrate capacitance rides on the supply
+xc3 pfiltered vdd cap_cmim w=51.6u l=51.6u $ 4 pF, holds xmp9's gate to vdd at high frequency
+xmn7 pmirror bypass pfiltered vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ bypass switch, wide, so pfiltered keeps up with pmirror at 1.08 V
+xmp7 pmirror bypassb pfiltered vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xmn7
 
 * flipped source follower
 xmp8a shunt vgate vg vg sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ follower in its own n-well, eight units for W/L 160, weak inversion at 20 uA
@@ -58,10 +58,10 @@ xmn8a shunt nfiltered vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4
 xmn8b shunt nfiltered vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ sink unit
 xmn9 vg shunt shuntsource vss sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ shunt, takes what the load leaves
 xmn10 shuntsource holdb vss vss sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ switch, stacks shunt leakage
-xmp9a vg pfiltered vdd vdd sg13_lv_pmos w=4.5u l=1u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u $ four units, 4.5 times xmp1, about 45 uA
-xmp9b vg pfiltered vdd vdd sg13_lv_pmos w=4.5u l=1u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u $ source unit
-xmp9c vg pfiltered vdd vdd sg13_lv_pmos w=4.5u l=1u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u $ source unit
-xmp9d vg pfiltered vdd vdd sg13_lv_pmos w=4.5u l=1u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u $ source unit
+xmp9a vg pfiltered vdd vdd sg13_lv_pmos w=9u l=2u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ four units, 4.5 times xmp1, about 45 uA; L of 2 um for supply rejection near 3 MHz
+xmp9b vg pfiltered vdd vdd sg13_lv_pmos w=9u l=2u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ source unit
+xmp9c vg pfiltered vdd vdd sg13_lv_pmos w=9u l=2u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ source unit
+xmp9d vg pfiltered vdd vdd sg13_lv_pmos w=9u l=2u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u $ source unit
 xr5 shunt zero vss rppd w=0.5u l=58u b=0 $ 30 kOhm, lag network
 xc4 zero vss cap_cmim w=36.5u l=36.5u $ 2 pF, zero near 2.7 MHz
 xc5 vg vss cap_cmim w=115u l=115u $ 20 pF, dominant pole of the loop
