@@ -15,8 +15,7 @@ xmp2a copy pcopy vdd vdd sg13_lv_pmos w=25u l=4u ng=2 as=8.5p ad=4.75p ps=51.36u
 xmp2b copy pcopy vdd vdd sg13_lv_pmos w=25u l=4u ng=2 as=8.5p ad=4.75p ps=51.36u pd=25.76u $ loop unit, 10 uA
 xmp16 vref cgate copy copy sg13_lv_pmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u $ cascode in its own n-well, twice xml of the bias block at twice its current
 xmp17 cgate pcopy vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ a tenth of a loop unit in W, about 0.4 uA
-xmn15 cgate cgate cgatesource vss sg13_lv_nmos w=12u l=3u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ a thirtieth of xmn1 of the bias block, near its current density
-xmn19 cgatesource holdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switch, off while cgate is parked
+xmn15 cgate cgate vss vss sg13_lv_nmos w=12u l=3u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ a thirtieth of xmn1 of the bias block, near its current density
 xr1 vref rbottom vss rppd w=1u l=60u b=0 $ 15.6 kOhm, VG of 0.70 V at typical
 xmn3 rbottom holdb rmiddle vss sg13_lv_nmos w=40u l=1u ng=4 as=8.2p ad=7.6p ps=44.92u pd=41.52u $ two stacked switches, low leakage; wide, so their drop hardly moves with vdd
 xmn4 rmiddle holdb vss vss sg13_lv_nmos w=40u l=1u ng=4 as=8.2p ad=7.6p ps=44.92u pd=41.52u $ second of the stack
@@ -69,21 +68,14 @@ xc5 vg vss cap_cmim w=115u l=115u $ 20 pF, dominant pole of the loop
 * bypass timer
 * An RC from kit parts, so the window follows R1 and xc1, which set Vref's own settling, rather
 * than the bias current. It starts once pmirror has come down from its park.
-xmp10 timerfeed pmirror vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch, off while pmirror is parked
+xmp10 timerfeed pmirror vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch, off while pmirror is parked; long, so it leaks little in power-down
 xr8 timerfeed timer vss rppd w=0.5u l=1900u b=0 $ 1 MOhm
-xc6 timer vss cap_cmim w=32.6u l=32.6u $ 1.6 pF, window near 1 us after hold falls
+xc6 timer vss cap_cmim w=37.4u l=37.4u $ 2.1 pF, window of 1.3 to 2.1 us after hold falls, past the bias ring that hold's fall starts
 xmn11 timer hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ reset
 xmp11 bypass timer vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum size
 xmn12 bypass timer vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum size
 xmp12 bypassb bypass vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum size
 xmn13 bypassb bypass vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum size
-
-* copy parking
-* While hold, the copies run into a diode instead of the cascode, so their drains do not sit at vdd.
-* A copy left in triode there drops out of it when hold falls and kicks ploop through its gate.
-xmn17 copy hold copypark vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switch
-xmn18 copypark copypark vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two nbias units, near the copies' running level
-xmp19 cgate holdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ cascode off, so vref does not feed the diode
 
 * power-down parking
 xmp13 pmirror holdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ mirror off
