@@ -243,7 +243,7 @@ def test_ramp_with_a_moving_bias_fails(tmp_path):
 def glitch_raw(path, start_offset=0.03, run_offset=-0.02, m1_bump=0.15, m2_bump=0.1, pulses=None, drop=None):
     """A glitch-bench record: out steps away at the end of each pd pulse and settles with 0.3 us."""
     full = 1.2
-    t = np.linspace(0, 18e-6, 36001)
+    t = np.linspace(0, 21e-6, 42001)
     pulses = pulses if pulses is not None else (post.GLITCH_START, post.GLITCH_RUN)
     pd = np.zeros_like(t)
     for first, last in pulses:
@@ -257,7 +257,7 @@ def glitch_raw(path, start_offset=0.03, run_offset=-0.02, m1_bump=0.15, m2_bump=
     out += np.where(t > run_end, run_offset * np.exp(-(t - run_end) / 0.3e-6), 0)
 
     source = np.full_like(t, 0.65)
-    vin = 0.64 - m1_bump * gauss(t, 9.2e-6, 50e-9)
+    vin = 0.64 - m1_bump * gauss(t, 11.2e-6, 50e-9)
     vg = 0.64 - m2_bump * gauss(t, 1.3e-6, 50e-9)
     vectors = {"time": t, "v(pd)": pd, "v(out)": out, "v(in)": vin, "v(xtop.vg)": vg, "v(xtop.xcore.cs)": source}
     if drop:
@@ -280,7 +280,7 @@ def test_glitch_forward_bias_is_the_worse_device(tmp_path, m1_bump, m2_bump):
 
 
 @pytest.mark.parametrize("pulses", [(post.GLITCH_START,), ((1.13e-6, 1.3e-6), post.GLITCH_RUN),
-                                    (post.GLITCH_START, (9.05e-6, 9.1e-6))])
+                                    (post.GLITCH_START, (11.05e-6, 11.1e-6))])
 def test_glitch_without_its_pulses_fails(tmp_path, capsys, pulses):
     glitch_raw(tmp_path / "glitch.raw", pulses=pulses)
     assert post.main(["post", "glitch", str(tmp_path)]) == 1

@@ -23,7 +23,7 @@ BYPASS = "v(xtop.xvgref.bypass)"
 # bench/glitch.sp: release at 1 us, a pd pulse in the bias start phase, then one while running
 GLITCH_RELEASE = 1e-6
 GLITCH_START = (1.13e-6, 1.16e-6)
-GLITCH_RUN = (9.0e-6, 9.1e-6)
+GLITCH_RUN = (11.0e-6, 11.1e-6)
 
 # fire time of the 0.4 V pulse in bench/pulse.sp, after its supply ramp and power-down
 PULSE_FIRE = 5.5e-6
