@@ -209,6 +209,13 @@ def test_wake_without_a_vector_fails(tmp_path, vector):
         figures(post.wake(tmp_path))
 
 
+def test_wake_of_out_and_vg_alone_gives_the_settling_only(tmp_path):
+    t = np.linspace(0, 22e-6, 22001)
+    out = settling(t, post.WAKE_RELEASE, 0.7, 0.5, 0.2e-6)
+    write_raw(tmp_path / "wake.raw", [("Transient Analysis", {"time": t, "v(out)": out, "v(xtop.vg)": out})])
+    assert set(figures(post.wake(tmp_path))) == {"settle_us", "vg_settle_us"}
+
+
 def test_last_fall_interpolates_at_half_supply():
     t = np.array([0, 1e-6, 2e-6, 3e-6, 4e-6])
     level = np.array([1.2, 0, 1.2, 0.9, 0.3])

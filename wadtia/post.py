@@ -260,9 +260,14 @@ def wake(folder):
     t = real(plot, "time")
     out = real(plot, "v(out)")
     vg = real(plot, "v(xtop.vg)")
-    supply = real(plot, "v(vdd)")
     yield "settle_us", settle_time(t, out, _settled(t, out), 5e-3, WAKE_RELEASE) * 1e6
     yield "vg_settle_us", settle_time(t, vg, _settled(t, vg), 1e-3, WAKE_RELEASE) * 1e6
+
+    # the model bench's own records carry out and vg alone; a record with any start-up vector needs all
+    sequence = ("v(vdd)", "v(hold)", BYPASS, BIAS_CURRENT)
+    if not any(name in plot for name in sequence):
+        return
+    supply = real(plot, "v(vdd)")
 
     # a sample whose hold stays high never wakes, so it fails here rather than reading short
     hold_fall = last_fall(t, real(plot, "v(hold)"), supply, "hold", WAKE_RELEASE)
