@@ -23,7 +23,7 @@ BYPASS = "v(xtop.xvgref.bypass)"
 # bench/glitch.sp: release at 1 us, a pd pulse in the bias start phase, then one while running
 GLITCH_RELEASE = 1e-6
 GLITCH_START = (1.13e-6, 1.16e-6)
-GLITCH_RUN = (9.0e-6, 9.1e-6)
+GLITCH_RUN = (11.0e-6, 11.1e-6)
 
 # fire time of the 0.4 V pulse in bench/pulse.sp, after its supply ramp and power-down
 PULSE_FIRE = 5.5e-6
@@ -272,9 +272,14 @@ def wake(folder):
     t = real(plot, "time")
     out = real(plot, "v(out)")
     vg = real(plot, "v(xtop.vg)")
-    supply = real(plot, "v(vdd)")
     yield "settle_us", settle_time(t, out, _settled(t, out), 5e-3, WAKE_RELEASE) * 1e6
     yield "vg_settle_us", settle_time(t, vg, _settled(t, vg), 1e-3, WAKE_RELEASE) * 1e6
+
+    # the model bench's own records carry out and vg alone; a record with any start-up vector needs all
+    sequence = ("v(vdd)", "v(hold)", BYPASS, BIAS_CURRENT)
+    if not any(name in plot for name in sequence):
+        return
+    supply = real(plot, "v(vdd)")
 
     # a sample whose hold stays high never wakes, so it fails here rather than reading short
     hold_fall = last_fall(t, real(plot, "v(hold)"), supply, "hold", WAKE_RELEASE)
