@@ -243,7 +243,7 @@ def write_bench_raws(folder, burst_scale=1.0):
     current, out = linear_table(-5e3)
     write_raw(folder / "model_dc.raw", [("DC transfer characteristic", {"i(i-sweep)": current, "v(out)": out})])
 
-    t = np.linspace(0, 7e-6, 7001)
+    t = np.linspace(0, 22e-6, 22001)
     settling = np.where(t > 1e-6, np.exp(-np.clip(t - 1e-6, 0, None) / 0.2e-6), 1.0)
     write_raw(folder / "wake.raw", [("Transient Analysis",
                                      {"time": t, "v(out)": 0.7 + 0.5 * settling, "v(xtop.vg)": 0.7 + 0.5 * settling})])
