@@ -13,9 +13,11 @@ xmp1 pmirror pmirror vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16
 * where the loop units' drains sit, so copies and loop see the same Vsd at every corner and vdd.
 xmp2a copy pcopy vdd vdd sg13_lv_pmos w=25u l=4u ng=2 as=8.5p ad=4.75p ps=51.36u pd=25.76u $ loop unit, 10 uA, 100 um2 for matching
 xmp2b copy pcopy vdd vdd sg13_lv_pmos w=25u l=4u ng=2 as=8.5p ad=4.75p ps=51.36u pd=25.76u $ loop unit, 10 uA
-xmp16 vref cgate copy copy sg13_lv_pmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u $ cascode in its own n-well, twice xml of the bias block at twice its current
+xmp16 cascode cgate copy copy sg13_lv_pmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u $ cascode in its own n-well, twice xml of the bias block at twice its current
 xmp17 cgate pcopy vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ a tenth of a loop unit in W, about 0.4 uA
-xmn15 cgate cgate vss vss sg13_lv_nmos w=12u l=3u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ a thirtieth of xmn1 of the bias block, near its current density
+xmn15 cgate cgate cgatesource vss sg13_lv_nmos w=12u l=3u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ a thirtieth of xmn1 of the bias block, near its current density
+xmn19 cgatesource holdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switch, off while cgate is parked
+xmp20 vref hold cascode vdd sg13_lv_pmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ switch, about 5 mV at 20 uA; off while hold, so the parked vref cannot reach the cascode's well
 xr1 vref rbottom vss rppd w=1u l=60u b=0 $ 15.6 kOhm, VG of 0.70 V at typical
 xmn3 rbottom holdb rmiddle vss sg13_lv_nmos w=40u l=1u ng=4 as=8.2p ad=7.6p ps=44.92u pd=41.52u $ two stacked switches, low leakage; wide, so their drop hardly moves with vdd
 xmn4 rmiddle holdb vss vss sg13_lv_nmos w=40u l=1u ng=4 as=8.2p ad=7.6p ps=44.92u pd=41.52u $ second of the stack
@@ -76,6 +78,13 @@ xmp11 bypass timer vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps
 xmn12 bypass timer vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum size
 xmp12 bypassb bypass vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum size
 xmn13 bypassb bypass vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum size
+
+* copy parking
+* While hold, the copies run into a diode instead of the cascode, so they stay in saturation. A copy
+* left in triode under the parked vref drops out of it when hold falls and kicks ploop through its gate.
+xmn17 copy hold copypark vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switch
+xmn18 copypark copypark vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two nbias units
+xmp19 cgate holdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ cascode off
 
 * power-down parking
 xmp13 pmirror holdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ mirror off
