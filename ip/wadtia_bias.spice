@@ -26,8 +26,8 @@ xmp3a ndiode ploop vdd vdd sg13_lv_pmos w=25u l=4u ng=2 as=8.5p ad=4.75p ps=51.3
 xmp3b ndiode ploop vdd vdd sg13_lv_pmos w=25u l=4u ng=2 as=8.5p ad=4.75p ps=51.36u pd=25.76u $ loop unit, 10 uA
 xmn3a ndiode ndiode vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ nbias unit
 xmn3b ndiode ndiode vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ nbias unit
-xrn ndiode nbias vss rppd w=0.5u l=192u b=0 $ 100 kOhm
-xcn nbias vss cap_cmim w=57.7u l=57.7u $ 5 pF, with xrn a corner near 300 kHz that keeps the loop's ripple off nbias
+xrn ndiode nbias vss rppd w=0.5u l=96u b=0 $ 50 kOhm; fast enough that nbias settles with the loop once hold falls
+xcn nbias vss cap_cmim w=57.7u l=57.7u $ 5 pF, with xrn a corner near 600 kHz that keeps the loop's ripple off nbias
 xmn4 ndiode hold nbias vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ bypass while hold
 
 * kick, out of the zero-current state
