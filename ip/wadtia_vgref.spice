@@ -82,7 +82,7 @@ xmn13 bypassb bypass vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p 
 * copy parking
 * While hold, the copies run into a diode instead of the cascode, so they stay in saturation. A copy
 * left in triode under the parked vref drops out of it when hold falls and kicks ploop through its gate.
-xmn17 copy hold copypark vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switch
+xmp21 copypark holdb copy vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switch
 xmn18 copypark copypark vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ two nbias units
 xmp19 cgate holdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ cascode off
 
