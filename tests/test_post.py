@@ -589,22 +589,23 @@ def test_pad_series_out_of_order_fails(tmp_path):
 
 # supply dip
 
-def dip_raw(path, settle_tau=0.4e-6, offset=-0.03, m1_bump=0.15, m2_bump=0.1, hold_span=(20.3e-6, 21.7e-6),
-            step_hold=None, drop=None, dip_depth=0.3, ringing=0.0):
+def dip_raw(path, settle_tau=0.4e-6, offset=-0.03, m1_bump=0.15, m2_bump=0.1, hold_span=(6.3e-6, 7.7e-6),
+            step_hold=None, drop=None, dip_depth=0.3, ringing=0.0, drift=0.0, end=27.5e-6):
     """A dip-bench record: the 50 mV step, a dip of dip_depth, hold high over hold_span, then out settling."""
     full = 1.08
-    t = np.linspace(0, 32e-6, 32001)
-    supply = np.interp(t, [0, 16e-6, 16.01e-6, 17.01e-6, 17.02e-6, 20e-6, 20.1e-6, 21.1e-6, post.DIP_RETURN, 32e-6],
+    t = np.linspace(0, end, int(round(end / 1e-9)) + 1)
+    supply = np.interp(t, [0, 4e-6, 4.01e-6, 5.01e-6, 5.02e-6, 6e-6, 6.1e-6, 7.1e-6, post.DIP_RETURN, end],
                        [full, full, full - 0.05, full - 0.05, full, full, full - dip_depth, full - dip_depth, full, full])
 
     after = np.clip(t - post.DIP_RETURN, 0, None)
     out = np.where(t < post.DIP_RETURN, 0.64, 0.64 + offset * np.exp(-after / settle_tau))
     out += ringing * np.cos(2 * np.pi * after / 0.3e-6)
+    out += drift * after / 20e-6
 
     # the source sits 10 mV above its wells except for one bump under each device
     source = np.full_like(t, 0.65)
-    vin = 0.64 - m1_bump * gauss(t, 21.5e-6, 50e-9)
-    vg = 0.64 - m2_bump * gauss(t, 5e-6, 50e-9)
+    vin = 0.64 - m1_bump * gauss(t, 7.5e-6, 50e-9)
+    vg = 0.64 - m2_bump * gauss(t, 2e-6, 50e-9)
 
     # hold follows the supply while high, with 10 ns edges
     hold = np.zeros_like(t)
@@ -634,14 +635,14 @@ def test_dip_forward_bias_is_the_worse_device_over_the_whole_run(tmp_path, m1_bu
 
 
 def test_dip_hold_time_at_half_the_dipped_supply(tmp_path):
-    dip_raw(tmp_path / "dip.raw", hold_span=(20.3e-6, 21.7e-6))
+    dip_raw(tmp_path / "dip.raw", hold_span=(6.3e-6, 7.7e-6))
     result = figures(post.dip(tmp_path))
     assert result["hold_high_us"] == pytest.approx(1.4, abs=2e-3)
     assert result["step_hold_high_us"] == 0
 
 
 def test_dip_hold_during_the_step_is_counted_apart(tmp_path):
-    dip_raw(tmp_path / "dip.raw", step_hold=(16.2e-6, 16.45e-6))
+    dip_raw(tmp_path / "dip.raw", step_hold=(4.2e-6, 4.45e-6))
     result = figures(post.dip(tmp_path))
     assert result["step_hold_high_us"] == pytest.approx(0.25, abs=2e-3)
     assert result["hold_high_us"] == pytest.approx(1.4, abs=2e-3)
@@ -685,7 +686,28 @@ def test_dip_missing_from_the_record_fails(tmp_path):
 def test_dip_that_never_settles_fails(tmp_path, capsys):
     dip_raw(tmp_path / "dip.raw", ringing=0.02)
     assert post.main(["post", "dip", str(tmp_path)]) == 1
-    assert "settle" in capsys.readouterr().err
+    assert "still moves" in capsys.readouterr().err
+
+
+def test_dip_final_value_that_still_drifts_fails(tmp_path, capsys):
+    # 2 mV over the last 20 us is 0.5 mV over the last 5 us and a little more, so it is refused
+    dip_raw(tmp_path / "dip.raw", drift=2.2e-3)
+    assert post.main(["post", "dip", str(tmp_path)]) == 1
+    assert "still moves" in capsys.readouterr().err
+
+
+def test_dip_final_value_with_a_small_drift_is_taken(tmp_path):
+    # 1.6 mV over 20 us moves 0.4 mV over the last 5 us; the final value is the mean of the last 0.5 us
+    dip_raw(tmp_path / "dip.raw", drift=1.6e-3)
+    result = figures(post.dip(tmp_path))
+    final = 0.64 + 1.6e-3 * (20.3e-6 - 0.25e-6) / 20e-6
+    assert result["settle_us"] == pytest.approx(0.4 * np.log(0.03 / (5e-3 - (final - 0.64))), rel=0.02)
+
+
+def test_dip_record_shorter_than_20_us_after_the_return_fails(tmp_path, capsys):
+    dip_raw(tmp_path / "dip.raw", end=26e-6)
+    assert post.main(["post", "dip", str(tmp_path)]) == 1
+    assert "short of 20 us" in capsys.readouterr().err
 
 
 def test_dip_without_hold_fails(tmp_path, capsys):

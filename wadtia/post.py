@@ -28,10 +28,12 @@ GLITCH_RUN = (11.0e-6, 11.1e-6)
 # fire time of the 0.4 V pulse in bench/pulse.sp, after its supply ramp and power-down
 PULSE_FIRE = 5.5e-6
 
-# bench/dip.sp: a 50 mV supply step, then a dip that is back at full supply at DIP_RETURN
-DIP_STEP = (16e-6, 17.02e-6)
-DIP_START = 20e-6
-DIP_RETURN = 21.2e-6
+# bench/dip.sp: a 50 mV supply step, then a dip that is back at full supply at DIP_RETURN,
+# and a record that goes on for at least DIP_RECORD after it
+DIP_STEP = (4e-6, 5.02e-6)
+DIP_START = 6e-6
+DIP_RETURN = 7.2e-6
+DIP_RECORD = 20e-6
 
 # self-test: eight pulses against charge x 5 kOhm x closed-loop shaping
 SELFTEST_PULSES = 8
@@ -380,8 +382,11 @@ def dip(folder):
         raise MeasureError(f"vdd does not dip between {DIP_START:g} and {DIP_RETURN:g} s")
     if np.max(np.abs(supply[t >= DIP_RETURN] - full)) > 1e-3:
         raise MeasureError(f"vdd is not back at {full:g} V from {DIP_RETURN:g} s")
+    if t[-1] < DIP_RETURN + DIP_RECORD:
+        raise MeasureError(f"the record ends {(t[-1] - DIP_RETURN) * 1e6:g} us after vdd returns, "
+                           f"short of {DIP_RECORD * 1e6:g} us")
 
-    yield "settle_us", settle_time(t, out, _final(t, out, 0.5e-6), 5e-3, DIP_RETURN) * 1e6
+    yield "settle_us", settle_time(t, out, _settled(t, out), 5e-3, DIP_RETURN) * 1e6
 
     # forward bias of M1 (bulk on in) and M2 (bulk on vg) over the whole run, as in the pulse bench
     source = real(plot, "v(xtop.xcore.cs)")
