@@ -44,7 +44,6 @@ xmc1 stimer ndiode vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.
 xcc stimer vdd cap_cmim w=20u l=20u $ 0.6 pF, about 0.25 us of start phase after the kick
 xmc3 stimer pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ reset in power-down
 xmc14 stimer kickb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ reset while the kick runs
-xmc17 stimer movedb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ reset while moved, which also resets the hold timer through settle
 xmc4 run stimer vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ inverter, minimum size
 xmc5 run stimer vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ inverter, minimum size
 xmc6 startp run vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ nor of run and pd, twice minimum for the stack
@@ -54,13 +53,6 @@ xmc16 start pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.6
 xma7 ploop start branch vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ makes xmp2 a diode; at least 0.5 V of gate drive at every corner
 xmc8 settle stimer vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u $ weak, so settle trips well below run
 xmc9 settle stimer vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ strong, as xmc8
-xmc12 settleb settle vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ inverter, minimum size
-xmc13 settleb settle vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ inverter, minimum size
-
-* restart on moved, as at a release but with nothing parked
-xmv1 movedb moved vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ inverter, minimum size
-xmv2 movedb moved vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ inverter, minimum size
-xmovedtie moved vdd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ until the detector lands
 
 * power-down
 xmi1 pdb pd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ inverter, minimum size
@@ -74,7 +66,7 @@ xmd4 core pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 * The timer discharges rather than charges, so that the DC solution (timer at vss) is also the one that
 * gmin stepping starts from; a timer charged towards vdd flipped every park midway and stalled the op.
 xmh1 timer nbias vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ an eighth of an nbias unit, about 1.3 uA
-xch1 timer vdd cap_cmim w=26u l=26u $ 1 pF to vdd, so timer rises with a supply ramp; trips about 0.45 us after release at tt
+xch1 timer vdd cap_cmim w=26u l=26u $ 1 pF to vdd, so timer rises with a supply ramp; trips about 0.4 us after settle at tt
 xmh2 timer settle vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ reset until the hand-over ends, fills xch1 in a few ns
 xmh3 ready timer vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum size
 xmh4 ready timer vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum size
