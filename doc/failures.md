@@ -153,3 +153,31 @@ The first regulated beta multiplier, with its amplifier's tail on `nbias` and a 
 ## Supply rejection near 3 MHz
 
 The Miller capacitor from `ploop` to `branch` carried supply ripple into the loop's high-impedance node (out at -14 dB near 2 MHz), and near 3 MHz `out` follows VG times the noise gain of about 8, so the 0.6 pF on the VG source's gate set the rejection there near 22 dB. A smaller Miller capacitor, filters on `nbias` and on the copies' gates, and 3 pF on the VG source's gate bring the band's worst to 26.4 dB (slow, 85 C).
+
+## Wake-up bench read its final value from inside a drift
+
+The `wake` bench ended at 7 us and took its final value from its last 0.5 us, while the VG reference's filters were still closing on a bias that had rung after the hand-over. It read 1.79 us where a 25 us run gave 2.86 us at ff with wcs passives, 1.32 V and 85 C. The `wake`, `ramp`, `dip` and `glitch` benches now run 20 us past their event, and their posts refuse a final value that still moves by more than 0.5 mV over the last 5 us.
+
+## Bias amplifier with 38 degrees during the hand-over
+
+The bias block's amplifier loop had 50 degrees at fast and 85 C while running, and 38 degrees with the VG reference's copy-gate filter bypassed, which is its state during `hold`. The amplifier's mirror pole (12.5u/4u devices) sat near crossover with the Miller zero below it. A 6.25u/2u mirror, a 4 pF Miller capacitor and a 50 kOhm zero resistor give 75 to 90 degrees running (`bias_loop` bench) and 63 degrees or more with the bypass closed (scratch run at fast, 85 C). A capacitor from `ploop` to vdd was tried first and cost margin (50 to 37 degrees), because `ploop` is the input of the Miller stage.
+
+## Hand-over from the plain beta multiplier bumps the loop current
+
+In the start phase `branch` sits at the diode level of `ploop`. Regulated, it must sit at `mirror`, which is 0.16 V higher at slow and 0.27 V lower at fast, so at the hand-over `branch` and the Miller capacitor move and the loop current carries that charge. The amplifier saturates, and the current peaks at +92 % at slow and -20 C before it settles with about 0.15 us time constant. None of these removed it (scratch runs of the wake deck at slow, -20 C): dropping the short of `branch` to `mirror` (+123 %), keeping it with the new compensation (+114 %), switching the Miller resistor's far end to `mirror` during the start phase (the plain loop collapsed to 0.1 uA), a start-up without a plain phase that sinks `ploop` (+216 %, or with the Miller capacitor parked a ±9 % tail from the core node's 0.2 us mode, and a 0.6 us collapse to -75 % at fast). The `hold` timer now starts at `settle`, so `hold` falls after most of the bump, and the bias is within 0.03 % of final when the VG bypass ends. The bump still sets the wake-up at slow and -20 C (1.9 us against the 1.6 us target).
+
+## VG copies kicked the loop when hold fell
+
+While `hold` parks Vref at vdd, the two copies that feed VG's resistor sat in triode with their drains at vdd. When `hold` fell they dropped into saturation, and their channel charge pulled `ploop` by 18 mV through the copies' gate filter. The bias moved by 6 to 15 % and took up to 1.1 us to come back, which put the wake-up at 2.0 us at slow and 85 C. Parking the copies into a diode cured it, but left the cascode's drain (Vref, parked at vdd) above its own n-well (the copies' drain) and drew 55 uA in power-down at fast and 85 C. A switch between the cascode and Vref, open while `hold` is high, keeps the parked Vref off that well. The wake-up at slow and 85 C is back to 1.62 us (scratch runs of the wake bench) and the power-down current rose by 12 nA.
+
+## Copy park switch as an NMOS: transient operating point at tt and -20 C
+
+With the copies' park switch as an NMOS on `hold`, the `ac` bench at tt and -20 C found its second operating point only through the transient fallback. The same switch as a PMOS on the inverse of `hold` converges by gmin stepping at every corner of `ac`, `noise`, `loop`, `power`, `psrr` and `bias_loop` (hand runs on the merged revision). The cause was not found.
+
+## Baseline drift at slow from the nbias filter
+
+At slow and 85 C the baseline still moved by 2 mV from 3.5 to 22 us after release. `nbias` held the hand-over's bump through its 100 kOhm and 5 pF filter and the VG reference's 400 kOhm sink filter, and that chain settled with a time constant of several microseconds. A 50 kOhm filter resistor leaves 0.15 mV of drift after 6 us, and the least supply rejection at slow stays at 29.4 dB (25 kOhm gave 28.7 dB).
+
+## Supply-dip detector, third attempt: the running operating point
+
+A two-sided detector of the loop current against a slow copy of itself was built: 20 um^2 PMOS copies on `ploop` and on a gate filtered by 1 MOhm and 2 pF, two 4:5 NMOS ratio mirrors of 20 um^2 units that trip below 80 % and above 125 %, weak pull-ups of 40 to 70 nA towards the safe state, and a NOR with `pd`. It adds 44 nA in power-down at fast and 85 C. With a reset of the start phase held by its level, the running operating point failed gmin and source stepping and the transient fallback at tt, slow and fast, because the reset closes a loop through the slow copy's tracking window at DC. Nine changes to the reset and the filter did not help. A reset coupled from the trip's edge (0.5 pF and 200 kOhm) made the `ac` bench converge at every corner. The hand-over's bump then tripped the detector while the slow copy tracked, because the long-channel ratio mirrors lag a fast edge; the trips were masked during the tracking window, which now lasts until the hold timer has run. With that, the dip rows held at tt and slow, but after a dip at fast and -20 C `hold` stayed high to the end of the run, and the `ac` bench at tt and -20 C again fell back to a transient operating point. The detector is left out of this revision, and its rows and faults stay open.
