@@ -1,8 +1,9 @@
 * wadtia pulse: bulk-source bias of the input pair from a supply ramp, through power-down and a 0.4 V pulse
 .include ip/wadtia_top.spice
 .include bench/sipm.spice
-* 165 cells keep the pulse at least 0.40 V deep at slow under mismatch
-.param cells=165 tfire=5.5u
+* 165 cells keep the pulse at least 0.40 V deep at slow under mismatch; it fires 3 us after the
+* release, once the baseline has settled at slow
+.param cells=165 tfire=6.5u
 .include bench/channel.inc
 xtop vdd 0 pd t3 t2 t1 t0 inj vtest in out out hold wadtia_top
 rinj 0 inj 1k
@@ -14,7 +15,7 @@ rpd pddrv pd 1k
 
 .control
 save v(out) v(in) v(xtop.vg) v(xtop.xcore.cs)
-tran 1n 6.2u 0 0.5n
+tran 1n 7.2u 0 0.5n
 write pulse.raw v(out) v(in) v(xtop.vg) v(xtop.xcore.cs)
 .endc
 .end

@@ -269,3 +269,88 @@ The curves of the datasheet were run on the extracted core at the three corners.
      - low
      - None in the first revision. The second revision mends it with a regulated loop (R19).
      - As R19.
+
+Review of the second revision
+-----------------------------
+
+The second revision (regulated beta multiplier, VG reference rebuilt for matching and supply rejection, the input on the pad node) was read as a designer would and run at the corners and crossings with decks written for the review, which are not part of the project. The figures in the failing cases come from those runs on commit 5bf3409, core extracted and the other blocks schematic, each corner at its own temperature. Every locked row held in CI; these findings are what the rows did not see, and they set the third revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R30
+     - The ``hold`` timer was emptied by an eighth of ``nbias`` from the kick on, so it counted time rather than settling. At fast ``hold`` fell about 0.4 us after release while the regulated loop still rang from the start phase's hand-over (about 0.6 us period, to about 2.5 us) and VG undershot to 0.57 V. The VG reference's filters then closed on a moving bias and drifted for microseconds. The ``wake`` bench ended at 7 us and took its final value from inside that drift, so it read 1.96 us at ff with wcs passives, 1.32 V and 85 C, where a 25 us run gives 2.86 us against 2.0.
+     - high
+     - The bias amplifier is compensated for 75 degrees or more (a 6.25u/2u mirror, 4 pF and 50 kOhm Miller network), and the ``hold`` timer is reset until ``settle``, so it starts when the hand-over ends. The VG reference's bypass now ends on its own RC timer (1 MOhm, 2.1 pF) that starts once its parked mirror gate has come down, 1.3 to 2.1 us after ``hold`` falls, and the copies that feed VG's resistor are kept in saturation while parked, so ``hold``'s fall no longer kicks the loop. The ``wake``, ``ramp``, ``dip`` and ``glitch`` benches run 20 us past their event and refuse a final value that still moves by more than 0.5 mV over the last 5 us. The hand-over still bumps the loop current at slow (Design failures, "Hand-over from the plain beta multiplier bumps the loop current"), so the wake-up at slow and -20 C is about 1.9 us.
+     - ``wake_pd`` and ``wake_ramp`` with the long window; ``bypass_bias`` (bias within 0.3 % of final when the bypass ends) and ``wake_target`` in ``signoff/targets.toml`` and ``signoff/crossings.toml``.
+   * - R31
+     - A 100 ns ``pd`` pulse while running, and a 30 ns one during the start phase, left the baseline 7.5 and 8.0 mV off 2 us after they ended at that crossing (4.3 and 3.0 mV at fast), because each restarted the channel into R30's late filters.
+     - medium
+     - As R30. A glitch is a release like any other, and its recovery now meets the calm bias of R30.
+     - ``glitch`` bench: a 30 ns ``pd`` pulse in the start phase and a 100 ns one while running, baseline within 5 mV 2 us after each and the forward bias, at every corner and crossing.
+   * - R32
+     - The binding rows had lost their margin: bias start-up 1.80 us against 2.0, power-down current 1.77 uA at fast against 2.0, active power 1.39 mW against 1.5, supply rejection 26.4 dB at slow against 26 and wake-up 1.79 us as benched. The bias block, which holds the largest capacitors, is still simulated from its schematic, and drawing it adds capacitance and junction leakage.
+     - medium
+     - The project's own targets at every corner, temperature and crossing: wake-up and bias start-up at most 1.6 us, power-down current at most 1.6 uA at 85 C, supply rejection at least 29 dB from 100 Hz to 20 MHz. Supply rejection is met (xmp1 and xmp9 at L = 2 um, 4 pF on the source gate). The wake-up, bias start-up and power-down current targets are missed and listed in ``signoff/pending`` with their attempts: the first two by the hand-over's bump at slow, the last by the drawn core's output stage, which leaks about 1.1 uA through ``out``'s park at fast and 85 C.
+     - ``wake_target``, ``bias_startup_target``, ``pd_current_target`` and ``psrr_band_target``.
+   * - R33
+     - The README and the datasheet quoted the first revision, a build with a dip detector that was later taken out, and the second revision side by side.
+     - low
+     - The README and the datasheet quote one CI run of the landed design, named beside each table. Earlier figures stay in the design failures.
+     - Reading the documents against that run's ``values.csv``.
+   * - R34
+     - ``.ci/run`` took 29 min 42 s on a clean clone with 8 cores. The self-test bench took 857 s, ``dip`` 362 s and ``offset`` 214 s, and the longer settle windows of R30 add to that.
+     - low
+     - The sign-off configurations run side by side in ``.ci/run``, the self-test runs its three decks side by side, and the long transient benches take a 10 ns step limit after a check that it moves no settling time by more than a few ns.
+     - The time of ``.ci/run`` on a clean clone, given in the README.
+
+Review of the third revision's plan
+-----------------------------------
+
+The start-up order and the detector of the third revision were reviewed once more, by reading the circuits and by hand calculation, before they were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R35
+     - Power-down parks ``nbias`` at vss, so a detector's slow copy starts at 0 V. Waiting for it to come within 10 % takes 4 to 5 of its time constants, 7.5 to 9.5 us with the 2 us that a dip needs, against the 2.0 us wake-up row.
+     - high
+     - The slow copy's filter is bypassed by the start sequence, so it starts each run at the live value. The detector is not in this revision (R36).
+     - Open: ``signoff/pending``.
+   * - R36
+     - A one-sided or wide "settled" window lets ``hold`` fall on a ringing bias. A window from 85 to 111 % of the slow copy is about -105 to +78 mV of VG, and the second trough of the hand-over's ring passes it. A dip at fast that leaves the bias at 70 % can let the start sequence finish inside the dip, so the return of the supply is a rise.
+     - high
+     - The hand-over is damped (R30) and the ``hold`` timer starts at its end. A two-sided detector (80 and 125 %) was built and left out, because its reset stalled the running operating point (Design failures, "Supply-dip detector, third attempt"). The dip rows and the row on the bias at the bypass end are in ``signoff/targets.toml``.
+     - ``bypass_bias`` (met); the ``dip`` rows (open).
+   * - R37
+     - Comparison devices of 1 um^2 have about 5.5 mV of threshold sigma a pair, 5.5 to 6.6 % of current, so a 10 % threshold is under 2 sigma and 4 to 7 % of parts would keep ``hold`` high for ever.
+     - high
+     - The detector that was built uses 20 um^2 units in its ratio mirrors and copies, about 0.65 % of current sigma, so each threshold sits more than 13 % beyond 6 sigma plus its systematic terms. It is not in this revision.
+     - Open: a mismatch run of the wake-up with the detector's devices varied. The ``wake_mismatch`` and ``hold_fall_mismatch`` rows hold the wake-up without it.
+   * - R38
+     - With both compared currents at zero in power-down, each comparator node sits between two off devices at whatever their leakages balance, and a minimum inverter on it draws 1 to 50 uA at ff, 1.32 V and 85 C, against 2 uA. A long dip that collapses both currents can leave it reading "settled".
+     - high
+     - The detector that was built parks its output in power-down and has 40 to 70 nA pull-ups towards the safe state on both comparison nodes. It added 44 nA in power-down at fast and 85 C. It is not in this revision.
+     - Open: ``pd_current`` with the detector.
+   * - R39
+     - Vref and the PMOS mirror gate of the VG reference are parked at vdd by ``hold`` and start to move only when it falls, about 0.54 us to 1 mV at fast and 0.6 to 0.7 us at slow. A bypass that ends 0.2 us after ``hold`` falls leaves the Vref filter about 69 mV high.
+     - high
+     - The bypass ends on the VG reference's own timer, which starts only once the parked PMOS mirror gate has come down, and runs 1.3 to 2.1 us after ``hold`` falls.
+     - ``bypass_bias`` and ``wake_pd`` at slow.
+   * - R40
+     - Copies made with ``m`` share one mismatch draw, so the devices that set VG and were written with it (the VG follower ``xmp8``, its sink ``xmn8`` and source ``xmp9`` in the VG reference, ``xmo1`` and ``xmo3`` in the bias block) were not varied as silicon varies, and the 3.2 mV baseline sigma was not the circuit's.
+     - medium
+     - The follower, its sink and its source in the VG reference and the pbias diode and sink in the bias block are repeated instances. The offset row was run again on them.
+     - ``offset_sigma`` on the baseline (20 samples at tt).

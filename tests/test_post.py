@@ -127,7 +127,7 @@ def gauss(t, center, width):
 
 def pulse_raw(path, m1_dip, m2_dip, drop=None, depth=0.4):
     """A pulse-bench record: a sag of in or vg during the ramp, a wake dip of 0.6 V, then a pulse of depth."""
-    t = np.linspace(0, 6.2e-6, 12401)
+    t = np.linspace(0, 7.2e-6, 14401)
     out = 0.7 - 0.6 * gauss(t, 3.7e-6, 40e-9) - depth * gauss(t, post.PULSE_FIRE + 50e-9, 30e-9)
     source = np.full_like(t, 0.72)
     vin = 0.70 - m1_dip * gauss(t, 0.6e-6, 50e-9)

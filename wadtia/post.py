@@ -26,7 +26,7 @@ GLITCH_START = (1.13e-6, 1.16e-6)
 GLITCH_RUN = (11.0e-6, 11.1e-6)
 
 # fire time of the 0.4 V pulse in bench/pulse.sp, after its supply ramp and power-down
-PULSE_FIRE = 5.5e-6
+PULSE_FIRE = 6.5e-6
 
 # bench/dip.sp: a 50 mV supply step, then a dip that is back at full supply at DIP_RETURN,
 # and a record that goes on for at least DIP_RECORD after it
