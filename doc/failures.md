@@ -181,3 +181,7 @@ At slow and 85 C the baseline still moved by 2 mV from 3.5 to 22 us after releas
 ## Supply-dip detector, third attempt: the running operating point
 
 A two-sided detector of the loop current against a slow copy of itself was built: 20 um^2 PMOS copies on `ploop` and on a gate filtered by 1 MOhm and 2 pF, two 4:5 NMOS ratio mirrors of 20 um^2 units that trip below 80 % and above 125 %, weak pull-ups of 40 to 70 nA towards the safe state, and a NOR with `pd`. It adds 44 nA in power-down at fast and 85 C. With a reset of the start phase held by its level, the running operating point failed gmin and source stepping and the transient fallback at tt, slow and fast, because the reset closes a loop through the slow copy's tracking window at DC. Nine changes to the reset and the filter did not help. A reset coupled from the trip's edge (0.5 pF and 200 kOhm) made the `ac` bench converge at every corner. The hand-over's bump then tripped the detector while the slow copy tracked, because the long-channel ratio mirrors lag a fast edge; the trips were masked during the tracking window, which now lasts until the hold timer has run. With that, the dip rows held at tt and slow, but after a dip at fast and -20 C `hold` stayed high to the end of the run, and the `ac` bench at tt and -20 C again fell back to a transient operating point. The detector is left out of this revision, and its rows and faults stay open.
+
+## Power-down current target
+
+The project's target of 1.6 uA at fast and 85 C (pd bench, extracted core) is missed at 1.76 uA. An operating point in power-down shows about 1.1 uA leaking through the drawn core's output NMOS (72u/1u with its gate parked at vss and `out` parked at vdd), 284 nA through the VG reference's two stacked switches under its reference resistor, and tens of nA elsewhere. Three attempts on the VG reference: the stacked switches at L = 2 um gave 1.71 uA, a third 40u/2u switch gave 1.61 uA, and a longer shunt switch on top of that gave 1.63 uA. The first two were not kept, because the stack's drop (13 to 20 mV at 20 uA against 3 mV) follows the switches' gate drive and so the supply, which would cost the supply rejection at low frequency (analysis, not run). Only a longer cascode switch was kept. The rest of the current sits in the drawn core, whose output stage would need a switch in its source and a new layout.
