@@ -42,7 +42,7 @@ The channel (`wadtia_top`) has these pins. Logic inputs switch between vss and v
 | `trim[3:0]` | input | Rf trim with 1000 as nominal, in steps of about 3.4 % of conductance (a higher code lowers Rf) |
 | `inj` | input | injection strobe, whose rising edge steps the injector from vss to `vtest` |
 | `vtest` | analog input | tester level that sets the test charge (1 pF x `vtest`) |
-| `hold` | output | high from 0 V until a timer on the bias current has run, while `pd` is high, and again after a supply dip that drops the bias |
+| `hold` | output | high while `pd` is high, from 0 V during a supply ramp, and after each release until the bias block's start sequence has run |
 
 ### Connecting `in` to a pad
 
@@ -50,11 +50,11 @@ The channel (`wadtia_top`) has these pins. Logic inputs switch between vss and v
 
 | What `in` tolerates | Figure | Run |
 |---|---|---|
-| Shunt capacitance of the pad cell at `in` | 0.25 to 0.27 pF over the three corners | pad |
-| Series resistance between detector and `in` that keeps 3 MHz | at most 290 Ohm at slow (483 Ohm at tt, 613 Ohm at fast) | pad |
-| Leakage of the pad cell into `in`, 85 C | at most 1 nA (1.4 nA with the IO ring at 3.6 V), a baseline shift under 10 uV | pad |
+| Shunt capacitance of the pad cell at `in` | 0.25 to 0.27 pF at slow and fast | CI |
+| Series resistance between detector and `in` that keeps 3 MHz | at most 315 Ohm at slow (480 Ohm at tt, 603 Ohm at fast) | pad |
+| Leakage of the pad cell into `in`, 85 C | at most 1.1 nA, a baseline shift under 5 uV | CI |
 
-The pad run is a set of `signoff sim signoff/targets.toml` runs of the `ac_pad` and `pad_series` benches on the first revision's bias and VG reference (extracted core, other blocks schematic, 2026-12-22); the pad cell sits on `in` alone, so the second revision's bias does not bear on these figures. The capacitance comes from the kit's schematic netlist of the cell, whose clamp transistors carry the kit's default diffusion sizes, so a drawn cell can add more. A board or package that puts more than about 290 Ohm between the SiPM and the pin costs the bandwidth row at slow.
+The capacitance and leakage come from the `ac_pad` bench of the CI run (slow and fast at -20 and 85 C), and the series resistance from `signoff sim signoff/targets.toml pad_series` on 1bceb9f (the pad run), with the core extracted and the other blocks as schematics. The capacitance comes from the kit's schematic netlist of the cell, whose clamp transistors carry the kit's default diffusion sizes, so a drawn cell can add more. A board or package that puts more than about 315 Ohm between the SiPM and the pin costs the bandwidth row at slow.
 
 The sequencer (`wadtia_seq`) sits between the tester pins and the channel:
 
@@ -69,9 +69,24 @@ The sequencer (`wadtia_seq`) sits between the tester pins and the channel:
 | `inj` | output | injection strobe to the channel |
 | `done` | output | high after the eighth injection |
 
-In test mode the sequencer releases `pd`, waits for `ready`, counts 25 clock cycles (2.5 us) and fires eight injections 1 us apart, each holding `inj` high for 500 ns. With `vtest` at 0.6 V each injection gives a pulse of about -37 mV at tt (sign-off run below, extracted core). Leaving test mode takes effect at once, so a tester that stops the clock first still gets power-down back. The count starts only once `ready` has passed its synchroniser, and a low `ready` sends the sequence back to its start. A tester can therefore raise `test` before the supply is up, and the first injection still waits for a settled baseline.
+In test mode the sequencer releases `pd`, waits for `ready`, counts 25 clock cycles (2.5 us) and fires eight injections 1 us apart, each holding `inj` high for 500 ns. With `vtest` at 0.6 V each injection gives a pulse of about -37 mV at tt (CI run below, extracted core). Leaving test mode takes effect at once, so a tester that stops the clock first still gets power-down back. The count starts only once `ready` has passed its synchroniser, and a low `ready` sends the sequence back to its start. A tester can therefore raise `test` before the supply is up, and the first injection still waits for a settled baseline.
 
 The trim code is found once by the production tester at 27 C, with a calibrated current into `in`. It is the code whose DC transimpedance is closest to 5.0 kOhm, and it holds at every temperature.
+
+## Start-up and power-down
+
+While `pd` is high every current is off and `hold` is high. `out`, `in` and VG are then parked at vdd and the pair's gates at vss, so the input wells stay above the pair's common source. The same park holds from 0 V while the supply ramps with `pd` low.
+
+When `pd` falls, or once the supply is up, the bias block starts in a fixed order:
+
+1. A kick injects current into the beta multiplier's core until its nbias diode carries current.
+2. The loop runs as a plain beta multiplier for a short start phase, with one loop unit as its diode and the amplifier off.
+3. The amplifier takes over and holds the two loop drains equal. Its own loop keeps 75 degrees or more of phase margin, so it does not ring. The hand-over still moves the loop current, by up to about 90 % at slow, because one loop drain must move from the diode's level to the other's, and that bump decays with a time constant of about 0.15 us.
+4. `settle` rises a little after the hand-over and starts the `hold` timer, which runs for about 0.4 us at tt.
+5. `hold` falls. The VG reference and the core leave their parks, and the loop pulls `out` and `in` down to VG.
+6. The VG reference keeps its filters bypassed on a timer of its own, which starts once its parked mirror gate has come down and ends 1.3 to 2.1 us after `hold` falls. By then the bias is within 0.04 % of its final value, so closing the filters moves the baseline by much less than 1 mV.
+
+A `pd` pulse of any length, even 30 ns in the start phase, runs the whole order again. A dip of the running supply does not, because the detector that would restart the order is not in this revision. After a dip the baseline can take several microseconds to come back (table below).
 
 ## Operating conditions
 
@@ -95,87 +110,82 @@ Every figure below comes from one of three corners. Rows that depend on temperat
 
 ## Results
 
-Every figure is marked by where it comes from. "Extracted core" means that `wadtia_core` is simulated as extracted from its layout (capacitance only) and the other blocks as their schematics. The runs are:
+Every figure is marked by where it comes from. "Extracted core" means that `wadtia_core` is simulated as extracted from its layout (capacitance only) and the bias block, the VG reference and the injector as their schematics. The runs are:
 
 | Run | Command | Source | Made |
 |---|---|---|---|
-| sign-off | `signoff run signoff/wadtia.toml`, inside `.ci/run` on a clean clone | extracted core; the model fitted to it | main at 3aa4294, 2026-12-21 |
-| core | `signoff run signoff/wadtia_core.toml`, in the same CI run | extracted core alone, after DRC and LVS | main at 3aa4294, 2026-12-21 |
-| curves | `make curves` (`signoff sim`, each corner at its own temperature) | extracted core | 24b5b19 with the `psrr` bench, 2026-12-21 |
+| CI | `.ci/run` on a clean clone of main with an empty HOME: `signoff run` on `signoff/wadtia.toml`, `signoff/wadtia_core.toml`, `signoff/targets.toml` and `signoff/crossings.toml` | extracted core; the model fitted to it | main at 1bceb9f, 2026-12-22 |
+| curves | `make curves` (`signoff sim`, each corner at its own temperature) | extracted core | 1bceb9f, 2026-12-22 |
+| noise split | `make noise-split` | extracted core | 1bceb9f, 2026-12-22 |
 
 For a row run at -20 and 85 C, a cell gives the value nearer the limit, or the span of both where the row has two limits. A row that the specification sets at one corner leaves the others blank. Every bench except `selftest` runs with the trim at 1000.
 
 | Row | Limit | tt | slow | fast | Source | Run |
 |---|---|---|---|---|---|---|
-| Transimpedance at 100 kHz, detector on `in` | 4.0 to 6.0 kOhm | 4.96 to 5.03 | 5.47 to 5.52 | 4.47 to 4.54 | extracted core | sign-off |
-| Closed-loop -3 dB bandwidth with the detector | at least 3 MHz | 4.41 | 3.65 | 5.33 | extracted core | sign-off |
-| Output noise, 1 kHz to 20 MHz, by .noise | at most 0.6 mV rms | 0.439 | 0.424 | 0.453 | extracted core | sign-off |
-| Loop phase margin, detector and 10 nH included | at least 50 deg | 74.5 | 70.3 | 78.5 | extracted core | sign-off |
-| Bulk-source forward bias of the pair, ramp, release and 0.4 V pulse | at most 0.25 V | 0.123 | 0.142 | 0.103 | extracted core | sign-off |
-| Bulk-source forward bias under mismatch, worst of 10 samples | at most 0.25 V | 0.0189 | | | extracted core | sign-off |
-| Baseline within 5 mV of final after `pd` release | at most 2.0 us | 1.04 | 1.25 | 0.756 | extracted core | sign-off |
-| Baseline within 5 mV from the start of a 1 us supply ramp | at most 4.0 us | 1.76 | 2.04 | 1.40 | extracted core | sign-off |
-| Bias current within 10 % of final from the start of the ramp | at most 2.0 us | 0.791 | 0.901 | 0.764 | extracted core | sign-off |
-| Supply current in power-down at 85 C | at most 2 uA | 0.462 | 0.133 | 1.46 | extracted core | sign-off |
-| Active power | at most 1.5 mW | 1.34 | | | extracted core | sign-off |
-| 100-cell burst, pulse integral over charge, 27 C | 4.0 to 6.0 kOhm | 4.99 | | | extracted core | sign-off |
-| 100-cell burst, pulse integral over charge | 4.0 to 6.0 kOhm | 4.96 to 5.04 | 5.48 to 5.53 | 4.47 to 4.54 | extracted core | sign-off |
-| Self-test in d_cosim, worst of eight pulses in either deck, trimmed | at most 10 % | 2.02 | 1.39 | 4.49 | extracted core, RTL in Verilator under d_cosim | sign-off |
-| Model peak for a 100-cell burst against the transistors | at most 5 % | 0.249 | 0.375 | 0.229 | model against extracted core | sign-off |
-| Untrimmed offset sigma, 20 fixed-seed samples (stretch) | at most 5 mV | 3.48 | | | extracted core | sign-off |
-| Pulse-integral nonlinearity up to 0.4 V peak (stretch) | at most 1 % | 0.025 | 0.037 | 0.023 | model, fitted to the extracted core | sign-off |
-| Sequencer self-checking bench, failures | 0 | 0 | | | RTL in Icarus | sign-off |
-| Sequencer outputs unknown after reset | 0 | 0 | | | RTL in Icarus | sign-off |
-| Worst setup slack, slow and fast Liberty with 5 % derate | at least 0 ns | 58.2 | | | routed sequencer | sign-off |
-| Worst hold slack, slow and fast Liberty with 5 % derate | at least 0 ns | 0.117 | | | routed sequencer | sign-off |
-| Routing and DRC violations after the stock flow | 0 | 0 | | | routed sequencer | sign-off |
-| Transimpedance at 100 kHz, drawn core alone | 4.0 to 6.0 kOhm | 4.96 to 5.03 | 5.47 to 5.52 | 4.47 to 4.54 | extracted core alone | core |
+| Transimpedance at 100 kHz, detector on `in` | 4.0 to 6.0 kOhm | 4.96 to 5.03 | 5.45 to 5.51 | 4.46 to 4.53 | extracted core | CI |
+| Closed-loop -3 dB bandwidth with the detector | at least 3 MHz | 4.40 | 3.68 | 5.22 | extracted core | CI |
+| Output noise, 1 kHz to 20 MHz, by .noise | at most 0.6 mV rms | 0.389 | 0.374 | 0.396 | extracted core | CI |
+| Loop phase margin, detector and 10 nH included | at least 50 deg | 75.5 | 73.9 | 77.4 | extracted core | CI |
+| Bulk-source forward bias of the pair, ramp, release and 0.4 V pulse | at most 0.25 V | 0.121 | 0.141 | 0.101 | extracted core | CI |
+| Bulk-source forward bias under mismatch, worst of 10 samples | at most 0.25 V | 0.0182 | | | extracted core | CI |
+| Baseline within 5 mV of final after `pd` release | at most 2.0 us | 1.31 | 1.88 | 1.18 | extracted core | CI |
+| Baseline within 5 mV from the start of a 1 us supply ramp | at most 4.0 us | 2.30 | 2.71 | 2.15 | extracted core | CI |
+| Bias current within 10 % of final from the start of the ramp | at most 2.0 us | 1.45 | 1.87 | 1.74 | extracted core | CI |
+| Supply current in power-down at 85 C | at most 2 uA | 0.558 | 0.161 | 1.76 | extracted core | CI |
+| Active power | at most 1.5 mW | 1.395 | | | extracted core | CI |
+| 100-cell burst, pulse integral over charge, 27 C | 4.0 to 6.0 kOhm | 4.99 | | | extracted core | CI |
+| 100-cell burst, pulse integral over charge | 4.0 to 6.0 kOhm | 4.96 to 5.03 | 5.46 to 5.53 | 4.45 to 4.53 | extracted core | CI |
+| Self-test in d_cosim, worst of eight pulses in either deck, trimmed | at most 10 % | 2.07 | 1.36 | 4.24 | extracted core, RTL in Verilator under d_cosim | CI |
+| Model peak for a 100-cell burst against the transistors | at most 5 % | 0.333 | 0.106 | 0.619 | model against extracted core | CI |
+| Untrimmed offset sigma, 20 fixed-seed samples (stretch) | at most 5 mV | 5.11 (missed) | | | extracted core | CI |
+| Pulse-integral nonlinearity up to 0.4 V peak (stretch) | at most 1 % | 0.026 | 0.012 | 0.053 | model, fitted to the extracted core | CI |
+| Sequencer self-checking bench, failures | 0 | 0 | | | RTL in Icarus | CI |
+| Sequencer outputs unknown after reset | 0 | 0 | | | RTL in Icarus | CI |
+| Worst setup slack, slow and fast Liberty with 5 % derate | at least 0 ns | 58.2 | | | routed sequencer | CI |
+| Worst hold slack, slow and fast Liberty with 5 % derate | at least 0 ns | 0.117 | | | routed sequencer | CI |
+| Routing and DRC violations after the stock flow | 0 | 0 | | | routed sequencer | CI |
+| Transimpedance at 100 kHz, drawn core alone | 4.0 to 6.0 kOhm | 4.96 to 5.03 | 5.45 to 5.51 | 4.46 to 4.53 | extracted core alone | CI |
 
-The self-test row first searches the trim code as the tester would, at 27 C. It chose 1000 at tt, 1011 at slow and 0101 at fast, so every corner keeps spare steps at both ends. It then runs test mode twice at the corner's own temperature, once entered with the supply up and once with `test` high through a 1 us supply ramp from 0 V, and the row takes the worst pulse of both. The model rows compare the model, fitted at each corner to that corner's own block simulations, with a 100-cell burst on the transistors of the same run. The sequencer's rows have no analog corner. Its testbenches run once in Icarus (43,646 checks), and the flow times the routed sequencer at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners in one run. The drawn core is 181 x 178 um, passes DRC with no error and matches its schematic in LVS (47 devices, 13 ports), with 1.08 pF of extracted wiring capacitance (core run).
+The self-test row first searches the trim code as the tester would, at 27 C. It chose 1000 at tt, 1011 at slow and 0101 at fast, so every corner keeps spare steps at both ends. It then runs test mode twice at the corner's own temperature, once entered with the supply up and once with `test` high through a 1 us supply ramp from 0 V, and the row takes the worst pulse of both. The model rows compare the model, fitted at each corner to that corner's own block simulations, with a 100-cell burst on the transistors of the same run. The sequencer's rows have no analog corner. Its testbenches run once in Icarus (43,646 checks), and the flow times the routed sequencer at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners in one run. The drawn core is 181 x 178 um, passes DRC with no error and matches its schematic in LVS.
 
-Each corner at its own temperature gave these further figures (curves run, extracted core, trim 1000):
+### Project targets
 
-| Figure | tt, 27 C | slow, -20 C | fast, 85 C | Unit |
-|---|---|---|---|---|
-| Baseline (`out` at rest) | 0.692 | 0.642 | 0.749 | V |
-| Transimpedance at 100 kHz | 4.99 | 5.47 | 4.54 | kOhm |
-| Closed-loop -3 dB bandwidth | 4.42 | 3.65 | 5.33 | MHz |
-| Output noise, 1 kHz to 20 MHz | 0.411 | 0.373 | 0.453 | mV rms |
-| 100-cell burst peak | -0.295 | -0.267 | -0.320 | V |
-| Supply rejection at 1 kHz | 63.9 | 62.8 | 64.1 | dB |
-| Supply rejection at 100 kHz | 34.2 | 34.8 | 34.8 | dB |
-| Supply rejection at 1 MHz | 35.7 | 41.2 | 34.5 | dB |
-| Supply rejection at 10 MHz | 41.0 | 40.1 | 35.7 | dB |
-| Least supply rejection, 100 Hz to 20 MHz | 32.3 | 29.3 | 32.2 | dB |
+These rows are the project's own, in `signoff/targets.toml` at the specification's corners (with -20 and 85 C where temperature bears on them) and in `signoff/crossings.toml` at the crossings. They hold margin for drawing the other blocks and cover what the specification's rows do not see. All figures are from the CI run, extracted core.
 
-The baseline, transimpedance, bandwidth, noise and burst figures of this table are those of the first revision's curves run. The supply-rejection figures come from the second revision's curves run (`make curves` on cecf840, extracted core, 2026-12-22), whose bias block still held the supply-dip detector that this revision leaves out. The detector sits on the loop's nbias diode and not in the path from vdd to VG. The supply-rejection rows of `signoff/targets.toml` hold at least 40 dB at 1 kHz and 26 dB from 100 Hz to 20 MHz.
-
-### Second revision targets
-
-These rows are the project's own, in `signoff/targets.toml`, at the specification's corners with -20 and 85 C where temperature bears on them. Figures are from hand runs of `signoff sim` on the merged second revision (extracted core, other blocks schematic, 2026-12-22), each naming its state.
-
-| Row | Target | tt | slow | fast | Run |
+| Row | Target | tt | slow | fast | Crossings (ss bcs cold, ff bcs low, ff wcs hot) |
 |---|---|---|---|---|---|
-| Current in VG's resistor per volt of supply, DC sweep 1.08 to 1.32 V | at most 1 %/V | 0.18 | 0.19 | 0.25 | `supply`, 4f99ad9 |
-| Supply rejection at 1 kHz | at least 40 dB | 63.9 | 62.8 | 64.1 | `psrr`, cecf840 |
-| Least supply rejection, 100 Hz to 20 MHz | at least 26 dB | 32.3 | 29.3 | 32.2 | `psrr`, cecf840 |
-| Same, worst of -20 and 85 C | at least 26 dB | | 26.4 | | `signoff run signoff/targets.toml`, b6a0520 |
-| Bandwidth with the kit's pad cell on `in` | at least 3 MHz | | 3.65 | 5.33 | `ac_pad`, pad run |
-| Phase margin with the kit's pad cell on `in` | at least 50 deg | | 70.2 | 78.3 | `loop_pad`, pad run |
-| Depth of the forward-bias bench's pulse, 165 cells | at least 0.40 V | | 0.433 | | `pulse`, b8458a0 |
-| Same, worst of 10 mismatch samples at slow | at least 0.40 V | | 0.425 | | `pulse`, b8458a0 |
-| Forward bias, worst of the same 10 samples | at most 0.25 V | | 0.141 | | `pulse`, b8458a0 |
-| Baseline within 5 mV after a 1 us dip to 0.6 V | at most 4 us | | 8.0 | 6.0 | `dip`, open (see below) |
+| Bias off its final value when the VG bypass ends | at most 0.3 % | 0.026 | 0.024 | 0.031 | 0.033, 0.011, 0.008 |
+| Wake-up after `pd` release | at most 1.6 us | 1.31 | 1.88 (missed) | 1.18 | 1.38, 1.05, 1.58 |
+| Bias start-up from a 1 us ramp | at most 1.6 us | 1.45 | 1.87 (missed) | 1.74 (missed) | 1.60, 1.29, 1.96 (missed) |
+| Power-down current at 85 C | at most 1.6 uA | 0.558 | 0.161 | 1.76 (missed) | 0.161, 1.62 (missed), 1.76 (missed) |
+| Baseline within 5 mV after a 30 ns `pd` pulse in the start phase | at most 2.0 us | 1.37 | 1.86 | 1.34 | 1.36, 1.11, 1.71 |
+| Same after a 100 ns `pd` pulse while running | at most 2.0 us | 1.48 | 1.89 | 1.35 | 1.39, 1.20, 1.78 |
+| Forward bias through both pulses | at most 0.25 V | 0.041 | 0.062 | 0.025 | 0.063, 0.035, 0.022 |
+| Bias amplifier's phase margin, its loop broken at its output | at least 60 deg | 81.5 | 86.6 | 75.4 | 77.3, 79.7, 90.3 |
+| Wake-up after release, worst of 10 mismatch samples | at most 2.0 us | 1.35 | | | |
+| `hold`'s fall after release, worst of the same 10 samples | at most 2.0 us | 0.754 | | | |
+| Supply rejection at 1 kHz | at least 40 dB | 57.8 | 53.4 | 57.1 | |
+| Least supply rejection, 100 Hz to 20 MHz | at least 29 dB | 30.5 | 29.5 | 30.4 | 30.1, 31.6, 30.7 |
+| Current in VG's resistor per volt of supply, 1.08 to 1.32 V | at most 1 %/V | 0.83 | 0.78 | 0.91 | |
+| Bandwidth with the kit's pad cell on `in` | at least 3 MHz | | 3.68 | 5.22 | 5.06, 5.11, 3.82 |
+| Phase margin with the kit's pad cell on `in` | at least 50 deg | | 73.7 | 77.2 | 73.4, 77.3, 78.6 |
+| Depth of the forward-bias bench's pulse, 165 cells | at least 0.40 V | 0.478 | 0.456 | 0.490 | |
+| Same, worst of 10 mismatch samples at slow | at least 0.40 V | | 0.454 | | |
+| Forward bias, worst of the same 10 samples | at most 0.25 V | | 0.143 | | |
+| Baseline within 5 mV 4 us after a 1 us dip to 0.9 V | at most 4 us | 3.66 | open | open | |
+| `hold` high during a 50 mV supply step | 0 us | 0 | 0 | 0 | |
 
-The supply-dip rows are open. A dip of the running supply leaves `hold` low and VG's filter closed, so the baseline takes several microseconds to come back, and the detector that mends this is not in this revision (design review, finding R21). The dip figures above are from hand runs with the detector's reset left off the timer, which is the state without a working detector.
+The targets that are missed stand in `signoff/pending` after three recorded attempts each. The wake-up and the bias start-up are set at slow by the bump of the bias block's hand-over, and the power-down current by the drawn core's output stage, which leaks about 1.1 uA through the park of `out` at fast and 85 C.
+
+The supply-dip rows are open. A dip of the running supply leaves `hold` low and VG's filter closed, so the baseline takes several microseconds to come back: up to 6.2 us after a dip to 0.8 V at fast and -20 C, and at slow after a dip to 0.6 or 0.8 V the baseline still moved by up to 2.3 mV 20 us after the supply returned, so the bench gave no figure there. The forward bias stayed at 0.036 V or less wherever it was measured. The detector that restarts the start-up order after a dip was built but is not in this revision (design review, findings R35 to R38).
 
 ### Baseline under mismatch
 
-The offset bench prints the baseline on `out` itself. Over 20 fixed-seed samples at tt its sigma is 2.94 mV, of which VG gives 1.63 mV and the OTA (`out` less VG) 2.49 mV (`make curves` on cecf840, extracted core). In the first revision VG alone spread by 18.5 mV, because the small devices that carried the reference current into VG's resistor set it. The second revision sizes the beta multiplier's 1:8 pair at 360 and 2880 um^2 and the loop's PMOS units and the two copies into VG's resistor at 100 um^2 each.
+The offset bench prints the baseline on `out` itself. Over 20 fixed-seed samples at tt its sigma is 5.11 mV, of which VG gives 2.67 mV and the OTA (`out` less VG) 3.41 mV (CI run, extracted core), just above the stretch limit of 5 mV. Every device that sets VG draws its own mismatch, because the VG follower, its sink and its source and the bias block's pbias diode and sink are repeated instances. The beta multiplier's 1:8 pair is 360 and 2880 um^2, and the loop's PMOS units and the two copies into VG's resistor are 100 um^2 each.
 
 ### Noise by block
 
-`make noise-split` integrates each device's output noise density from 1 kHz to 20 MHz at the worst corner (fast, 85 C), on cecf840 with the extracted core. The blocks add up to the noise row's 0.396 mV.
+`make noise-split` integrates each device's output noise density from 1 kHz to 20 MHz at the worst corner (fast, 85 C), on 1bceb9f with the extracted core. The blocks add up to the noise row's 0.396 mV.
 
 | Block | Noise (mV rms) | Share of power |
 |---|---|---|
@@ -188,19 +198,34 @@ The offset bench prints the baseline on `out` itself. Over 20 fixed-seed samples
 | Rf and trim | 0.023 | 0.3 % |
 | second stage | 0.021 | 0.3 % |
 
-The largest single device is the VG follower (`xmp8` of `wadtia_vgref`, 12.3 % of the power), and the pair's 60 fingers share 63 % between them. The rppd resistors of every block together give 3.2 % of the power.
+The VG follower's eight units (`xmp8a` to `xmp8h` of `wadtia_vgref`) give 1.5 % of the power each, 12 % together, and the pair's fingers share 63 % between them. The rppd resistors of every block together give 3.2 % of the power.
 
 ## Curves
 
-Every curve is made by `make curves` (extracted core) and was last run on the second revision (cecf840, 2026-12-22). Each corner is at its own temperature. The figures quoted beside the transimpedance, noise, burst and wake-up curves are those of the first revision's curves run, and the second revision's own figures for the rows are in the tables above and in the README.
+Every curve is made by `make curves` (extracted core) on 1bceb9f, each corner at its own temperature. The figures beside the curves come from the same run.
+
+| Figure | tt, 27 C | slow, -20 C | fast, 85 C | Unit |
+|---|---|---|---|---|
+| Baseline (`out` at rest) | 0.693 | 0.710 | 0.683 | V |
+| Transimpedance at 100 kHz | 4.99 | 5.45 | 4.53 | kOhm |
+| Closed-loop -3 dB bandwidth | 4.41 | 3.74 | 5.23 | MHz |
+| Output noise, 1 kHz to 20 MHz | 0.368 | 0.335 | 0.396 | mV rms |
+| 100-cell burst peak | -0.295 | -0.277 | -0.312 | V |
+| Wake-up after `pd` release | 1.29 | 1.88 | 1.18 | us |
+| `hold`'s fall after release | 0.70 | 1.06 | 0.62 | us |
+| Supply rejection at 1 kHz | 59.7 | 58.7 | 57.1 | dB |
+| Supply rejection at 100 kHz | 30.4 | 30.9 | 30.9 | dB |
+| Supply rejection at 1 MHz | 35.2 | 49.1 | 33.1 | dB |
+| Supply rejection at 10 MHz | 50.9 | 37.5 | 38.4 | dB |
+| Least supply rejection, 100 Hz to 20 MHz | 30.4 | 30.8 | 30.9 | dB |
 
 ![Transimpedance against frequency](plots/transimpedance.png)
 
-The transimpedance is flat at its low-frequency value up to about 1.5 MHz, where it peaks by up to 2 % (slow), and falls through -3 dB between 3.65 and 5.33 MHz. The notch near 500 MHz and the peak near 1 GHz lie far above the signal band, and no row reads them.
+The transimpedance is flat at its low-frequency value up to about 1.5 MHz, where it peaks by a few percent, and falls through -3 dB between 3.74 and 5.23 MHz. The notch near 500 MHz and the peak near 1 GHz lie far above the signal band, and no row reads them.
 
 ![Output noise density](plots/noise.png)
 
-Flicker noise dominates below about 100 kHz. The bump near 3 to 4 MHz is where the noise gain (1 + Cin/Cf, about 8) still holds just below the closed-loop corner. The shaded band is the one the noise row integrates. The runs did not split the noise by device.
+Flicker noise dominates below about 100 kHz. The bump near 3 to 4 MHz is where the noise gain (1 + Cin/Cf, about 8) still holds just below the closed-loop corner. The shaded band is the one the noise row integrates, and the table above splits it by block.
 
 ![100-cell burst at the three corners](plots/burst_corners.png)
 
@@ -208,15 +233,15 @@ A burst of 100 fired cells at 2 us gives the same pulse integral over charge as 
 
 ![Wake-up from power-down](plots/wake_pd.png)
 
-While `pd` is high, `out` and VG (dashed) are parked at vdd. After the release at 1 us, `hold` stays high until the bias timer has run, then VG falls to its final value. The loop pulls `out` down, dips close to vss and settles within 5 mV 0.76 us (fast) to 1.20 us (slow) after the release.
+While `pd` is high, `out` and VG (dashed) are parked at vdd. After the release at 1 us the bias block runs its start-up order, and `hold` falls 0.62 us (fast) to 1.06 us (slow) later. VG then falls to its final value, and the loop pulls `out` down, dips towards vss and settles within 5 mV 1.18 us (fast) to 1.88 us (slow) after the release. The run lasts 22 us, so the settled value is the true final one.
 
 ![Start-up from a supply ramp](plots/wake_ramp.png)
 
-The supply ramps from 0 V to its corner value over 1 us. The bias current (lower plot, the beta multiplier's diode) is within 10 % of final by 0.90 us at every corner. `out` follows vdd while parked and settles within 5 mV by 2.04 us at slow.
+The supply ramps from 0 V to its corner value over 1 us. The bias current (lower plot, the beta multiplier's diode) shows the kick, the start phase and the bump at the hand-over, and is within 10 % of final by 1.45 us at tt and 1.87 us at slow. `out` follows vdd while parked and settles within 5 mV by 2.71 us at slow.
 
 ![Supply rejection](plots/psrr.png)
 
-The ac source is on `vdd`, with the detector and the 2 pF load in place and the trim and logic pins on quiet sources. Below about 10 kHz the baseline follows VG, and VG is the loop current times an rppd resistor. The regulated beta multiplier holds that current within 0.25 %/V of supply, so the rejection there is above 62 dB. It is least near 2 to 4 MHz (29.3 dB at slow), where the loop gain of the OTA has fallen and `pbias` is held to vdd by its 10 pF. The curve is from the second revision's curves run (cecf840).
+The ac source is on `vdd`, with the detector and the 2 pF load in place and the trim and logic pins on quiet sources. At 100 Hz the baseline follows VG, and VG is the loop current times an rppd resistor, which the regulated beta multiplier holds within 1 %/V of supply. Above about 1 kHz the supply reaches VG through the capacitance of the VG reference's filters, and the rejection falls to its least near 100 kHz (30.4 dB at tt). It rises again above 1 MHz, where the 4 pF on the VG source's gate holds that gate to vdd.
 
 ![Untrimmed offset histogram](plots/offset_histogram.png)
 
@@ -240,6 +265,6 @@ The energy spectrum comes from the Python model (`wadtia/model.py`), which draws
 | Decay time of the light | 4.4 us | assumed, since no cited reference gives it |
 | Light collection, counting pattern | full; 1000 events a second in 100 intervals of 100 ms | assumed |
 
-The line comes out with a FWHM of 5.33 % of its position. Of that, 5.07 % is the statistics of about 2160 photoelectrons and about 1.7 % is the output noise over the 35 us integral. The model leaves out the Compton continuum, cross-talk, after-pulses and gain spread of the SiPM, saturation of its 2500 cells and pile-up.
+The line comes out with a FWHM of 5.17 % of its position (`make spectrum` on 1bceb9f). Of that, 5.07 % is the statistics of about 2160 photoelectrons and about 1.0 % is the output noise over the 35 us integral. The model leaves out the Compton continuum, cross-talk, after-pulses and gain spread of the SiPM, saturation of its 2500 cells and pile-up.
 
 ![Energy spectrum from the model](plots/spectrum.png)

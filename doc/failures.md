@@ -185,3 +185,7 @@ A two-sided detector of the loop current against a slow copy of itself was built
 ## Power-down current target
 
 The project's target of 1.6 uA at fast and 85 C (pd bench, extracted core) is missed at 1.76 uA. An operating point in power-down shows about 1.1 uA leaking through the drawn core's output NMOS (72u/1u with its gate parked at vss and `out` parked at vdd), 284 nA through the VG reference's two stacked switches under its reference resistor, and tens of nA elsewhere. Three attempts on the VG reference: the stacked switches at L = 2 um gave 1.71 uA, a third 40u/2u switch gave 1.61 uA, and a longer shunt switch on top of that gave 1.63 uA. The first two were not kept, because the stack's drop (13 to 20 mV at 20 uA against 3 mV) follows the switches' gate drive and so the supply, which would cost the supply rejection at low frequency (analysis, not run). Only a longer cascode switch was kept. The rest of the current sits in the drawn core, whose output stage would need a switch in its source and a new layout.
+
+## Offset stretch row missed once every copy draws its own mismatch
+
+Copies written with `m` share one mismatch draw, so the VG follower (eight units), its sink (two), its source (four) and the bias block's pbias diode and sink (two each) were varied as single devices, and the untrimmed baseline's sigma read 2.94 mV over 20 samples at tt. Written as repeated instances, in the CI run of 1bceb9f, it reads 5.11 mV, of which VG gives 2.67 mV and the OTA 3.41 mV, against the stretch limit of 5 mV. No fix was tried in this revision.
