@@ -17,20 +17,25 @@ def figures(generator):
     return dict(generator)
 
 
-def test_loop_margin_of_known_two_pole_loop(tmp_path):
-    shutil.copy(CASES / "tian_two_pole.sp", tmp_path)
-    subprocess.run(["ngspice", "-b", "tian_two_pole.sp"], cwd=tmp_path, check=True, capture_output=True)
-
-    # T(s) = gm R1 / ((1 + s R1 C1)(1 + s R2 C2)), solved for |T| = 1
+def two_pole_margin():
+    """Phase margin and unity frequency of T(s) = gm R1 / ((1 + s R1 C1)(1 + s R2 C2)), solved for |T| = 1."""
     f = np.logspace(6, 9, 200001)
     s = 2j * np.pi * f
     gain = 100 / ((1 + s * 100e3 * 1.59e-12) * (1 + s * 1e3 * 1.59e-12))
     index = np.argmin(np.abs(np.abs(gain) - 1))
     expected = 180 + np.degrees(np.angle(gain[index]))
+    return expected, f[index]
+
+
+def test_loop_margin_of_known_two_pole_loop(tmp_path):
+    shutil.copy(CASES / "tian_two_pole.sp", tmp_path)
+    subprocess.run(["ngspice", "-b", "tian_two_pole.sp"], cwd=tmp_path, check=True, capture_output=True)
+
+    expected, unity = two_pole_margin()
 
     result = figures(post.loop(tmp_path))
     assert result["pm_deg"] == pytest.approx(expected, abs=0.5)
-    assert result["unity_mhz"] == pytest.approx(f[index] / 1e6, rel=0.01)
+    assert result["unity_mhz"] == pytest.approx(unity / 1e6, rel=0.01)
 
 
 def run_break_resistor_case(folder):
@@ -42,15 +47,11 @@ def test_bias_loop_margin_across_break_resistor(tmp_path):
     run_break_resistor_case(tmp_path)
 
     # the same loop as the plain two-pole case, with its second pole's 1 kOhm as the break
-    f = np.logspace(6, 9, 200001)
-    s = 2j * np.pi * f
-    gain = 100 / ((1 + s * 100e3 * 1.59e-12) * (1 + s * 1e3 * 1.59e-12))
-    index = np.argmin(np.abs(np.abs(gain) - 1))
-    expected = 180 + np.degrees(np.angle(gain[index]))
+    expected, unity = two_pole_margin()
 
     result = figures(post.bias_loop(tmp_path))
     assert result["pm_deg"] == pytest.approx(expected, abs=0.5)
-    assert result["unity_mhz"] == pytest.approx(f[index] / 1e6, rel=0.01)
+    assert result["unity_mhz"] == pytest.approx(unity / 1e6, rel=0.01)
 
 
 def test_bias_loop_swapped_injections_fail(tmp_path):

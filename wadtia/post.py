@@ -99,14 +99,20 @@ def _settled_current(t, current):
     return settled_final(t, current, SETTLED_SPAN, BIAS_DRIFT * level)
 
 
-def last_fall(t, level, supply, what, after=0.0):
-    """Time of the last fall of level through half of supply, interpolated; level must end low."""
+def _above_half(t, level, supply):
+    """Time and the level's height above half of supply, as checked 1-D records."""
     t = np.asarray(t, dtype=float)
     above = np.asarray(level, dtype=float) - np.asarray(supply, dtype=float) / 2
     if not (t.shape == above.shape and t.ndim == 1 and t.size >= 2):
         raise MeasureError("time, level and supply must be 1-D records of equal length")
     if not (np.all(np.isfinite(t)) and np.all(np.isfinite(above))):
         raise MeasureError("the record contains NaN or infinity")
+    return t, above
+
+
+def last_fall(t, level, supply, what, after=0.0):
+    """Time of the last fall of level through half of supply, interpolated; level must end low."""
+    t, above = _above_half(t, level, supply)
     falls = np.flatnonzero((above[:-1] > 0) & (above[1:] <= 0) & (t[1:] > after))
     if falls.size == 0:
         raise MeasureError(f"{what} never falls after {after:g} s")
@@ -228,27 +234,27 @@ def loop_gain(voltage, current):
     return -1 / (1 - 1 / (2 * (i_v * v_i - v_v * i_i) + v_v + i_i))
 
 
-def loop(folder):
-    voltage = read_plot(folder, "loop_voltage.raw")
-    current = read_plot(folder, "loop_current.raw")
+def _tian(folder, stem, vectors=None):
+    """Phase margin and unity frequency from a bench's two injection runs, stem_voltage and stem_current."""
+    voltage = read_plot(folder, f"{stem}_voltage.raw")
+    current = read_plot(folder, f"{stem}_current.raw")
     f = real(voltage, "frequency")
     if not np.array_equal(f, real(current, "frequency")):
         raise MeasureError("the two injections were run on different frequency grids")
-    unity, margin = phase_margin(f, loop_gain(voltage, current))
-    yield "pm_deg", margin
-    yield "unity_mhz", unity / 1e6
-
-
-def bias_loop(folder):
-    voltage = read_plot(folder, "bias_loop_voltage.raw")
-    current = read_plot(folder, "bias_loop_current.raw")
-    f = real(voltage, "frequency")
-    if not np.array_equal(f, real(current, "frequency")):
-        raise MeasureError("the two injections were run on different frequency grids")
-    runs = [{"v(fb)": plot["vload"], "i(vprobe)": plot["iprobe"]} for plot in (voltage, current)]
+    runs = (voltage, current)
+    if vectors:
+        runs = [{"v(fb)": plot[vectors[0]], "i(vprobe)": plot[vectors[1]]} for plot in runs]
     unity, margin = phase_margin(f, loop_gain(*runs))
     yield "pm_deg", margin
     yield "unity_mhz", unity / 1e6
+
+
+def loop(folder):
+    yield from _tian(folder, "loop")
+
+
+def bias_loop(folder):
+    yield from _tian(folder, "bias_loop", ("vload", "iprobe"))
 
 
 def pulse(folder):
@@ -339,12 +345,7 @@ def glitch(folder):
 
 def high_time(t, level, supply, t0, t1):
     """Time within [t0, t1] during which level is above half of supply, crossings interpolated."""
-    t = np.asarray(t, dtype=float)
-    above = np.asarray(level, dtype=float) - np.asarray(supply, dtype=float) / 2
-    if not (t.shape == above.shape and t.ndim == 1 and t.size >= 2):
-        raise MeasureError("time, level and supply must be 1-D records of equal length")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(above))):
-        raise MeasureError("the record contains NaN or infinity")
+    t, above = _above_half(t, level, supply)
     if np.any(np.diff(t) < 0):
         raise MeasureError("time goes backwards")
     if not t[0] <= t0 < t1 <= t[-1]:
