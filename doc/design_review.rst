@@ -307,7 +307,7 @@ The second revision (regulated beta multiplier, VG reference rebuilt for matchin
    * - R34
      - ``.ci/run`` took 29 min 42 s on a clean clone with 8 cores. The self-test bench took 857 s, ``dip`` 362 s and ``offset`` 214 s, and the longer settle windows of R30 add to that.
      - low
-     - The sign-off configurations run side by side in ``.ci/run``, the self-test runs its three decks side by side, and the long transient benches take a 10 ns step limit after a check that it moves no settling time by more than a few ns.
+     - The sign-off configurations run side by side in ``.ci/run``, the self-test runs its three decks side by side, and the long transient benches take a 10 ns step limit, which moved the wake-up's settling time by 3 ns against a 1 ns limit in a run at tt and 85 C. The CI run of 1bceb9f took 20 min 14 s.
      - The time of ``.ci/run`` on a clean clone, given in the README.
 
 Review of the third revision's plan
