@@ -189,3 +189,15 @@ The project's target of 1.6 uA at fast and 85 C (pd bench, extracted core) is mi
 ## Offset stretch row missed once every copy draws its own mismatch
 
 Copies written with `m` share one mismatch draw, so the VG follower (eight units), its sink (two), its source (four) and the bias block's pbias diode and sink (two each) were varied as single devices, and the untrimmed baseline's sigma read 2.94 mV over 20 samples at tt. Written as repeated instances, in the CI run of 1bceb9f, it reads 5.11 mV, of which VG gives 2.67 mV and the OTA 3.41 mV, against the stretch limit of 5 mV. No fix was tried in this revision.
+
+## Wider VG bypass switches cost supply rejection
+
+The VG reference's bypass switches were widened to 4 um so that its filter nodes keep up with Vref at slow, and the least supply rejection at slow and 85 C fell from 26.4 to 25.9 dB, through the switches' junctions and overlaps on the filtered gates. The PMOS switch on the Vref filter went back to 1 um, because its n-well couples vdd into the follower's gate, and the mirror diode and the VG source went to L = 2 um with 4 pF on the source gate. The least rejection is now 29.5 dB (CI run of 1bceb9f).
+
+## Glitch bench read a baseline that had not settled
+
+The first `glitch` bench gave its running `pd` pulse at 9 us, while the baseline at fast was still settling from the release, so most runs were refused for a final value that still moved. The running pulse now comes at 11 us and the run ends at 21 us.
+
+## Detector's weak defaults and their leakage
+
+The detector's weak pull-ups were first single minimum-width PMOS devices of 10 um length with their gates at vss, which gave 0.3 to 0.7 uA each, against the 2 uA power-down row. At 0.15 um by 100 um they give 40 to 70 nA. With its comparison nodes pulled up in power-down, the detector's 5-unit ratio mirrors of 2 um by 10 um then leaked about 5 nA a unit at fast and 85 C, and units of 1 um by 20 um with the same area brought the detector's share of the power-down current to 42 nA.
