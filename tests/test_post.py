@@ -261,7 +261,9 @@ def test_wake_of_out_and_vg_alone_gives_the_settling_only(tmp_path):
     t = np.linspace(0, 22e-6, 22001)
     out = settling(t, post.WAKE_RELEASE, 0.7, 0.5, 0.2e-6)
     write_raw(tmp_path / "wake.raw", [("Transient Analysis", {"time": t, "v(out)": out, "v(xtop.vg)": out})])
-    assert set(figures(post.wake(tmp_path))) == {"settle_us", "vg_settle_us"}
+    assert set(figures(post.wake_settling(tmp_path))) == {"settle_us", "vg_settle_us"}
+    with pytest.raises(RawFileError):
+        figures(post.wake(tmp_path))
 
 
 def test_last_fall_interpolates_at_half_supply():

@@ -37,7 +37,7 @@ def fit(folder, corner=""):
     noise = read_plot(folder, "noise.raw")
     dc = read_plot(folder, "model_dc.raw")
     current, output = model.transfer_table(real(dc, dc.names[0]), real(dc, "v(out)"))
-    wake = dict(post.wake(folder))["settle_us"] * 1e-6
+    wake = dict(post.wake_settling(folder))["settle_us"] * 1e-6
     channel = model.Channel(model.read_detector(), poles, residues, current, output,
                             real(noise, "frequency"), real(noise, "onoise_spectrum"), wake, corner)
     return channel, error

@@ -74,10 +74,6 @@ def real(plot, name):
     return np.real(plot[name])
 
 
-def _final(t, v, span):
-    return baseline(t, v, t[-1] - span, t[-1])
-
-
 # a settling bench's final value must not move by more than 0.5 mV over its last 5 us
 SETTLED_SPAN = 5e-6
 SETTLED_DRIFT = 0.5e-3
@@ -121,6 +117,13 @@ def last_fall(t, level, supply, what, after=0.0):
     index = int(falls[-1])
     fraction = above[index] / (above[index] - above[index + 1])
     return float(t[index] + fraction * (t[index + 1] - t[index]))
+
+
+def forward_bias(plot):
+    """Worst forward bias over the record of M1 (bulk on in) and M2 (bulk on vg) against the pair's source."""
+    source = real(plot, "v(xtop.xcore.cs)")
+    forward = [np.max(source - real(plot, "v(in)")), np.max(source - real(plot, "v(xtop.vg)"))]
+    return worst(forward, "max")[0]
 
 
 def ac(folder):
@@ -261,11 +264,7 @@ def pulse(folder):
     plot = read_plot(folder, "pulse.raw")
     t = real(plot, "time")
     out = real(plot, "v(out)")
-    source = real(plot, "v(xtop.xcore.cs)")
-
-    # forward bias of M1 (bulk on in) and M2 (bulk on vg) over the whole run
-    forward = [np.max(source - real(plot, "v(in)")), np.max(source - real(plot, "v(xtop.vg)"))]
-    yield "vsb_fwd_v", worst(forward, "max")[0]
+    yield "vsb_fwd_v", forward_bias(plot)
 
     # the wake-up before the pulse swings further, so the peak is looked for only after the fire time
     base = baseline(t, out, PULSE_FIRE - 0.5e-6, PULSE_FIRE - 0.05e-6)
@@ -275,18 +274,23 @@ def pulse(folder):
     yield "depth_v", -lowest
 
 
-def wake(folder):
-    plot = read_plot(folder, "wake.raw")
+def _wake_settling(plot):
     t = real(plot, "time")
     out = real(plot, "v(out)")
     vg = real(plot, "v(xtop.vg)")
     yield "settle_us", settle_time(t, out, _settled(t, out), 5e-3, WAKE_RELEASE) * 1e6
     yield "vg_settle_us", settle_time(t, vg, _settled(t, vg), 1e-3, WAKE_RELEASE) * 1e6
 
-    # the model bench's own records carry out and vg alone; a record with any start-up vector needs all
-    sequence = ("v(vdd)", "v(hold)", BYPASS, BIAS_CURRENT)
-    if not any(name in plot for name in sequence):
-        return
+
+def wake_settling(folder):
+    """Settling of out and vg alone, for the model bench, which needs no start-up figure."""
+    yield from _wake_settling(read_plot(folder, "wake.raw"))
+
+
+def wake(folder):
+    plot = read_plot(folder, "wake.raw")
+    yield from _wake_settling(plot)
+    t = real(plot, "time")
     supply = real(plot, "v(vdd)")
 
     # a sample whose hold stays high never wakes, so it fails here rather than reading short
@@ -337,10 +341,7 @@ def glitch(folder):
     yield "start_settle_us", settle_time(t[before], out[before], first_final, 5e-3, GLITCH_START[1]) * 1e6
     yield "run_settle_us", settle_time(t, out, _settled(t, out), 5e-3, GLITCH_RUN[1]) * 1e6
 
-    # forward bias of M1 (bulk on in) and M2 (bulk on vg) over the whole run, as in the pulse bench
-    source = real(plot, "v(xtop.xcore.cs)")
-    forward = [np.max(source - real(plot, "v(in)")), np.max(source - real(plot, "v(xtop.vg)"))]
-    yield "vsb_fwd_v", worst(forward, "max")[0]
+    yield "vsb_fwd_v", forward_bias(plot)
 
 
 def high_time(t, level, supply, t0, t1):
@@ -389,10 +390,7 @@ def dip(folder):
 
     yield "settle_us", settle_time(t, out, _settled(t, out), 5e-3, DIP_RETURN) * 1e6
 
-    # forward bias of M1 (bulk on in) and M2 (bulk on vg) over the whole run, as in the pulse bench
-    source = real(plot, "v(xtop.xcore.cs)")
-    forward = [np.max(source - real(plot, "v(in)")), np.max(source - real(plot, "v(xtop.vg)"))]
-    yield "vsb_fwd_v", worst(forward, "max")[0]
+    yield "vsb_fwd_v", forward_bias(plot)
 
     yield "hold_high_us", high_time(t, hold, supply, DIP_START, t[-1]) * 1e6
     yield "step_hold_high_us", high_time(t, hold, supply, DIP_STEP[0], DIP_START) * 1e6
