@@ -51,7 +51,7 @@ layout-plot: layout
 test: all
 	$(PY) -m pytest -q tests
 
-# every configuration in signoff/, as CI runs them
+# every configuration in signoff/, one after another; CI runs them side by side
 signoff: all
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		signoff run -j $$(nproc) $$config || exit 1; \

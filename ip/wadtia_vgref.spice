@@ -17,7 +17,7 @@ xmp16 cascode cgate copy copy sg13_lv_pmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p p
 xmp17 cgate pcopy vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ a tenth of a loop unit in W, about 0.4 uA
 xmn15 cgate cgate cgatesource vss sg13_lv_nmos w=12u l=3u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u $ a thirtieth of xmn1 of the bias block, near its current density
 xmn19 cgatesource holdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ switch, off while cgate is parked
-xmp20 vref hold cascode vdd sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ switch, about 15 mV at 20 uA and long for low leakage; off while hold, so the parked vref cannot reach the cascode's well
+xmp20 vref hold cascode vdd sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ switch, long for low leakage; off while hold, so the parked vref cannot reach the cascode's well
 xr1 vref rbottom vss rppd w=1u l=60u b=0 $ 15.6 kOhm, VG of 0.70 V at typical
 xmn3 rbottom holdb rmiddle vss sg13_lv_nmos w=40u l=1u ng=4 as=8.2p ad=7.6p ps=44.92u pd=41.52u $ two stacked switches, low leakage; wide, so their drop hardly moves with vdd
 xmn4 rmiddle holdb vss vss sg13_lv_nmos w=40u l=1u ng=4 as=8.2p ad=7.6p ps=44.92u pd=41.52u $ second of the stack
@@ -72,7 +72,7 @@ xc5 vg vss cap_cmim w=115u l=115u $ 20 pF, dominant pole of the loop
 * than the bias current. It starts once pmirror has come down from its park.
 xmp10 timerfeed pmirror vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch, off while pmirror is parked; long, so it leaks little in power-down
 xr8 timerfeed timer vss rppd w=0.5u l=1900u b=0 $ 1 MOhm
-xc6 timer vss cap_cmim w=37.4u l=37.4u $ 2.1 pF, window of 1.3 to 2.1 us after hold falls, past the bias ring that hold's fall starts
+xc6 timer vss cap_cmim w=37.4u l=37.4u $ 2.1 pF, window of 1.3 to 2.1 us after hold falls
 xmn11 timer hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ reset
 xmp11 bypass timer vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum size
 xmn12 bypass timer vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum size

@@ -74,7 +74,7 @@ A 100-cell burst (5 pC) gives a pulse of -0.295 V at tt with the extracted core 
 
 ![100-cell burst at the typical corner](doc/plots/burst_tt.png)
 
-The core as drawn by `layout/wadtia_core.tcl` is 181 x 178 um, with 1.08 pF of extracted wiring capacitance (picture made by `make layout-plot`):
+The core as drawn by `layout/wadtia_core.tcl` covers 32,144 um^2 (about 181 x 178 um), with 1.08 pF of extracted wiring capacitance, the sum of the capacitors in the extracted netlist of the CI run (picture made by `make layout-plot`):
 
 ![Core layout](doc/plots/wadtia_core_layout.png)
 
@@ -110,7 +110,7 @@ make test     # the tests
 |---|---|
 | `make layout` | the core's GDS from `layout/wadtia_core.tcl` into `build/layout/` (part of `make all`) |
 | `make layout-plot` | `doc/plots/wadtia_core_layout.png` |
-| `make signoff` | `signoff run` on every configuration, as CI does (`.ci/run`) |
+| `make signoff` | `signoff run` on every configuration, one after another (`.ci/run` runs them side by side) |
 | `make crossings` | `signoff run signoff/crossings.toml` alone |
 | `make flow` | the sequencer through the OpenROAD flow into `build/flow`, with its slack and violations |
 | `make selftest-nominal` | the self-test at slow and fast with the trim held at 1000; it ends in an error because slow misses the row untrimmed |

@@ -81,10 +81,10 @@ When `pd` falls, or once the supply is up, the bias block starts in a fixed orde
 
 1. A kick injects current into the beta multiplier's core until its nbias diode carries current.
 2. The loop runs as a plain beta multiplier for a short start phase, with one loop unit as its diode and the amplifier off.
-3. The amplifier takes over and holds the two loop drains equal. Its own loop keeps 75 degrees or more of phase margin, so it does not ring. The hand-over still moves the loop current, by up to about 90 % at slow, because one loop drain must move from the diode's level to the other's, and that bump decays with a time constant of about 0.15 us.
-4. `settle` rises a little after the hand-over and starts the `hold` timer, which runs for about 0.4 us at tt.
-5. `hold` falls. The VG reference and the core leave their parks, and the loop pulls `out` and `in` down to VG.
-6. The VG reference keeps its filters bypassed on a timer of its own, which starts once its parked mirror gate has come down and ends 1.3 to 2.1 us after `hold` falls. By then the bias is within 0.04 % of its final value, so closing the filters moves the baseline by much less than 1 mV.
+3. The amplifier takes over and holds the two loop drains equal. Its own loop keeps 75 degrees or more of phase margin (CI run), so it does not ring. The hand-over still moves the loop current, because one loop drain must move from the diode's level to the other's. At slow and -20 C the bump reached +92 % and decayed with a time constant of about 0.15 us (hand run of the wake deck on the merged revision, extracted core, other blocks schematic).
+4. `settle` rises a little after the hand-over and starts the `hold` timer.
+5. `hold` falls, 0.59 to 1.06 us after the release over the corners (CI run). The VG reference and the core leave their parks, and the loop pulls `out` and `in` down to VG.
+6. The VG reference keeps its filters bypassed on a timer of its own, which starts once its parked mirror gate has come down and ends 1.33 to 2.10 us after `hold` falls (CI run). By then the bias is within 0.04 % of its final value (CI run), so closing the filters moves the baseline by much less than 1 mV.
 
 A `pd` pulse of any length, even 30 ns in the start phase, runs the whole order again. A dip of the running supply does not, because the detector that would restart the order is not in this revision. After a dip the baseline can take several microseconds to come back (table below).
 
@@ -146,7 +146,7 @@ For a row run at -20 and 85 C, a cell gives the value nearer the limit, or the s
 | Routing and DRC violations after the stock flow | 0 | 0 | | | routed sequencer | CI |
 | Transimpedance at 100 kHz, drawn core alone | 4.0 to 6.0 kOhm | 4.96 to 5.03 | 5.45 to 5.51 | 4.46 to 4.53 | extracted core alone | CI |
 
-The self-test row first searches the trim code as the tester would, at 27 C. It chose 1000 at tt, 1011 at slow and 0101 at fast, so every corner keeps spare steps at both ends. It then runs test mode twice at the corner's own temperature, once entered with the supply up and once with `test` high through a 1 us supply ramp from 0 V, and the row takes the worst pulse of both. The model rows compare the model, fitted at each corner to that corner's own block simulations, with a 100-cell burst on the transistors of the same run. The sequencer's rows have no analog corner. Its testbenches run once in Icarus (43,646 checks), and the flow times the routed sequencer at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners in one run. The drawn core is 181 x 178 um, passes DRC with no error and matches its schematic in LVS.
+The self-test row first searches the trim code as the tester would, at 27 C. It chose 1000 at tt, 1011 at slow and 0101 at fast, so every corner keeps spare steps at both ends. It then runs test mode twice at the corner's own temperature, once entered with the supply up and once with `test` high through a 1 us supply ramp from 0 V, and the row takes the worst pulse of both. The model rows compare the model, fitted at each corner to that corner's own block simulations, with a 100-cell burst on the transistors of the same run. The sequencer's rows have no analog corner. Its testbenches run once in Icarus (43,646 checks), and the flow times the routed sequencer at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners in one run. In the CI run the drawn core covers 32,144 um^2 (about 181 x 178 um), passes DRC with no error and matches its schematic in LVS.
 
 ### Project targets
 

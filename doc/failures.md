@@ -201,3 +201,7 @@ The first `glitch` bench gave its running `pd` pulse at 9 us, while the baseline
 ## Detector's weak defaults and their leakage
 
 The detector's weak pull-ups were first single minimum-width PMOS devices of 10 um length with their gates at vss, which gave 0.3 to 0.7 uA each, against the 2 uA power-down row. At 0.15 um by 100 um they give 40 to 70 nA. With its comparison nodes pulled up in power-down, the detector's 5-unit ratio mirrors of 2 um by 10 um then leaked about 5 nA a unit at fast and 85 C, and units of 1 um by 20 um with the same area brought the detector's share of the power-down current to 42 nA.
+
+## Pulse bench read its baseline before the wake-up had settled
+
+The pulse bench fired its 0.4 V pulse 2 us after the release from power-down and took its baseline from the 0.5 us before the pulse. With the third revision's start-up the baseline at slow settles only about 1.9 us after the release, so that window still held the end of the wake-up's undershoot, and the pulse depth under mismatch read 0.392 V at slow against 0.40 V (a `signoff run` of the targets configuration on the merged revision). The pulse now fires 3 us after the release, and the same 10 samples give 0.454 V or more.
