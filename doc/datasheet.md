@@ -46,7 +46,7 @@ The channel (`wadtia_top`) has these pins. Logic inputs switch between vss and v
 
 ### Connecting `in` to a pad
 
-`in` is the n-well of the input device, so it has no gate oxide to protect. It must join the pad node (`pad`) of the kit's analog pad cell `sg13g2_IOPadAnalog`, and the cell's protected node `padres` is left open. The cell's secondary-protection rppd (about 600 Ohm) would otherwise sit in series with the detector's 50 pF and put a pole near 5 MHz outside the loop, which took the bandwidth at slow down to 2.4 MHz. The benches that judge the pad (`ac_pad`, `loop_pad`, `pad_series`) tie the cell's `iovdd` to a 3.3 V IO ring and `iovss`, `vss` and `vdd` to the core's ground and supply.
+`in` is the n-well of the input device, so it has no gate oxide to protect. It must join the pad node (`pad`) of the kit's analog pad cell `sg13g2_IOPadAnalog`, and the cell's protected node `padres` is left open. The cell's secondary-protection rppd (about 600 Ohm) would otherwise sit in series with the detector's 50 pF and put a pole near 5 MHz outside the loop, which took the bandwidth at slow down to 2.4 MHz in the runs of the design review (finding R22, extracted core, other blocks schematic). The benches that judge the pad (`ac_pad`, `loop_pad`, `pad_series`) tie the cell's `iovdd` to a 3.3 V IO ring and `iovss`, `vss` and `vdd` to the core's ground and supply.
 
 | What `in` tolerates | Figure | Run |
 |---|---|---|
@@ -177,7 +177,7 @@ These rows are the project's own, in `signoff/targets.toml` at the specification
 
 The targets that are missed stand in `signoff/pending` after three recorded attempts each. The wake-up and the bias start-up are set at slow by the bump of the bias block's hand-over, and the power-down current by the drawn core's output stage, which leaks about 1.1 uA through the park of `out` at fast and 85 C.
 
-The supply-dip rows are open. A dip of the running supply leaves `hold` low and VG's filter closed, so the baseline takes several microseconds to come back: up to 6.2 us after a dip to 0.8 V at fast and -20 C, and at slow after a dip to 0.6 or 0.8 V the baseline still moved by up to 2.3 mV 20 us after the supply returned, so the bench gave no figure there. The forward bias stayed at 0.036 V or less wherever it was measured. The detector that restarts the start-up order after a dip was built but is not in this revision (design review, findings R35 to R38).
+The supply-dip rows are open. A dip of the running supply leaves `hold` low and VG's filter closed, so the baseline takes several microseconds to come back (CI run, extracted core): up to 6.2 us after a dip to 0.8 V at fast and -20 C, and at slow after a dip to 0.6 or 0.8 V the baseline still moved by up to 2.3 mV 20 us after the supply returned, so the bench gave no figure there. The forward bias stayed at 0.036 V or less wherever it was measured. The detector that restarts the start-up order after a dip was built but is not in this revision (design review, findings R35 to R38).
 
 ### Baseline under mismatch
 
