@@ -44,6 +44,13 @@ xmc1 stimer ndiode vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.
 xcc stimer vdd cap_cmim w=20u l=20u $ 0.6 pF, about 0.25 us of start phase after the kick
 xmc3 stimer pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ reset in power-down
 xmc14 stimer kickb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ reset while the kick runs
+xmc17 stimer restart vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ reset when the detector trips, which also resets the hold timer through settle
+
+* restart pulse on the detector's trip
+* The reset is coupled from movedb's falling edge rather than held by its level: a level reset closes
+* a loop through the tracking window at DC, and gmin stepping then never found the running point.
+xcr restart movedb cap_cmim w=18.3u l=18.3u $ 0.5 pF, a pulse of about 100 ns with xrr, far longer than stimer's reset
+xrr restart vdd vss rppd w=0.5u l=384u b=0 $ 200 kOhm, holds the reset off at DC
 xmc4 run stimer vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ inverter, minimum size
 xmc5 run stimer vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ inverter, minimum size
 xmc6 startp run vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ nor of run and pd, twice minimum for the stack
@@ -53,6 +60,7 @@ xmc16 start pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.6
 xma7 ploop start branch vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ makes xmp2 a diode; at least 0.5 V of gate drive at every corner
 xmc8 settle stimer vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u $ weak, so settle trips well below run
 xmc9 settle stimer vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ strong, as xmc8
+
 
 * power-down
 xmi1 pdb pd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ inverter, minimum size
@@ -66,7 +74,7 @@ xmd4 core pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 * The timer discharges rather than charges, so that the DC solution (timer at vss) is also the one that
 * gmin stepping starts from; a timer charged towards vdd flipped every park midway and stalled the op.
 xmh1 timer nbias vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ an eighth of an nbias unit, about 1.3 uA
-xch1 timer vdd cap_cmim w=26u l=26u $ 1 pF to vdd, so timer rises with a supply ramp; trips about 0.4 us after settle at tt
+xch1 timer vdd cap_cmim w=26u l=26u $ 1 pF to vdd, so timer rises with a supply ramp; trips about 0.45 us after release at tt
 xmh2 timer settle vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ reset until the hand-over ends, fills xch1 in a few ns
 xmh3 ready timer vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum size
 xmh4 ready timer vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum size
@@ -82,4 +90,79 @@ xmo3a sink nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u 
 xmo3b sink nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ nbias unit, 10 uA
 xmo4 pbias pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ park
 xcp pbias vdd cap_cmim w=81.6u l=81.6u $ 10 pF, holds pbias to vdd at high frequency
+
+
+* supply-dip detector: a live copy of the loop current against a slow copy of itself
+* The bias has moved while the live copy is below 80 % or above 125 % of the slow one. Each side
+* compares two currents through a 4:5 NMOS mirror, so at DC, where the copies are equal, both sides
+* read settled and the operating point is unique. moved is high in power-down and whenever both copies
+* collapse, because each comparison node has a weak pull-up.
+
+* tracking window, from power-down or a restart until the hold timer has run
+* The slow copy follows the live one through the hand-over's bump, which lasts past settle.
+xdipi1 diptrackb timer vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum size
+xdipi2 diptrackb timer vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum size
+xdipi3 diptrack diptrackb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum size
+xdipi4 diptrack diptrackb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum size
+
+* slow copy's gate, bypassed while tracking
+* The capacitor goes to vdd, so the slow copy keeps its current while the supply dips.
+xdipr ploop dipslow vdd rppd w=0.5u l=1900u b=0 $ 1 MOhm, body on vdd like xdipc; on vss the running op failed gmin stepping at tt
+xdipc dipslow vdd cap_cmim w=36.5u l=36.5u $ 2 pF, about 2 us with xdipr, holds the copy over a 1 us dip
+xdipsn ploop diptrack dipslow vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ bypass, tens of ns with xdipc
+xdipsp ploop diptrackb dipslow vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xdipsn, passes vdd in power-down
+
+* copies, a fifth of a loop unit each
+xdipl1 diplowd ploop vdd vdd sg13_lv_pmos w=5u l=4u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ live, 20 um2 for matching
+xdipl2 diphigh ploop vdd vdd sg13_lv_pmos w=5u l=4u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ live, as xdipl1
+xdips1 diplow dipslow vdd vdd sg13_lv_pmos w=5u l=4u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ slow, as xdipl1
+xdips2 diphighd dipslow vdd vdd sg13_lv_pmos w=5u l=4u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ slow, as xdipl1
+
+* low side: diplow rises once the live copy falls below 80 % of the slow one
+xdipla1 diplowd diplowd vss vss sg13_lv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ diode, four units of 20 um2, narrow to leak little at fast and 85 C
+xdipla2 diplowd diplowd vss vss sg13_lv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ diode unit
+xdipla3 diplowd diplowd vss vss sg13_lv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ diode unit
+xdipla4 diplowd diplowd vss vss sg13_lv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ diode unit
+xdiplb1 diplow diplowd vss vss sg13_lv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ ratio, five units
+xdiplb2 diplow diplowd vss vss sg13_lv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ ratio unit
+xdiplb3 diplow diplowd vss vss sg13_lv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ ratio unit
+xdiplb4 diplow diplowd vss vss sg13_lv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ ratio unit
+xdiplb5 diplow diplowd vss vss sg13_lv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ ratio unit
+xdiplw diplow vss vdd vdd sg13_lv_pmos w=0.15u l=100u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u $ weak pull-up, 40 to 70 nA from 1.08 to 1.32 V
+
+* high side: diphigh rises once the live copy exceeds 125 % of the slow one
+xdipha1 diphighd diphighd vss vss sg13_lv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ diode, four units of 20 um2, narrow to leak little at fast and 85 C
+xdipha2 diphighd diphighd vss vss sg13_lv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ diode unit
+xdipha3 diphighd diphighd vss vss sg13_lv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ diode unit
+xdipha4 diphighd diphighd vss vss sg13_lv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ diode unit
+xdiphb1 diphigh diphighd vss vss sg13_lv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ ratio, five units
+xdiphb2 diphigh diphighd vss vss sg13_lv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ ratio unit
+xdiphb3 diphigh diphighd vss vss sg13_lv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ ratio unit
+xdiphb4 diphigh diphighd vss vss sg13_lv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ ratio unit
+xdiphb5 diphigh diphighd vss vss sg13_lv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ ratio unit
+xdiphw diphigh vss vdd vdd sg13_lv_pmos w=0.15u l=100u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u $ as xdiplw
+
+* second stages, which switch a few tens of mV above the diodes' voltage
+* A quarter of a unit's W/L against 0.3 of a copy, so each trips only once its
+* comparison node has passed the point where the ratio and diode drains are equal.
+xdiplc dipa diplow vss vss sg13_lv_nmos w=0.15u l=12u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u $ a quarter of a unit's W/L
+xdipld dipa ploop vdd vdd sg13_lv_pmos w=1.5u l=4u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ load, 0.3 of a copy
+xdiphc dipb diphigh vss vss sg13_lv_nmos w=0.15u l=12u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u $ as xdiplc
+xdiphd dipb ploop vdd vdd sg13_lv_pmos w=1.5u l=4u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ as xdipld
+
+* movedb, low when either side trips outside the tracking window, in power-down, or with both copies gone
+* While the slow copy tracks, the two copies are equal and a trip is only the comparators lagging a fast
+* edge, such as the hand-over's bump, so the window masks both sides.
+xdipx1 diptriplow dipa vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ inverter, minimum size
+xdipx2 diptriplow dipa vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ inverter, minimum size
+xdipx3 diptriphigh dipb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ inverter, minimum size
+xdipx4 diptriphigh dipb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ inverter, minimum size
+xdipm1 dipm1 diptriplow vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ three times minimum for the stack
+xdipm2 dipm2 diptriphigh dipm1 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ as xdipm1
+xdipm7 dipm2 diptrackb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ as xdipm1, the window's mask
+xdipm3 movedb pd dipm2 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ as xdipm1
+xdipm4 movedb diptriplow dipm9 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice minimum for the stack
+xdipm5 movedb diptriphigh dipm9 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xdipm4
+xdipm8 dipm9 diptrackb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xdipm4, the window's mask
+xdipm6 movedb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum size
 .ends wadtia_bias
