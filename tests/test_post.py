@@ -785,3 +785,66 @@ def test_supply_nan_fails(tmp_path):
     write_raw(tmp_path / "supply.raw", [("DC transfer characteristic", vectors)])
     with pytest.raises(MeasureError, match="NaN"):
         figures(post.supply(tmp_path))
+
+
+# supply ripple and a pulse, neither of which may raise hold
+
+def ripple_raw(path, hold_spans=(), amplitude=0.02, depth=0.4, drop=None, end=7.5e-6):
+    """A ripple-bench record: 20 mV at 10 MHz on the supply from 4 us, a pulse of depth at 6 us."""
+    full = 1.2
+    t = np.linspace(0, end, int(round(end / 1e-9)) + 1)
+    supply = full + np.where(t >= post.RIPPLE_START, amplitude * np.sin(2 * np.pi * 10e6 * (t - post.RIPPLE_START)), 0)
+    out = 0.64 - depth * gauss(t, post.RIPPLE_FIRE + 50e-9, 30e-9)
+
+    # hold is high in power-down until 1.4 us and over each span, with 10 ns edges
+    hold = np.zeros_like(t)
+    for first, last in ((0, 1.4e-6),) + tuple(hold_spans):
+        hold = np.maximum(hold, np.clip(np.minimum(t - first + 5e-9, last + 5e-9 - t) / 10e-9, 0, 1))
+    hold *= supply
+
+    vectors = {"time": t, "v(out)": out, "v(hold)": hold, "v(vdd)": supply}
+    if drop:
+        del vectors[drop]
+    write_raw(path, [("Transient Analysis", vectors)])
+
+
+def test_ripple_that_leaves_hold_low(tmp_path):
+    ripple_raw(tmp_path / "ripple.raw")
+    assert figures(post.ripple(tmp_path))["hold_high_us"] == 0
+
+
+@pytest.mark.parametrize("spans, high", [(((4.5e-6, 4.8e-6),), 0.3), (((6.1e-6, 6.7e-6), (3.6e-6, 3.7e-6)), 0.7)])
+def test_ripple_counts_each_rise_of_hold(tmp_path, spans, high):
+    ripple_raw(tmp_path / "ripple.raw", hold_spans=spans)
+    assert figures(post.ripple(tmp_path))["hold_high_us"] == pytest.approx(high, abs=3e-3)
+
+
+def test_ripple_where_hold_never_falls(tmp_path):
+    ripple_raw(tmp_path / "ripple.raw", hold_spans=((1.4e-6, 7.5e-6),))
+    assert figures(post.ripple(tmp_path))["hold_high_us"] == pytest.approx(4.0, abs=3e-3)
+
+
+@pytest.mark.parametrize("amplitude", [0.0, 0.01, 0.04])
+def test_ripple_of_the_wrong_size_fails(tmp_path, amplitude):
+    ripple_raw(tmp_path / "ripple.raw", amplitude=amplitude)
+    with pytest.raises(MeasureError, match="swings"):
+        figures(post.ripple(tmp_path))
+
+
+@pytest.mark.parametrize("depth", [0.0, -0.4])
+def test_ripple_without_a_falling_pulse_fails(tmp_path, depth):
+    ripple_raw(tmp_path / "ripple.raw", depth=depth)
+    with pytest.raises(MeasureError, match="not a pulse"):
+        figures(post.ripple(tmp_path))
+
+
+def test_ripple_record_that_stops_at_the_pulse_fails(tmp_path):
+    ripple_raw(tmp_path / "ripple.raw", end=6.5e-6)
+    with pytest.raises(MeasureError, match="record ends"):
+        figures(post.ripple(tmp_path))
+
+
+@pytest.mark.parametrize("vector", ["v(hold)", "v(vdd)"])
+def test_ripple_without_a_vector_fails(tmp_path, capsys, vector):
+    ripple_raw(tmp_path / "ripple.raw", drop=vector)
+    assert post.main(["post", "ripple", str(tmp_path)]) == 1

@@ -35,6 +35,13 @@ DIP_START = 6e-6
 DIP_RETURN = 7.2e-6
 DIP_RECORD = 20e-6
 
+# bench/ripple.sp: 20 mV of 10 MHz on the supply from RIPPLE_START, a 0.4 V pulse at RIPPLE_FIRE, and
+# hold, which must stay low from RIPPLE_CHECK to the end
+RIPPLE_START = 4e-6
+RIPPLE_CHECK = 3.5e-6
+RIPPLE_FIRE = 6e-6
+RIPPLE_AMPLITUDE = 20e-3
+
 # self-test: eight pulses against charge x 5 kOhm x closed-loop shaping
 SELFTEST_PULSES = 8
 SELFTEST_RF = 5e3
@@ -396,6 +403,33 @@ def dip(folder):
     yield "step_hold_high_us", high_time(t, hold, supply, DIP_STEP[0], DIP_START) * 1e6
 
 
+def ripple(folder):
+    plot = read_plot(folder, "ripple.raw")
+    t = real(plot, "time")
+    out = real(plot, "v(out)")
+    supply = real(plot, "v(vdd)")
+    hold = real(plot, "v(hold)")
+
+    # the record must hold the ripple and the pulse that this function judges hold against
+    if t[-1] < RIPPLE_FIRE + 1e-6:
+        raise MeasureError(f"the record ends at {t[-1]:g} s, before 1 us after the pulse at {RIPPLE_FIRE:g} s")
+    rippling = (t >= RIPPLE_START) & (t <= RIPPLE_FIRE)
+    before = (t >= RIPPLE_CHECK) & (t < RIPPLE_START)
+    if not (np.any(rippling) and np.any(before)):
+        raise MeasureError("the record holds no samples before or during the ripple")
+    swing = np.max(supply[rippling]) - np.min(supply[rippling])
+    if abs(swing - 2 * RIPPLE_AMPLITUDE) > 0.2 * RIPPLE_AMPLITUDE:
+        raise MeasureError(f"vdd swings by {swing * 1e3:g} mV peak to peak, not {2 * RIPPLE_AMPLITUDE * 1e3:g} mV")
+    if np.ptp(supply[before]) > 1e-3:
+        raise MeasureError(f"vdd already moves before {RIPPLE_START:g} s")
+    base = baseline(t, out, RIPPLE_FIRE - 0.5e-6, RIPPLE_FIRE - 0.05e-6)
+    after = t >= RIPPLE_FIRE
+    if base - np.min(out[after]) < 0.3:
+        raise MeasureError(f"out falls by {(base - np.min(out[after])) * 1e3:g} mV after {RIPPLE_FIRE:g} s, not a pulse")
+
+    yield "hold_high_us", high_time(t, hold, supply, RIPPLE_CHECK, t[-1]) * 1e6
+
+
 def burst(folder):
     plot = read_plot(folder, "burst.raw")
     t = real(plot, "time")
@@ -513,7 +547,7 @@ def selftest(folder):
 
 BENCHES = {"ac": ac, "noise": noise, "loop": loop, "pulse": pulse, "wake": wake, "ramp": ramp, "burst": burst,
            "selftest": selftest, "trim": trim, "psrr": psrr, "ac_pad": ac_pad, "loop_pad": loop,
-           "pad_series": pad_series, "dip": dip, "supply": supply, "glitch": glitch,
+           "pad_series": pad_series, "dip": dip, "supply": supply, "glitch": glitch, "ripple": ripple,
            "bias_loop": bias_loop}
 
 
