@@ -44,13 +44,16 @@ xmc1 stimer ndiode vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.
 xcc stimer vdd cap_cmim w=20u l=20u $ 0.6 pF, about 0.25 us of start phase after the kick
 xmc3 stimer pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ reset in power-down
 xmc14 stimer kickb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ reset while the kick runs
-xmc17 stimer restart vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ reset when the detector trips, which also resets the hold timer through settle
+xmc17 stimer restartb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ reset when the detector trips, which also resets the hold timer through settle
 
 * restart pulse on the detector's trip
-* The reset is coupled from movedb's falling edge rather than held by its level: a level reset closes
-* a loop through the tracking window at DC, and gmin stepping then never found the running point.
-xcr restart movedb cap_cmim w=18.3u l=18.3u $ 0.5 pF, a pulse of about 100 ns with xrr, far longer than stimer's reset
-xrr restart vdd vss rppd w=0.5u l=384u b=0 $ 200 kOhm, holds the reset off at DC
+* The reset is coupled from moved's rising edge rather than held by its level: a level reset closes
+* a loop through the tracking window at DC. restart rests at vss through xrr, the side that the
+* solver's gmin also pulls it to; resting at vdd, gmin stepping turned the reset on and stalled.
+xcr restart moved cap_cmim w=18.3u l=18.3u $ 0.5 pF, a pulse of about 70 ns with xrr, far longer than stimer's reset
+xrr restart vss vss rppd w=0.5u l=384u b=0 $ 200 kOhm, holds the reset off at DC
+xmc18 restartb restart vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ inverter, minimum size
+xmc19 restartb restart vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ inverter, minimum size
 xmc4 run stimer vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ inverter, minimum size
 xmc5 run stimer vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ inverter, minimum size
 xmc6 startp run vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ nor of run and pd, twice minimum for the stack
@@ -73,7 +76,7 @@ xmd4 core pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 * The timer discharges rather than charges, so that the DC solution (timer at vss) is also the one that
 * gmin stepping starts from; a timer charged towards vdd flipped every park midway and stalled the op.
 xmh1 timer nbias vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ an eighth of an nbias unit, about 1.3 uA
-xch1 timer vdd cap_cmim w=26u l=26u $ 1 pF to vdd, so timer rises with a supply ramp; trips about 0.45 us after release at tt
+xch1 timer vdd cap_cmim w=26u l=26u $ 1 pF to vdd, so timer rises with a supply ramp; trips about 0.4 us after settle at tt
 xmh2 timer settle vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ reset until the hand-over ends, fills xch1 in a few ns
 xmh3 ready timer vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum size
 xmh4 ready timer vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum size
@@ -106,7 +109,7 @@ xdipi4 diptrack diptrackb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0
 
 * slow copy's gate, bypassed while tracking
 * The capacitor goes to vdd, so the slow copy keeps its current while the supply dips.
-xdipr ploop dipslow vdd rppd w=0.5u l=1900u b=0 $ 1 MOhm, body on vdd like xdipc; on vss the running op failed gmin stepping at tt
+xdipr ploop dipslow vdd rppd w=0.5u l=1900u b=0 $ 1 MOhm, its body on vdd like xdipc, so a dip moves its parasitic as it moves the capacitor
 xdipc dipslow vdd cap_cmim w=36.5u l=36.5u $ 2 pF, about 2 us with xdipr, holds the copy over a 1 us dip
 xdipsn ploop diptrack dipslow vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ bypass, tens of ns with xdipc
 xdipsp ploop diptrackb dipslow vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xdipsn, passes vdd in power-down
@@ -164,4 +167,6 @@ xdipm4 movedb diptriplow dipm9 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.
 xdipm5 movedb diptriphigh dipm9 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xdipm4
 xdipm8 dipm9 diptrackb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xdipm4, the window's mask
 xdipm6 movedb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum size
+xdipx5 moved movedb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ inverter, minimum size
+xdipx6 moved movedb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ inverter, minimum size
 .ends wadtia_bias
