@@ -109,8 +109,8 @@ xdipi4 diptrack diptrackb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0
 
 * slow copy's gate, bypassed while tracking
 * The capacitor goes to vdd, so the slow copy keeps its current while the supply dips.
-xdipr ploop dipslow vdd rppd w=0.5u l=1900u b=0 $ 1 MOhm, its body on vdd like xdipc, so a dip moves its parasitic as it moves the capacitor
-xdipc dipslow vdd cap_cmim w=36.5u l=36.5u $ 2 pF, about 2 us with xdipr, holds the copy over a 1 us dip
+xdipr ploop dipslow vdd rhigh w=0.5u l=744u b=0 $ 2.2 MOhm of high-resistance poly, its body on vdd like xdipc, so a dip moves its parasitic as it moves the capacitor
+xdipc dipslow vdd cap_cmim w=20u l=20u $ 0.6 pF, with the copies' gates about 2 us with xdipr; small, because ploop carries it while the slow copy tracks
 xdipsn ploop diptrack dipslow vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ bypass, tens of ns with xdipc
 xdipsp ploop diptrackb dipslow vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xdipsn, passes vdd in power-down
 
