@@ -192,8 +192,8 @@ The channel as signed off at 0020f57 (core extracted, the other blocks schematic
    * - R21
      - Only ``pd`` reset the ``hold`` timer. A dip of the running supply to 0.9 V (tt) or 0.6 V (slow, fast) for 0.7 us left ``hold`` low and VG's filter closed, so the baseline came back 19 to 57 mV off and took 5 to 12 us to settle within 5 mV while the sequencer could already count.
      - medium
-     - Not mended in this revision. A detector that copies the bias current onto a PMOS gate held on 5 pF through 400 kOhm (about 2 us) and compares it with the present current scaled up by 4 % holds the ``hold`` timer at vdd while the bias has dropped, so the whole start-up order runs again, VG's filter bypass included. On the first revision's loop it brought the baseline back within 0.69 to 1.19 us of a dip to 0.6, 0.8 or 0.9 V at slow and fast. Merged on the regulated loop it broke the operating point of the ``loop`` bench at slow ("timestep too small" after the transient fallback), so it is left out, and the ``dip`` rows are listed as open. With the detector in place but its reset left off the timer (hand runs of the dip bench), a dip to 0.6 V took 5.2 us (fast, 85 C) to 8.0 us (slow, -20 C) to settle.
-     - Rows ``dip_settle_deep``, ``dip_settle`` and ``dip_settle_typ`` (open, in ``signoff/pending``), ``dip_bulk_forward`` and ``dip_step_hold`` on the ``dip`` bench in ``signoff/targets.toml``. The planted fault that leaves the detector's reset off the timer waits for the detector.
+     - Mended in the third revision by the two-sided detector of R36, which restarts the start sequence and so the ``hold`` timer and VG's filter bypass. The baseline comes back within 1.42 to 1.91 us of a 1 us dip to 0.6, 0.8 or 0.9 V at tt, slow and fast (CI run). Three earlier detectors failed (Design failures, "Dip detector" entries and "Supply-dip detector, third attempt"); the first of them, a one-sided copy held on 5 pF through 400 kOhm, worked on the first revision's loop but broke the operating point of the ``loop`` bench at slow once merged on the regulated loop.
+     - Rows ``dip_settle_deep``, ``dip_settle``, ``dip_settle_typ``, ``dip_restart``, ``dip_bulk_forward`` and ``dip_step_hold`` on the ``dip`` bench in ``signoff/targets.toml``; the planted fault ``dip_reset_open``.
    * - R22
      - With the kit's analog pad cell (``sg13g2_IOPadAnalog``) between the detector and ``in``, and ``in`` on its protected node behind the secondary-protection resistor, the bandwidth fell to 2.4 MHz at slow and 3.2 MHz at fast.
      - high
@@ -237,7 +237,7 @@ The plan of the second revision was reviewed once more by reading the circuits a
    * - R27
      - A detector on a fixed bias threshold must sit below the slow corner's bias, so at fast, where the bias runs about 1.7 times higher, it would ignore a loss of up to 40 %, which still moves VG's filtered gate by about 66 mV and takes about 10 us to settle.
      - medium
-     - The detector of R21 compares the bias with its own value of about 2 us before, not with a fixed threshold. It is not in this revision (R21).
+     - The detector of R36 compares the bias with a copy of itself filtered over about 2 us, not with a fixed threshold.
      - As R21.
    * - R28
      - The pad's secondary resistor (a 2 um x 1 um rppd, about 590 Ohm at typical and 640 Ohm at wcs) and the detector's 50 pF make a pole near 5 MHz outside the loop.
@@ -307,7 +307,7 @@ The second revision (regulated beta multiplier, VG reference rebuilt for matchin
    * - R34
      - ``.ci/run`` took 29 min 42 s on a clean clone with 8 cores. The self-test bench took 857 s, ``dip`` 362 s and ``offset`` 214 s, and the longer settle windows of R30 add to that.
      - low
-     - The sign-off configurations run side by side in ``.ci/run``, the self-test runs its three decks side by side, and the long transient benches take a 10 ns step limit, which moved the wake-up's settling time by 3 ns against a 1 ns limit in a run at tt and 85 C. The CI run of 1bceb9f took 20 min 14 s.
+     - The sign-off configurations run side by side in ``.ci/run``, the self-test runs its three decks side by side, and the long transient benches take a 10 ns step limit, which moved the wake-up's settling time by 3 ns against a 1 ns limit in a run at tt and 85 C. The CI run of 1bceb9f took 20 min 14 s. With the supply-dip detector, its rows and its two faults, the CI run of 9f781ee took 29 min 35 s while other simulations shared the machine, 18 min 37 s of it in the self-test bench, which started only after ten other benches; the self-test is now listed first, so it starts first.
      - The time of ``.ci/run`` on a clean clone, given in the README.
 
 Review of the third revision's plan
@@ -327,23 +327,23 @@ The start-up order and the detector of the third revision were reviewed once mor
    * - R35
      - Power-down parks ``nbias`` at vss, so a detector's slow copy starts at 0 V. Waiting for it to come within 10 % takes 4 to 5 of its time constants, 7.5 to 9.5 us with the 2 us that a dip needs, against the 2.0 us wake-up row.
      - high
-     - The slow copy's filter is bypassed by the start sequence, so it starts each run at the live value. The detector is not in this revision (R36).
-     - Open: ``signoff/pending``.
+     - The slow copy's filter (2.2 MOhm and 0.6 pF) is bypassed from power-down until the ``hold`` timer has run, a window driven by the start sequence and never by ``hold``'s output or by the detector, so the copy starts each run at the live value and follows the hand-over's bump.
+     - ``slow_copy_bypass_open`` (planted fault, caught by ``wake_pd``: 6.1 to 9.6 us in ``signoff sim`` runs of the wake bench on a patched copy).
    * - R36
      - A one-sided or wide "settled" window lets ``hold`` fall on a ringing bias. A window from 85 to 111 % of the slow copy is about -105 to +78 mV of VG, and the second trough of the hand-over's ring passes it. A dip at fast that leaves the bias at 70 % can let the start sequence finish inside the dip, so the return of the supply is a rise.
      - high
-     - The hand-over is damped (R30) and the ``hold`` timer starts at its end. A two-sided detector (80 and 125 %) was built and left out, because its reset stalled the running operating point (Design failures, "Supply-dip detector, third attempt"). The dip rows and the row on the bias at the bypass end are in ``signoff/targets.toml``.
-     - ``bypass_bias`` (met); the ``dip`` rows (open).
+     - The hand-over is damped (R30) and the ``hold`` timer starts at its end. A two-sided detector trips below 80 % and above 125 % of the slow copy, and its trip restarts the start sequence, and so the ``hold`` timer, by a pulse from its rising edge. The pulse rests at vss, where the solver's gmin also pulls it; resting at vdd it had stalled the running operating point (Design failures, "Supply-dip detector, fourth attempt"). Trips are masked while the slow copy tracks.
+     - ``bypass_bias``; ``dip_settle_deep``, ``dip_settle`` and ``dip_settle_typ`` (baseline within 5 mV 4 us after a 1 us dip to 0.6, 0.8 or 0.9 V), ``dip_restart`` (the order runs again after a dip to 0.8 or 0.9 V at fast), ``dip_step_hold`` and ``ripple_hold`` (no restart on a 50 mV step, 20 mV of 10 MHz ripple or a 0.4 V pulse); ``dip_reset_open`` (planted fault, caught by ``dip_restart``).
    * - R37
      - Comparison devices of 1 um^2 have about 5.5 mV of threshold sigma a pair, 5.5 to 6.6 % of current, so a 10 % threshold is under 2 sigma and 4 to 7 % of parts would keep ``hold`` high for ever.
      - high
-     - The detector that was built uses 20 um^2 units in its ratio mirrors and copies, about 0.65 % of current sigma, so each threshold sits more than 13 % beyond 6 sigma plus its systematic terms. It is not in this revision.
-     - Open: a mismatch run of the wake-up with the detector's devices varied. The ``wake_mismatch`` and ``hold_fall_mismatch`` rows hold the wake-up without it.
+     - The detector uses 20 um^2 units in its ratio mirrors and copies, each a repeated instance, about 0.65 % of current sigma, so each threshold sits more than 13 % beyond 6 sigma plus its systematic terms.
+     - ``wake_mismatch`` and ``hold_fall_mismatch`` (10 samples at tt, the detector's devices varied with the rest): ``hold`` falls in every sample.
    * - R38
      - With both compared currents at zero in power-down, each comparator node sits between two off devices at whatever their leakages balance, and a minimum inverter on it draws 1 to 50 uA at ff, 1.32 V and 85 C, against 2 uA. A long dip that collapses both currents can leave it reading "settled".
      - high
-     - The detector that was built parks its output in power-down and has 40 to 70 nA pull-ups towards the safe state on both comparison nodes. It added 44 nA in power-down at fast and 85 C. It is not in this revision.
-     - Open: ``pd_current`` with the detector.
+     - The detector parks its output in power-down and has 40 to 70 nA pull-ups towards the safe state on both comparison nodes. With it, the power-down current at fast and 85 C is 1.81 uA (CI run), against 1.76 uA without it.
+     - ``pd_current`` with the detector; ``pd_current_target`` (missed, in ``signoff/pending``).
    * - R39
      - Vref and the PMOS mirror gate of the VG reference are parked at vdd by ``hold`` and start to move only when it falls, about 0.54 us to 1 mV at fast and 0.6 to 0.7 us at slow. A bypass that ends 0.2 us after ``hold`` falls leaves the Vref filter about 69 mV high.
      - high

@@ -374,12 +374,14 @@ def high_time(t, level, supply, t0, t1):
     return float(np.sum(fraction * span))
 
 
+def _hold_record(folder, name):
+    """A record of a bench that judges hold against the supply: the plot, time, out, vdd and hold."""
+    plot = read_plot(folder, name)
+    return plot, real(plot, "time"), real(plot, "v(out)"), real(plot, "v(vdd)"), real(plot, "v(hold)")
+
+
 def dip(folder):
-    plot = read_plot(folder, "dip.raw")
-    t = real(plot, "time")
-    out = real(plot, "v(out)")
-    supply = real(plot, "v(vdd)")
-    hold = real(plot, "v(hold)")
+    plot, t, out, supply, hold = _hold_record(folder, "dip.raw")
 
     # the supply must show the step and the dip where this function looks for them
     full = supply[-1]
@@ -404,11 +406,7 @@ def dip(folder):
 
 
 def ripple(folder):
-    plot = read_plot(folder, "ripple.raw")
-    t = real(plot, "time")
-    out = real(plot, "v(out)")
-    supply = real(plot, "v(vdd)")
-    hold = real(plot, "v(hold)")
+    _, t, out, supply, hold = _hold_record(folder, "ripple.raw")
 
     # the record must hold the ripple and the pulse that this function judges hold against
     if t[-1] < RIPPLE_FIRE + 1e-6:

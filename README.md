@@ -20,7 +20,7 @@ The amplifier is a two-stage Miller OTA whose input pair is sg13_lv PMOS driven 
 
 The datasheet (`doc/datasheet.md`) gives the pins, the start-up order, operating conditions, every row with its source and run, and the curves.
 
-The tables in this section come from one run, the CI run: `.ci/run` on a clean clone of main at 1bceb9f with an empty HOME, on 2026-12-22. It took 20 min 14 s on 8 cores and ended with 319 tests passed. Its configurations write their figures to `build/signoff/NAME/spec/values.csv`. In every bench the core is simulated as drawn and extracted (capacitance only), and the bias block, the VG reference and the injector from their schematics. Slow is ss, 1.08 V, wcs passives; fast is ff, 1.32 V, bcs passives. Rows judged at -20 and 85 C give the value nearer the limit, or the span where the row has two limits. Every bench but `selftest` runs with the trim at its nominal code 1000.
+The tables in this section come from one run, the CI run: `.ci/run` on a clean clone of main at 9f781ee with an empty HOME, on 2026-12-22. It ended with 331 tests passed and took 29 min 35 s on 8 cores, while the runs behind the datasheet's curves shared the machine. Its configurations write their figures to `build/signoff/NAME/spec/values.csv`. In every bench the core is simulated as drawn and extracted (capacitance only), and the bias block, the VG reference and the injector from their schematics. Slow is ss, 1.08 V, wcs passives; fast is ff, 1.32 V, bcs passives. Rows judged at -20 and 85 C give the value nearer the limit, or the span where the row has two limits. Every bench but `selftest` runs with the trim at its nominal code 1000.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -29,16 +29,16 @@ The tables in this section come from one run, the CI run: `.ci/run` on a clean c
 | Output noise, 1 kHz to 20 MHz | at most 0.6 mV rms | 0.389 | 0.374 | 0.396 | `noise` |
 | Phase margin, detector and 10 nH | at least 50 deg | 75.5 | 73.9 | 77.4 | `loop` |
 | Bulk-source forward bias, ramp, release and 0.4 V pulse | at most 0.25 V | 0.121 | 0.141 | 0.101 | `pulse` |
-| Forward bias under mismatch, 10 samples | at most 0.25 V | 0.0182 | | | `offset` |
-| Baseline within 5 mV after pd release | at most 2.0 us | 1.31 | 1.88 | 1.18 | `wake` |
-| Baseline within 5 mV from a 1 us ramp | at most 4.0 us | 2.30 | 2.71 | 2.15 | `ramp` |
-| Bias current within 10 % from the ramp | at most 2.0 us | 1.45 | 1.87 | 1.74 | `ramp` |
-| Supply current in power-down, 85 C | at most 2 uA | 0.558 | 0.161 | 1.76 | `pd` |
-| Active power | at most 1.5 mW | 1.395 | | | `power` |
+| Forward bias under mismatch, 10 samples | at most 0.25 V | 0.0170 | | | `offset` |
+| Baseline within 5 mV after pd release | at most 2.0 us | 1.31 | 1.89 | 1.24 | `wake` |
+| Baseline within 5 mV from a 1 us ramp | at most 4.0 us | 2.31 | 2.72 | 2.58 | `ramp` |
+| Bias current within 10 % from the ramp | at most 2.0 us | 1.50 | 1.89 | 1.80 | `ramp` |
+| Supply current in power-down, 85 C | at most 2 uA | 0.574 | 0.165 | 1.81 | `pd` |
+| Active power | at most 1.5 mW | 1.405 | | | `power` |
 | 100-cell burst, integral over charge, 27 C | 4.0 to 6.0 kOhm | 4.99 | | | `burst` |
 | 100-cell burst, integral over charge | 4.0 to 6.0 kOhm | 4.96 to 5.03 | 5.46 to 5.53 | 4.45 to 4.53 | `burst` |
 | Self-test, worst of eight pulses in either deck (trimmed) | at most 10 % | 2.07 | 1.36 | 4.24 | `selftest` |
-| Untrimmed offset sigma, 20 samples (stretch) | at most 5 mV | 5.11 (missed) | | | `offset` |
+| Untrimmed offset sigma, 20 samples (stretch) | at most 5 mV | 3.93 | | | `offset` |
 | Model peak against transistors, 100-cell burst | at most 5 % | 0.333 | 0.106 | 0.619 | `model` |
 | Pulse-integral nonlinearity up to 0.4 V, model (stretch) | at most 1 % | 0.026 | 0.012 | 0.053 | `model` |
 | Sequencer bench failures, Icarus | 0 | 0 | | | `logic` |
@@ -47,7 +47,7 @@ The tables in this section come from one run, the CI run: `.ci/run` on a clean c
 | Worst hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.117 | | | `flow` |
 | Routing and DRC violations after the flow | 0 | 0 | | | `flow` |
 
-The untrimmed offset misses its stretch limit. Its sigma over 20 samples is 5.11 mV, of which VG gives 2.67 mV and the OTA (`out` less VG) 3.41 mV. The VG follower, its sink and its source, and the bias block's pbias diode and sink, are written as repeated instances, so each draws its own mismatch. A stretch row gates nothing, and signoff refuses a pending row under it, so it stands in `signoff/pending` under a key of its own.
+The untrimmed offset's sigma over 20 samples is 3.93 mV, against 5.11 mV in the CI run of 1bceb9f, before the supply-dip detector. The detector adds no DC path to VG. A `signoff run` of the wadtia configuration on an earlier version of the detector, whose DC paths were the same, gave 4.38 mV, so the change most likely comes from the fixed-seed draws, which every added device shifts, rather than from the circuit. A sigma from 20 samples has a standard error of about 16 %, and these runs estimate a spread near the 5 mV stretch limit. The VG follower, its sink and its source, and the bias block's pbias diode and sink, are written as repeated instances, so each draws its own mismatch.
 
 The self-test first searches the trim code as a production tester would, at 27 C with a calibrated current through 100 kOhm, and then runs test mode at the corner's own temperature twice, once entered with the supply up (`bench/selftest.sp`) and once with `test` high through a 1 us supply ramp from 0 V (`bench/selftest_ramp.sp`). The row takes the worst pulse of both. It chose code 1000 at tt, 1011 at slow and 0101 at fast, so every corner keeps spare steps at both ends.
 
@@ -58,19 +58,20 @@ The crossings that the locked corners pair the other way are rows of `signoff/cr
 | Transimpedance at 100 kHz | 4.0 to 6.0 kOhm | 4.46 | 4.52 | 5.54 |
 | Bandwidth | at least 3 MHz | 5.06 | 5.11 | 3.82 |
 | Phase margin | at least 50 deg | 73.6 | 77.5 | 78.7 |
-| Forward bias | at most 0.25 V | 0.140 | 0.029 | 0.031 |
-| Wake-up from pd | at most 2.0 us | 1.38 | 1.05 | 1.58 |
-| Baseline 2 us after a 30 ns pd pulse in the start phase | at most 2.0 us | 1.36 | 1.11 | 1.71 |
-| Same after a 100 ns pd pulse while running | at most 2.0 us | 1.39 | 1.20 | 1.78 |
-| Bias off its final value when the VG bypass ends | at most 0.3 % | 0.033 | 0.011 | 0.008 |
-| Least supply rejection, 100 Hz to 20 MHz | at least 29 dB | 30.1 | 31.6 | 30.7 |
-| Bias amplifier's phase margin | at least 60 deg | 77.3 | 79.7 | 90.3 |
-| Bias start-up from a ramp, target | at most 1.6 us | 1.60 | 1.29 | 1.96 (missed) |
-| Power-down current at 85 C, target | at most 1.6 uA | 0.161 | 1.62 (missed) | 1.76 (missed) |
+| Forward bias | at most 0.25 V | 0.140 | 0.026 | 0.031 |
+| Wake-up from pd | at most 2.0 us | 1.39 | 1.06 | 1.60 |
+| Baseline 2 us after a 30 ns pd pulse in the start phase | at most 2.0 us | 1.36 | 1.12 | 1.75 |
+| Same after a 100 ns pd pulse while running | at most 2.0 us | 1.40 | 1.26 | 1.83 |
+| `hold` high under 20 mV of 10 MHz ripple and a 0.4 V pulse | 0 us | 0 | 0 | 0 |
+| Bias off its final value when the VG bypass ends | at most 0.3 % | 0.030 | 0.010 | 0.008 |
+| Least supply rejection, 100 Hz to 20 MHz | at least 29 dB | 29.9 | 31.6 | 30.7 |
+| Bias amplifier's phase margin | at least 60 deg | 74.4 | 76.9 | 87.4 |
+| Bias start-up from a ramp, target | at most 1.6 us | 1.63 (missed) | 1.29 | 2.06 (missed) |
+| Power-down current at 85 C, target | at most 1.6 uA | 0.165 | 1.65 (missed) | 1.81 (missed) |
 
 The loop keeps 73.9 degrees at the locked slow corner, against the design target of 60 that holds the slow-bcs crossing above 50. `signoff/wadtia_core.toml` holds the drawn core alone: zero DRC errors, an LVS match, and 4.46 to 5.51 kOhm of transimpedance at 100 kHz over the three corners at -20 and 85 C.
 
-A 100-cell burst (5 pC) gives a pulse of -0.295 V at tt with the extracted core (plot below, made by `make burst` on 1bceb9f, which runs `signoff sim signoff/wadtia.toml burst --corner tt`).
+A 100-cell burst (5 pC) gives a pulse of -0.295 V at tt with the extracted core (plot below, made by `make burst` on 9f781ee, which runs `signoff sim signoff/wadtia.toml burst --corner tt`).
 
 ![100-cell burst at the typical corner](doc/plots/burst_tt.png)
 
@@ -82,18 +83,18 @@ The core as drawn by `layout/wadtia_core.tcl` covers 32,144 um^2 (about 181 x 17
 
 The project needs the `signoff` command installed on the machine (`signoff help`). Only a run that ends in SIGNOFF PASS is signed off. CI runs it on every configuration in `signoff/`, side by side:
 
-| Configuration | Kind | Judges | CI run of 1bceb9f |
+| Configuration | Kind | Judges | CI run of 9f781ee |
 |---|---|---|---|
-| `signoff/wadtia.toml` | models | every row of the specification at tt, slow and fast, with the locked limits in `signoff/wadtia.limits.toml`; the core is simulated as extracted from its layout | SIGNOFF PASS, 20 of 20 rows and 3 of 3 faults |
+| `signoff/wadtia.toml` | models | every row of the specification at tt, slow and fast, with the locked limits in `signoff/wadtia.limits.toml`; the core is simulated as extracted from its layout | SIGNOFF PASS, 20 of 20 rows and 4 of 4 faults |
 | `signoff/wadtia_core.toml` | analog | the drawn core alone: DRC, LVS and its transimpedance on the extracted netlist, with the locked limits in `signoff/wadtia_core.limits.toml` | SIGNOFF PASS |
-| `signoff/crossings.toml` | models | the project's own rows at the crossings of transistor and passive corners, with the specification's limits and the project's targets | SIGNOFF OPEN, 15 of 17 rows, the two misses listed |
-| `signoff/targets.toml` | models | the project's own targets: supply rejection, the start-up order and its glitches, recovery from supply dips, the pad cell on `in`, the pulse's depth, the bias amplifier's margin and the margins kept for drawing the other blocks | SIGNOFF OPEN, 18 of 24 rows, the six open rows listed |
+| `signoff/crossings.toml` | models | the project's own rows at the crossings of transistor and passive corners, with the specification's limits and the project's targets | SIGNOFF OPEN, 16 of 18 rows, the two misses listed |
+| `signoff/targets.toml` | models | the project's own targets: supply rejection, the start-up order and its glitches, recovery from supply dips, the pad cell on `in`, the pulse's depth, the bias amplifier's margin and the margins kept for drawing the other blocks | SIGNOFF OPEN, 23 of 26 rows, the three misses listed, and 1 of 1 faults |
 
-`signoff/pending`, which CI prints, lists what is still open: the three blocks not yet drawn, the supply-dip detector with its rows and its two planted faults, the wake-up, bias start-up and power-down current targets, which were missed after three recorded attempts, and the missed offset stretch row. Note that signoff's own table marks every row "met on the schematic", although the core in every run is the netlist that Magic extracted from the layout (`build/signoff/wadtia/netlists/wadtia_core.spice`), and the run's notes name only the other three blocks as schematic.
+`signoff/pending`, which CI prints, lists what is still open: the three blocks not yet drawn, and the wake-up, bias start-up and power-down current targets, which were missed after three recorded attempts. Note that signoff's own table marks every row "met on the schematic", although the core in every run is the netlist that Magic extracted from the layout (`build/signoff/wadtia/netlists/wadtia_core.spice`), and the run's notes name only the other three blocks as schematic.
 
-Each configuration carries planted faults (`tests/faults/`), patches that signoff applies to a copy of the project and that a check must catch: a VG reference without its `vref` park (caught by the power-down current row), a hold timer capacitor typed 62 um square instead of 26 um (caught by the wake-up row, 4.08 us at slow and -20 C in a `signoff sim` run of the wake bench on a patched copy), a layout with one n-well over the whole input pair (caught by LVS) and a sequencer whose `ready` passes only one flop (caught by the sequencer's bench).
+Each configuration carries planted faults (`tests/faults/`), patches that signoff applies to a copy of the project and that a check must catch: a VG reference without its `vref` park (caught by the power-down current row), a hold timer capacitor typed 62 um square instead of 26 um (caught by the wake-up row, 4.08 us at slow and -20 C in a `signoff sim` run of the wake bench on a patched copy), a layout with one n-well over the whole input pair (caught by LVS), a sequencer whose `ready` passes only one flop (caught by the sequencer's bench), the supply-dip detector's slow copy without its bypass (caught by the wake-up row, 6.1 to 9.6 us in `signoff sim` runs of the wake bench on a patched copy) and the detector's restart left off the start sequence (caught by the `dip_restart` row: `hold` stays low after a dip to 0.8 or 0.9 V at fast in `signoff sim` runs of the dip bench on a patched copy).
 
-The third revision orders the start-up. The bias block's amplifier is damped (75 degrees or more in its own loop), the `hold` timer starts only when the hand-over has ended, and the VG reference ends its filter bypass on a timer of its own, with the bias within 0.04 % of final at every corner and crossing. The wake, ramp, dip and glitch benches run 20 us past their event, and their posts refuse a final value that still moves by more than 0.5 mV over the last 5 us. Two weaknesses remain. The hand-over from the start phase to the amplifier still bumps the loop current, which sets the wake-up at slow and -20 C at 1.88 us against the project's 1.6 us target. The supply-dip detector that was built could not be merged without making the running operating point fall back to a transient one, so after a dip of the running supply the baseline can take several microseconds to come back. Both are described in the design failures (`doc/failures.md`).
+The third revision orders the start-up. The bias block's amplifier is damped (72 degrees or more in its own loop), the `hold` timer starts only when the hand-over has ended, and the VG reference ends its filter bypass on a timer of its own, with the bias within 0.03 % of final at every corner and crossing. The wake, ramp, dip and glitch benches run 20 us past their event, and their posts refuse a final value that still moves by more than 0.5 mV over the last 5 us. A two-sided detector compares the loop current with a copy of itself filtered over about 2 us. When the live copy falls below 80 % or rises above 125 % of the slow one, it restarts the start sequence, so the `hold` timer and the VG reference's bypass run again. After a 1 us dip to 0.6, 0.8 or 0.9 V the baseline is within 5 mV 1.42 to 1.91 us after the supply returns, and neither a 50 mV supply step, 20 mV of 10 MHz ripple nor a 0.4 V pulse restarts it. One weakness remains. The hand-over from the start phase to the amplifier still moves the loop current, which sets the wake-up at slow and -20 C at 1.89 us against the project's 1.6 us target. At ff with wcs passives, 1.32 V and 85 C it dips the loop current to a third, and the bias start-up from a ramp takes 2.06 us there, beyond the 2.0 us that the specification sets at the locked corners. It is described in the design failures (`doc/failures.md`).
 
 It also needs ngspice 45 with XSPICE, Icarus Verilog (for the sequencer's testbenches), Verilator (for the sequencer under d_cosim), Yosys, OpenROAD and the OpenROAD flow scripts in `$FLOW_HOME` (for the sequencer's flow), Magic, Netgen and KLayout (for the layout and its checks) and the IHP SG13G2 PDK in `$PDK_ROOT`. Python packages (numpy, scipy, matplotlib, pytest) are installed into `build/venv` by the Makefile.
 
@@ -124,7 +125,7 @@ While working on one block, run one bench at one corner, for example `signoff si
 
 | Block | File | Function |
 |---|---|---|
-| `wadtia_bias` | `ip/wadtia_bias.spice` | regulated beta multiplier with a kick, a start phase, a damped hand-over to its amplifier and power-down; 10 uA units on `nbias` and `pbias`, the loop gate `ploop`; `hold` high from 0 V and after each release until a timer started at the end of the hand-over has run, and while `pd` is high |
+| `wadtia_bias` | `ip/wadtia_bias.spice` | regulated beta multiplier with a kick, a start phase, a damped hand-over to its amplifier and power-down; 10 uA units on `nbias` and `pbias`, the loop gate `ploop`; `hold` high from 0 V and after each release until a timer started at the end of the hand-over has run, and while `pd` is high; a supply-dip detector that restarts the start sequence when the loop current leaves 80 to 125 % of a slow copy of itself |
 | `wadtia_vgref` | `ip/wadtia_vgref.spice` | VG from a cascoded copy of the loop current in rppd and a PMOS follower, with filters bypassed on a timer of its own after `hold` falls; parked at vdd while `hold` |
 | `wadtia_core` | `ip/wadtia_core.spice` | bulk-driven OTA, replica gate bias, Miller compensation, trimmed Rf, Cf; parked while `hold` |
 | `wadtia_inject` | `ip/wadtia_inject.spice` | 1 pF cap_cmim stepped from `vtest` by `inj`, reset to vss |
@@ -156,7 +157,7 @@ While `hold` is high, `out`, `in` and VG are parked at vdd, the pair's gates at 
 
 A fired cell's 50 fC reaches the input in two parts. The share Cq / (Cd + Cq) (10 %) arrives at once, and the rest follows with the micro-cell recovery tau_slow = Rq (Cd + Cq) = 12 ns, with the detector values of `bench/sipm.spice`. The model passes this current through the fitted poles in closed form, maps the result through the DC transfer and adds Gaussian noise shaped by the output density, with fixed seeds. The bench then simulates the same 100-cell burst on the transistors (`bench/model_burst.sp`) and prints the model's peak error against it, which is the `model_agreement` row. The `inl` stretch row is the worst deviation of the model's pulse integrals (16 bursts up to a 0.4 V peak) from their least-squares line through zero, over the integral at full scale. Note that the large-signal transfer is static, so the nonlinearity leaves out anything that only a fast pulse shows. The integral of the 100-cell burst, model against transistors, bounds that at one size.
 
-The figures below come from the `model` bench of the CI run of 1bceb9f, with the core extracted. Each corner runs at its own temperature (27, -20 and 85 C).
+The figures below come from the `model` bench of the CI run of 9f781ee, with the core extracted. Each corner runs at its own temperature (27, -20 and 85 C).
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -169,9 +170,9 @@ The figures below come from the `model` bench of the CI run of 1bceb9f, with the
 | DC gain | | 4.988 kOhm | 5.451 kOhm | 4.529 kOhm |
 | Dominant pole pair | | 4.03 MHz, Q 0.74 | 3.43 MHz, Q 0.75 | 4.77 MHz, Q 0.73 |
 | Output noise, 1 kHz to 20 MHz | | 0.368 mV | 0.335 mV | 0.396 mV |
-| Wake-up time | | 1.29 us | 1.88 us | 1.18 us |
+| Wake-up time | | 1.29 us | 1.89 us | 1.24 us |
 
-`make spectrum` runs the bench at tt and sends a Cs-137 line through the model. The scintillator is CHC (Cs2HfCl6), with 3600 photons for a 662 keV gamma as given in "A Bulk Driven Transimpedance CMOS Amplifier for SiPM Based Detection", section 4.3, and a photon detection efficiency of 0.6 as in "Multimodal simulation of large area silicon photomultipliers for time resolution optimization", section 1. No cited reference gives the decay time of CHC, so 4.4 us is assumed, as are full light collection and the counting pattern (1000 events a second, 100 intervals of 100 ms after power-up). Each event's photoelectrons are drawn from a Poisson distribution, and the pulse integral is taken over 35 us from a baseline before the light. The line's FWHM comes out at 5.17 % of its position (`make spectrum` on 1bceb9f, extracted core at tt): 5.07 % from the statistics of 2160 photoelectrons and about 1.0 % from the output noise in the long integral. The model leaves out the Compton continuum, cross-talk, after-pulses and gain spread of the SiPM, saturation of its 2500 cells and pile-up.
+`make spectrum` runs the bench at tt and sends a Cs-137 line through the model. The scintillator is CHC (Cs2HfCl6), with 3600 photons for a 662 keV gamma as given in "A Bulk Driven Transimpedance CMOS Amplifier for SiPM Based Detection", section 4.3, and a photon detection efficiency of 0.6 as in "Multimodal simulation of large area silicon photomultipliers for time resolution optimization", section 1. No cited reference gives the decay time of CHC, so 4.4 us is assumed, as are full light collection and the counting pattern (1000 events a second, 100 intervals of 100 ms after power-up). Each event's photoelectrons are drawn from a Poisson distribution, and the pulse integral is taken over 35 us from a baseline before the light. The line's FWHM comes out at 5.17 % of its position (`make spectrum` on 9f781ee, extracted core at tt): 5.07 % from the statistics of 2160 photoelectrons and about 1.0 % from the output noise in the long integral. The model leaves out the Compton continuum, cross-talk, after-pulses and gain spread of the SiPM, saturation of its 2500 cells and pile-up.
 
 ![Cs-137 line through the model at tt](doc/plots/spectrum.png)
 
@@ -190,11 +191,11 @@ The figures below come from the `model` bench of the CI run of 1bceb9f, with the
 | `inj` | output | injection pulse |
 | `done` | output | set after the eighth pulse, cleared when `test` falls |
 
-The `logic` bench (`python3 -m wadtia.logic`) runs two Icarus testbenches. `rtl/wadtia_seq_tb.sv` compares the sequencer every half cycle with the behavioural model in `rtl/wadtia_seq_model.sv` through a normal run, the clock stopped in test mode before `test` falls, a synchroniser flop set with `test` low, `test` asserted with `ready` low (a supply that is not up), `test` during reset, `test` dropped during the injections, drops and glitches of `ready`, and 20,000 cycles of seeded random inputs and clock stops. `rtl/wadtia_seq_reset_tb.sv` counts unknown outputs from power-up through a test run for three parts: one reset, one with `test` low and no reset, and one with `test` high and no reset while `ready` is low. In the CI run of 1bceb9f it gave 0 failures in 43,646 checks and 0 unknown outputs.
+The `logic` bench (`python3 -m wadtia.logic`) runs two Icarus testbenches. `rtl/wadtia_seq_tb.sv` compares the sequencer every half cycle with the behavioural model in `rtl/wadtia_seq_model.sv` through a normal run, the clock stopped in test mode before `test` falls, a synchroniser flop set with `test` low, `test` asserted with `ready` low (a supply that is not up), `test` during reset, `test` dropped during the injections, drops and glitches of `ready`, and 20,000 cycles of seeded random inputs and clock stops. `rtl/wadtia_seq_reset_tb.sv` counts unknown outputs from power-up through a test run for three parts: one reset, one with `test` low and no reset, and one with `test` high and no reset while `ready` is low. In the CI run of 9f781ee it gave 0 failures in 43,646 checks and 0 unknown outputs.
 
 In ngspice the self-test runs the sequencer through Verilator in d_cosim. `rtl/wadtia_seq_cosim.sv` gives it one input vector and one output vector, because `vlnggen` orders the ports its own way, and `make all` builds `build/rtl/wadtia_seq_cosim.so`.
 
-The `flow` bench (`python3 -m wadtia.flow`, or `make flow`) takes the sequencer through the stock OpenROAD flow on sg13g2_stdcell with `flow/run.sh` and `flow/config.mk`, repairing at the slow and fast Liberty corners together, and then times the routed result in OpenROAD with parasitics extracted again and a 5 % derate (`flow/report.tcl`). In the CI run of 1bceb9f it gave a worst setup slack of 58.2 ns (slow), a worst hold slack of 0.117 ns (fast), and no routing DRC or antenna violations.
+The `flow` bench (`python3 -m wadtia.flow`, or `make flow`) takes the sequencer through the stock OpenROAD flow on sg13g2_stdcell with `flow/run.sh` and `flow/config.mk`, repairing at the slow and fast Liberty corners together, and then times the routed result in OpenROAD with parasitics extracted again and a 5 % derate (`flow/report.tcl`). In the CI run of 9f781ee it gave a worst setup slack of 58.2 ns (slow), a worst hold slack of 0.117 ns (fast), and no routing DRC or antenna violations.
 
 ## Repository
 

@@ -54,7 +54,7 @@ The channel (`wadtia_top`) has these pins. Logic inputs switch between vss and v
 | Series resistance between detector and `in` that keeps 3 MHz | at most 315 Ohm at slow (480 Ohm at tt, 603 Ohm at fast) | pad |
 | Leakage of the pad cell into `in`, 85 C | at most 1.1 nA, a baseline shift under 5 uV | CI |
 
-The capacitance and leakage come from the `ac_pad` bench of the CI run (slow and fast at -20 and 85 C), and the series resistance from `signoff sim signoff/targets.toml pad_series` on 1bceb9f (the pad run), with the core extracted and the other blocks as schematics. The capacitance comes from the kit's schematic netlist of the cell, whose clamp transistors carry the kit's default diffusion sizes, so a drawn cell can add more. A board or package that puts more than about 315 Ohm between the SiPM and the pin costs the bandwidth row at slow.
+The capacitance and leakage come from the `ac_pad` bench of the CI run (slow and fast at -20 and 85 C), and the series resistance from `signoff sim signoff/targets.toml pad_series` on 9f781ee (the pad run), with the core extracted and the other blocks as schematics. The capacitance comes from the kit's schematic netlist of the cell, whose clamp transistors carry the kit's default diffusion sizes, so a drawn cell can add more. A board or package that puts more than about 315 Ohm between the SiPM and the pin costs the bandwidth row at slow.
 
 The sequencer (`wadtia_seq`) sits between the tester pins and the channel:
 
@@ -81,12 +81,12 @@ When `pd` falls, or once the supply is up, the bias block starts in a fixed orde
 
 1. A kick injects current into the beta multiplier's core until its nbias diode carries current.
 2. The loop runs as a plain beta multiplier for a short start phase, with one loop unit as its diode and the amplifier off.
-3. The amplifier takes over and holds the two loop drains equal. Its own loop keeps 75 degrees or more of phase margin (CI run), so it does not ring. The hand-over still moves the loop current, because one loop drain must move from the diode's level to the other's. At slow and -20 C the bump reached +92 % and decayed with a time constant of about 0.15 us (hand run of the wake deck on the merged revision, extracted core, other blocks schematic).
+3. The amplifier takes over and holds the two loop drains equal. Its own loop keeps 72 degrees or more of phase margin (CI run), so it does not ring. The hand-over still moves the loop current, because one loop drain must move from the diode's level to the other's. At slow and -20 C the bump reached +92 % and decayed with a time constant of about 0.15 us (hand run of the wake deck on the merged revision, extracted core, other blocks schematic).
 4. `settle` rises a little after the hand-over and starts the `hold` timer.
-5. `hold` falls, 0.59 to 1.06 us after the release over the corners (CI run). The VG reference and the core leave their parks, and the loop pulls `out` and `in` down to VG.
-6. The VG reference keeps its filters bypassed on a timer of its own, which starts once its parked mirror gate has come down and ends 1.33 to 2.10 us after `hold` falls (CI run). By then the bias is within 0.04 % of its final value (CI run), so closing the filters moves the baseline by much less than 1 mV.
+5. `hold` falls, 0.59 to 1.07 us after the release over the corners (CI run). The VG reference and the core leave their parks, and the loop pulls `out` and `in` down to VG.
+6. The VG reference keeps its filters bypassed on a timer of its own, which starts once its parked mirror gate has come down and ends 1.34 to 2.10 us after `hold` falls (wake runs of the CI run). By then the bias is within 0.03 % of its final value (CI run), so closing the filters moves the baseline by much less than 1 mV.
 
-A `pd` pulse of any length, even 30 ns in the start phase, runs the whole order again. A dip of the running supply does not, because the detector that would restart the order is not in this revision. After a dip the baseline can take several microseconds to come back (table below).
+Once the order has run, a detector compares the loop current with a copy of itself filtered over about 2 us (2.2 MOhm and 0.6 pF on a second mirror gate). The copy follows the live current from power-down until the `hold` timer has run, and the detector's trips are masked in that window. After it, a live current below 80 % or above 125 % of the slow copy restarts the start sequence by a pulse, so the `hold` timer and the VG reference's bypass run again, as after a release. In power-down the detector's output sits at its tripped state. A `pd` pulse of any length, even 30 ns in the start phase, runs the whole order again, and so does a dip of the running supply (table below).
 
 ## Operating conditions
 
@@ -114,9 +114,9 @@ Every figure is marked by where it comes from. "Extracted core" means that `wadt
 
 | Run | Command | Source | Made |
 |---|---|---|---|
-| CI | `.ci/run` on a clean clone of main with an empty HOME: `signoff run` on `signoff/wadtia.toml`, `signoff/wadtia_core.toml`, `signoff/targets.toml` and `signoff/crossings.toml` | extracted core; the model fitted to it | main at 1bceb9f, 2026-12-22 |
-| curves | `make curves` (`signoff sim`, each corner at its own temperature) | extracted core | 1bceb9f, 2026-12-22 |
-| noise split | `make noise-split` | extracted core | 1bceb9f, 2026-12-22 |
+| CI | `.ci/run` on a clean clone of main with an empty HOME: `signoff run` on `signoff/wadtia.toml`, `signoff/wadtia_core.toml`, `signoff/targets.toml` and `signoff/crossings.toml` | extracted core; the model fitted to it | main at 9f781ee, 2026-12-22 |
+| curves | `make curves` (`signoff sim`, each corner at its own temperature) | extracted core | 9f781ee, 2026-12-22 |
+| noise split | `make noise-split` | extracted core | 9f781ee, 2026-12-22 |
 
 For a row run at -20 and 85 C, a cell gives the value nearer the limit, or the span of both where the row has two limits. A row that the specification sets at one corner leaves the others blank. Every bench except `selftest` runs with the trim at 1000.
 
@@ -127,17 +127,17 @@ For a row run at -20 and 85 C, a cell gives the value nearer the limit, or the s
 | Output noise, 1 kHz to 20 MHz, by .noise | at most 0.6 mV rms | 0.389 | 0.374 | 0.396 | extracted core | CI |
 | Loop phase margin, detector and 10 nH included | at least 50 deg | 75.5 | 73.9 | 77.4 | extracted core | CI |
 | Bulk-source forward bias of the pair, ramp, release and 0.4 V pulse | at most 0.25 V | 0.121 | 0.141 | 0.101 | extracted core | CI |
-| Bulk-source forward bias under mismatch, worst of 10 samples | at most 0.25 V | 0.0182 | | | extracted core | CI |
-| Baseline within 5 mV of final after `pd` release | at most 2.0 us | 1.31 | 1.88 | 1.18 | extracted core | CI |
-| Baseline within 5 mV from the start of a 1 us supply ramp | at most 4.0 us | 2.30 | 2.71 | 2.15 | extracted core | CI |
-| Bias current within 10 % of final from the start of the ramp | at most 2.0 us | 1.45 | 1.87 | 1.74 | extracted core | CI |
-| Supply current in power-down at 85 C | at most 2 uA | 0.558 | 0.161 | 1.76 | extracted core | CI |
-| Active power | at most 1.5 mW | 1.395 | | | extracted core | CI |
+| Bulk-source forward bias under mismatch, worst of 10 samples | at most 0.25 V | 0.0170 | | | extracted core | CI |
+| Baseline within 5 mV of final after `pd` release | at most 2.0 us | 1.31 | 1.89 | 1.24 | extracted core | CI |
+| Baseline within 5 mV from the start of a 1 us supply ramp | at most 4.0 us | 2.31 | 2.72 | 2.58 | extracted core | CI |
+| Bias current within 10 % of final from the start of the ramp | at most 2.0 us | 1.50 | 1.89 | 1.80 | extracted core | CI |
+| Supply current in power-down at 85 C | at most 2 uA | 0.574 | 0.165 | 1.81 | extracted core | CI |
+| Active power | at most 1.5 mW | 1.405 | | | extracted core | CI |
 | 100-cell burst, pulse integral over charge, 27 C | 4.0 to 6.0 kOhm | 4.99 | | | extracted core | CI |
 | 100-cell burst, pulse integral over charge | 4.0 to 6.0 kOhm | 4.96 to 5.03 | 5.46 to 5.53 | 4.45 to 4.53 | extracted core | CI |
 | Self-test in d_cosim, worst of eight pulses in either deck, trimmed | at most 10 % | 2.07 | 1.36 | 4.24 | extracted core, RTL in Verilator under d_cosim | CI |
 | Model peak for a 100-cell burst against the transistors | at most 5 % | 0.333 | 0.106 | 0.619 | model against extracted core | CI |
-| Untrimmed offset sigma, 20 fixed-seed samples (stretch) | at most 5 mV | 5.11 (missed) | | | extracted core | CI |
+| Untrimmed offset sigma, 20 fixed-seed samples (stretch) | at most 5 mV | 3.93 | | | extracted core | CI |
 | Pulse-integral nonlinearity up to 0.4 V peak (stretch) | at most 1 % | 0.026 | 0.012 | 0.053 | model, fitted to the extracted core | CI |
 | Sequencer self-checking bench, failures | 0 | 0 | | | RTL in Icarus | CI |
 | Sequencer outputs unknown after reset | 0 | 0 | | | RTL in Icarus | CI |
@@ -154,43 +154,47 @@ These rows are the project's own, in `signoff/targets.toml` at the specification
 
 | Row | Target | tt | slow | fast | Crossings (ss bcs cold, ff bcs low, ff wcs hot) |
 |---|---|---|---|---|---|
-| Bias off its final value when the VG bypass ends | at most 0.3 % | 0.026 | 0.024 | 0.031 | 0.033, 0.011, 0.008 |
-| Wake-up after `pd` release | at most 1.6 us | 1.31 | 1.88 (missed) | 1.18 | 1.38, 1.05, 1.58 |
-| Bias start-up from a 1 us ramp | at most 1.6 us | 1.45 | 1.87 (missed) | 1.74 (missed) | 1.60, 1.29, 1.96 (missed) |
-| Power-down current at 85 C | at most 1.6 uA | 0.558 | 0.161 | 1.76 (missed) | 0.161, 1.62 (missed), 1.76 (missed) |
-| Baseline within 5 mV after a 30 ns `pd` pulse in the start phase | at most 2.0 us | 1.37 | 1.86 | 1.34 | 1.36, 1.11, 1.71 |
-| Same after a 100 ns `pd` pulse while running | at most 2.0 us | 1.48 | 1.89 | 1.35 | 1.39, 1.20, 1.78 |
-| Forward bias through both pulses | at most 0.25 V | 0.041 | 0.062 | 0.025 | 0.063, 0.035, 0.022 |
-| Bias amplifier's phase margin, its loop broken at its output | at least 60 deg | 81.5 | 86.6 | 75.4 | 77.3, 79.7, 90.3 |
-| Wake-up after release, worst of 10 mismatch samples | at most 2.0 us | 1.35 | | | |
-| `hold`'s fall after release, worst of the same 10 samples | at most 2.0 us | 0.754 | | | |
+| Bias off its final value when the VG bypass ends | at most 0.3 % | 0.027 | 0.025 | 0.029 | 0.030, 0.010, 0.008 |
+| Wake-up after `pd` release | at most 1.6 us | 1.31 | 1.89 (missed) | 1.24 | 1.39, 1.06, 1.598 |
+| Bias start-up from a 1 us ramp | at most 1.6 us | 1.50 | 1.89 (missed) | 1.80 (missed) | 1.63 (missed), 1.29, 2.06 (missed) |
+| Power-down current at 85 C | at most 1.6 uA | 0.574 | 0.165 | 1.81 (missed) | 0.165, 1.65 (missed), 1.81 (missed) |
+| Baseline within 5 mV after a 30 ns `pd` pulse in the start phase | at most 2.0 us | 1.38 | 1.86 | 1.40 | 1.36, 1.12, 1.75 |
+| Same after a 100 ns `pd` pulse while running | at most 2.0 us | 1.53 | 1.90 | 1.75 | 1.40, 1.26, 1.83 |
+| Forward bias through both pulses | at most 0.25 V | 0.038 | 0.056 | 0.028 | 0.057, 0.031, 0.021 |
+| Bias amplifier's phase margin, its loop broken at its output | at least 60 deg | 78.7 | 84.1 | 72.5 | 74.4, 76.9, 87.4 |
+| Wake-up after release, worst of 10 mismatch samples | at most 2.0 us | 1.34 | | | |
+| `hold`'s fall after release, worst of the same 10 samples | at most 2.0 us | 0.757 | | | |
 | Supply rejection at 1 kHz | at least 40 dB | 57.8 | 53.4 | 57.1 | |
-| Least supply rejection, 100 Hz to 20 MHz | at least 29 dB | 30.5 | 29.5 | 30.4 | 30.1, 31.6, 30.7 |
+| Least supply rejection, 100 Hz to 20 MHz | at least 29 dB | 30.5 | 29.5 | 30.4 | 29.9, 31.6, 30.7 |
 | Current in VG's resistor per volt of supply, 1.08 to 1.32 V | at most 1 %/V | 0.83 | 0.78 | 0.91 | |
 | Bandwidth with the kit's pad cell on `in` | at least 3 MHz | | 3.68 | 5.22 | 5.06, 5.11, 3.82 |
 | Phase margin with the kit's pad cell on `in` | at least 50 deg | | 73.7 | 77.2 | 73.4, 77.3, 78.6 |
 | Depth of the forward-bias bench's pulse, 165 cells | at least 0.40 V | 0.478 | 0.456 | 0.490 | |
 | Same, worst of 10 mismatch samples at slow | at least 0.40 V | | 0.454 | | |
-| Forward bias, worst of the same 10 samples | at most 0.25 V | | 0.143 | | |
-| Baseline within 5 mV 4 us after a 1 us dip to 0.9 V | at most 4 us | 3.66 | open | open | |
+| Forward bias, worst of the same 10 samples | at most 0.25 V | | 0.145 | | |
+| Baseline within 5 mV after a 1 us dip to 0.6 V | at most 4 us | | 1.82 | 1.82 | |
+| Same after a dip to 0.8 or 0.9 V (tt: 0.9 V) | at most 4 us | 1.52 | 1.81 | 1.91 | |
+| `hold` high after a dip to 0.8 or 0.9 V, the order run again | at least 0.3 us | | | 0.65 | |
+| Forward bias through the dips | at most 0.25 V | | 0.019 | 0.028 | |
 | `hold` high during a 50 mV supply step | 0 us | 0 | 0 | 0 | |
+| `hold` high under 20 mV of 10 MHz ripple and a 0.4 V pulse | 0 us | 0 | 0 | 0 | 0, 0, 0 |
 
-The targets that are missed stand in `signoff/pending` after three recorded attempts each. The wake-up and the bias start-up are set at slow by the bump of the bias block's hand-over, and the power-down current by the drawn core's output stage, which leaks about 1.1 uA through the park of `out` at fast and 85 C.
+The targets that are missed stand in `signoff/pending` after three recorded attempts each. The wake-up and the bias start-up are set by the bias block's hand-over, which bumps the loop current up at slow and dips it to a third at ff with wcs passives, 1.32 V and 85 C. There the bias start-up from a ramp takes 2.06 us, beyond the 2.0 us that the specification sets at the locked corners, where it holds (1.89 us worst). The power-down current is set by the drawn core's output stage, which leaks about 1.1 uA through the park of `out` at fast and 85 C.
 
-The supply-dip rows are open. A dip of the running supply leaves `hold` low and VG's filter closed, so the baseline takes several microseconds to come back (CI run, extracted core): up to 6.2 us after a dip to 0.8 V at fast and -20 C, and at slow after a dip to 0.6 or 0.8 V the baseline still moved by up to 2.3 mV 20 us after the supply returned, so the bench gave no figure there. The forward bias stayed at 0.036 V or less wherever it was measured. The detector that restarts the start-up order after a dip was built but is not in this revision (design review, findings R35 to R38).
+After a 1 us dip of the running supply the detector restarts the start-up order, and the baseline is back within 5 mV 1.42 to 1.91 us after the supply returns (CI run, extracted core). `hold` rises after every dip of the bench, for 0.63 to 1.57 us, so the whole order runs again. With the restart left off (the planted fault `dip_reset_open`), a dip to 0.8 or 0.9 V at fast leaves `hold` low and the baseline takes 3.9 to 6.2 us (`signoff sim` runs of the dip bench on a patched copy). Neither the 50 mV step, nor 20 mV of 10 MHz ripple with a 0.4 V pulse on top, raises `hold` at any corner or crossing.
 
 ### Baseline under mismatch
 
-The offset bench prints the baseline on `out` itself. Over 20 fixed-seed samples at tt its sigma is 5.11 mV, of which VG gives 2.67 mV and the OTA (`out` less VG) 3.41 mV (CI run, extracted core), just above the stretch limit of 5 mV. Every device that sets VG draws its own mismatch, because the VG follower, its sink and its source and the bias block's pbias diode and sink are repeated instances. The beta multiplier's 1:8 pair is 360 and 2880 um^2, and the loop's PMOS units and the two copies into VG's resistor are 100 um^2 each.
+The offset bench prints the baseline on `out` itself. Over 20 fixed-seed samples at tt its sigma is 3.93 mV (CI run, extracted core), of which VG gives 2.54 mV and the OTA (`out` less VG) 3.45 mV (curves run), against the stretch limit of 5 mV. The CI run of 1bceb9f, before the supply-dip detector, gave 5.11 mV. The detector adds no DC path to VG, and a run with an earlier version of it, whose DC paths were the same, gave 4.38 mV, so the change most likely comes from the fixed-seed draws, which every added device shifts. A sigma from 20 samples has a standard error of about 16 %. Every device that sets VG draws its own mismatch, because the VG follower, its sink and its source and the bias block's pbias diode and sink are repeated instances. The beta multiplier's 1:8 pair is 360 and 2880 um^2, and the loop's PMOS units and the two copies into VG's resistor are 100 um^2 each.
 
 ### Noise by block
 
-`make noise-split` integrates each device's output noise density from 1 kHz to 20 MHz at the worst corner (fast, 85 C), on 1bceb9f with the extracted core. The blocks add up to the noise row's 0.396 mV.
+`make noise-split` integrates each device's output noise density from 1 kHz to 20 MHz at the worst corner (fast, 85 C), on 9f781ee with the extracted core. The blocks add up to the noise row's 0.396 mV.
 
 | Block | Noise (mV rms) | Share of power |
 |---|---|---|
 | core pair | 0.314 | 63.0 % |
-| VG reference | 0.170 | 18.4 % |
+| VG reference | 0.170 | 18.3 % |
 | core mirror | 0.157 | 15.6 % |
 | bias | 0.045 | 1.3 % |
 | core tail, replica and park switches | 0.032 | 0.7 % |
@@ -202,7 +206,7 @@ The VG follower's eight units (`xmp8a` to `xmp8h` of `wadtia_vgref`) give 1.5 % 
 
 ## Curves
 
-Every curve is made by `make curves` (extracted core) on 1bceb9f, each corner at its own temperature. The figures beside the curves come from the same run.
+Every curve is made by `make curves` (extracted core) on 9f781ee, each corner at its own temperature. The figures beside the curves come from the same run.
 
 | Figure | tt, 27 C | slow, -20 C | fast, 85 C | Unit |
 |---|---|---|---|---|
@@ -211,12 +215,12 @@ Every curve is made by `make curves` (extracted core) on 1bceb9f, each corner at
 | Closed-loop -3 dB bandwidth | 4.41 | 3.74 | 5.23 | MHz |
 | Output noise, 1 kHz to 20 MHz | 0.368 | 0.335 | 0.396 | mV rms |
 | 100-cell burst peak | -0.295 | -0.277 | -0.312 | V |
-| Wake-up after `pd` release | 1.29 | 1.88 | 1.18 | us |
-| `hold`'s fall after release | 0.70 | 1.06 | 0.62 | us |
-| Supply rejection at 1 kHz | 59.7 | 58.7 | 57.1 | dB |
+| Wake-up after `pd` release | 1.29 | 1.89 | 1.24 | us |
+| `hold`'s fall after release | 0.71 | 1.07 | 0.63 | us |
+| Supply rejection at 1 kHz | 59.7 | 58.8 | 57.1 | dB |
 | Supply rejection at 100 kHz | 30.4 | 30.9 | 30.9 | dB |
-| Supply rejection at 1 MHz | 35.2 | 49.1 | 33.1 | dB |
-| Supply rejection at 10 MHz | 50.9 | 37.5 | 38.4 | dB |
+| Supply rejection at 1 MHz | 35.0 | 48.7 | 32.9 | dB |
+| Supply rejection at 10 MHz | 51.3 | 37.5 | 38.5 | dB |
 | Least supply rejection, 100 Hz to 20 MHz | 30.4 | 30.8 | 30.9 | dB |
 
 ![Transimpedance against frequency](plots/transimpedance.png)
@@ -233,11 +237,11 @@ A burst of 100 fired cells at 2 us gives the same pulse integral over charge as 
 
 ![Wake-up from power-down](plots/wake_pd.png)
 
-While `pd` is high, `out` and VG (dashed) are parked at vdd. After the release at 1 us the bias block runs its start-up order, and `hold` falls 0.62 us (fast) to 1.06 us (slow) later. VG then falls to its final value, and the loop pulls `out` down, dips towards vss and settles within 5 mV 1.18 us (fast) to 1.88 us (slow) after the release. The run lasts 22 us, so the settled value is the true final one.
+While `pd` is high, `out` and VG (dashed) are parked at vdd. After the release at 1 us the bias block runs its start-up order, and `hold` falls 0.63 us (fast) to 1.07 us (slow) later. VG then falls to its final value, and the loop pulls `out` down, dips towards vss and settles within 5 mV 1.24 us (fast) to 1.89 us (slow) after the release. The run lasts 22 us, so the settled value is the true final one.
 
 ![Start-up from a supply ramp](plots/wake_ramp.png)
 
-The supply ramps from 0 V to its corner value over 1 us. The bias current (lower plot, the beta multiplier's diode) shows the kick, the start phase and the bump at the hand-over, and is within 10 % of final by 1.45 us at tt and 1.87 us at slow. `out` follows vdd while parked and settles within 5 mV by 2.71 us at slow.
+The supply ramps from 0 V to its corner value over 1 us. The bias current (lower plot, the beta multiplier's diode) shows the kick, the start phase and the bump at the hand-over, and is within 10 % of final by 1.48 us at tt and 1.89 us at slow. `out` follows vdd while parked and settles within 5 mV by 2.72 us at slow.
 
 ![Supply rejection](plots/psrr.png)
 
@@ -265,6 +269,6 @@ The energy spectrum comes from the Python model (`wadtia/model.py`), which draws
 | Decay time of the light | 4.4 us | assumed, since no cited reference gives it |
 | Light collection, counting pattern | full; 1000 events a second in 100 intervals of 100 ms | assumed |
 
-The line comes out with a FWHM of 5.17 % of its position (`make spectrum` on 1bceb9f). Of that, 5.07 % is the statistics of about 2160 photoelectrons and about 1.0 % is the output noise over the 35 us integral. The model leaves out the Compton continuum, cross-talk, after-pulses and gain spread of the SiPM, saturation of its 2500 cells and pile-up.
+The line comes out with a FWHM of 5.17 % of its position (`make spectrum` on 9f781ee). Of that, 5.07 % is the statistics of about 2160 photoelectrons and about 1.0 % is the output noise over the 35 us integral. The model leaves out the Compton continuum, cross-talk, after-pulses and gain spread of the SiPM, saturation of its 2500 cells and pile-up.
 
 ![Energy spectrum from the model](plots/spectrum.png)

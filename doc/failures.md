@@ -182,6 +182,12 @@ At slow and 85 C the baseline still moved by 2 mV from 3.5 to 22 us after releas
 
 A two-sided detector of the loop current against a slow copy of itself was built: 20 um^2 PMOS copies on `ploop` and on a gate filtered by 1 MOhm and 2 pF, two 4:5 NMOS ratio mirrors of 20 um^2 units that trip below 80 % and above 125 %, weak pull-ups of 40 to 70 nA towards the safe state, and a NOR with `pd`. It adds 44 nA in power-down at fast and 85 C. With a reset of the start phase held by its level, the running operating point failed gmin and source stepping and the transient fallback at tt, slow and fast, because the reset closes a loop through the slow copy's tracking window at DC. Nine changes to the reset and the filter did not help. A reset coupled from the trip's edge (0.5 pF and 200 kOhm) made the `ac` bench converge at every corner. The hand-over's bump then tripped the detector while the slow copy tracked, because the long-channel ratio mirrors lag a fast edge; the trips were masked during the tracking window, which now lasts until the hold timer has run. With that, the dip rows held at tt and slow, but after a dip at fast and -20 C `hold` stayed high to the end of the run, and the `ac` bench at tt and -20 C again fell back to a transient operating point. The detector is left out of this revision, and its rows and faults stay open.
 
+## Supply-dip detector, fourth attempt: the restart rested where gmin pulls
+
+The third attempt's detector was taken up again, with a scratch harness (not part of the project) that reruns the operating point of each of the 195 decks of one `signoff run` of the three model configurations with the bias block swapped. It found three decks falling back to a transient operating point and 35 needing source stepping, against none and 9 without the detector. Removing parts of the detector one by one moved the failures from corner to corner, and the solver's debug output for the `ac` deck at tt and -20 C showed dynamic gmin stepping stalling at a gmin of about 1.2 uS, at the same gmin whether the slow copy's filter resistor was the kit's, an ideal one, or matched by a second resistor in the live copy's gate. The cause was the restart pulse: its node rested at vdd through 200 kOhm, and the solver's gmin, which pulls every node towards vss, held it low while gmin was large. The restart switch was then on and the start sequence in reset, and as gmin fell through about 1/200 kOhm the whole loop had to jump from its start phase to its running point in one step. The pulse now comes from `moved`'s rising edge into a node that rests at vss through 200 kOhm, behind an inverter, so gmin pulls it to the side where it rests. With that, the harness gave no transient fallback in any deck, and 9 decks by source stepping, as without the detector. The body of the 1 MOhm filter resistor, moved from vss to vdd in an earlier try, made no difference once the restart was mended.
+
+The slow copy's 2 pF, which the bypass hangs on `ploop` while the copy tracks, then slowed the bias start-up at slow and -20 C from 1.87 to 1.94 us (a `signoff run` of the targets configuration), and 2.16 us at ff with wcs passives, 1.32 V and 85 C. The slow copy now sits on 2.2 MOhm of high-resistance poly and 0.6 pF, which keep the 2 us filter with the copies' gates, and the start-up at slow is 1.89 us (CI run). After a dip at fast and -20 C, `hold` now falls in every run of the dip bench. The planted fault with the reset left off broke only the `dip_settle` row, and there by a run whose final value still moved (0.508 mV over the last 5 us at slow and -20 C), which signoff counts as no value rather than a failure, so the fault went uncaught. A `dip_restart` row, `hold` high after a dip to 0.8 or 0.9 V at fast, where such a dip leaves the bias near 70 %, now catches it.
+
 ## Power-down current target
 
 The project's target of 1.6 uA at fast and 85 C (pd bench, extracted core) is missed at 1.76 uA. An operating point in power-down shows about 1.1 uA leaking through the drawn core's output NMOS (72u/1u with its gate parked at vss and `out` parked at vdd), 284 nA through the VG reference's two stacked switches under its reference resistor, and tens of nA elsewhere. Three attempts on the VG reference: the stacked switches at L = 2 um gave 1.71 uA, a third 40u/2u switch gave 1.61 uA, and a longer shunt switch on top of that gave 1.63 uA. The first two were not kept, because the stack's drop (13 to 20 mV at 20 uA against 3 mV) follows the switches' gate drive and so the supply, which would cost the supply rejection at low frequency (analysis, not run). Only a longer cascode switch was kept. The rest of the current sits in the drawn core, whose output stage would need a switch in its source and a new layout.
