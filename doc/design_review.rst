@@ -307,7 +307,7 @@ The second revision (regulated beta multiplier, VG reference rebuilt for matchin
    * - R34
      - ``.ci/run`` took 29 min 42 s on a clean clone with 8 cores. The self-test bench took 857 s, ``dip`` 362 s and ``offset`` 214 s, and the longer settle windows of R30 add to that.
      - low
-     - The sign-off configurations run side by side in ``.ci/run``, the self-test runs its three decks side by side, and the long transient benches take a 10 ns step limit, which moved the wake-up's settling time by 3 ns against a 1 ns limit in a run at tt and 85 C. The CI run of 1bceb9f took 20 min 14 s. With the supply-dip detector, its rows and its two faults, the CI run of 9f781ee took 29 min 35 s while other simulations shared the machine, 18 min 37 s of it in the self-test bench, which started only after ten other benches; the self-test is now listed first, so it starts first.
+     - The sign-off configurations run side by side in ``.ci/run``, the self-test runs its three decks side by side, and the long transient benches take a 10 ns step limit, which moved the wake-up's settling time by 3 ns against a 1 ns limit in a run at tt and 85 C. The CI run of 1bceb9f took 20 min 14 s. With the supply-dip detector, its rows and its two faults, ``.ci/run`` alone on a clean clone of main at 5255f76 took 30 min 56 s, against the 25 minutes aimed at, and used 197 minutes of processor time, which 8 cores cannot finish in less than about 25 minutes. The self-test bench, which signoff starts only after the benches of the rows listed before it, ends last (16 min at slow). Not mended in this revision: it needs less simulation, not another order.
      - The time of ``.ci/run`` on a clean clone, given in the README.
 
 Review of the third revision's plan

@@ -20,7 +20,7 @@ The amplifier is a two-stage Miller OTA whose input pair is sg13_lv PMOS driven 
 
 The datasheet (`doc/datasheet.md`) gives the pins, the start-up order, operating conditions, every row with its source and run, and the curves.
 
-The tables in this section come from one run, the CI run: `.ci/run` on a clean clone of main at 9f781ee with an empty HOME, on 2026-12-22. It ended with 331 tests passed and took 29 min 35 s on 8 cores, while the runs behind the datasheet's curves shared the machine. Its configurations write their figures to `build/signoff/NAME/spec/values.csv`. In every bench the core is simulated as drawn and extracted (capacitance only), and the bias block, the VG reference and the injector from their schematics. Slow is ss, 1.08 V, wcs passives; fast is ff, 1.32 V, bcs passives. Rows judged at -20 and 85 C give the value nearer the limit, or the span where the row has two limits. Every bench but `selftest` runs with the trim at its nominal code 1000.
+The tables in this section come from one run, the CI run: `.ci/run` on a clean clone of main at 9f781ee with an empty HOME, on 2026-12-22. It ended with 331 tests passed and took 29 min 35 s on 8 cores, while the runs behind the datasheet's curves shared the machine. A later `.ci/run` alone on a clean clone of main at 5255f76, with the same circuits and figures, took 30 min 56 s, longer than the 25 minutes that the project aims at (design review, R34). Its configurations write their figures to `build/signoff/NAME/spec/values.csv`. In every bench the core is simulated as drawn and extracted (capacitance only), and the bias block, the VG reference and the injector from their schematics. Slow is ss, 1.08 V, wcs passives; fast is ff, 1.32 V, bcs passives. Rows judged at -20 and 85 C give the value nearer the limit, or the span where the row has two limits. Every bench but `selftest` runs with the trim at its nominal code 1000.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
