@@ -47,7 +47,7 @@ The tables in this section come from one run, the CI run: `.ci/run` on a clean c
 | Worst hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.117 | | | `flow` |
 | Routing and DRC violations after the flow | 0 | 0 | | | `flow` |
 
-The untrimmed offset's sigma over 20 samples is 3.93 mV, against 5.11 mV in the CI run of 1bceb9f, before the supply-dip detector. The detector adds no DC path to VG. A `signoff run` of the wadtia configuration on an earlier version of the detector, whose DC paths were the same, gave 4.38 mV, so the change most likely comes from the fixed-seed draws, which every added device shifts, rather than from the circuit. A sigma from 20 samples has a standard error of about 16 %, and these runs estimate a spread near the 5 mV stretch limit. The VG follower, its sink and its source, and the bias block's pbias diode and sink, are written as repeated instances, so each draws its own mismatch.
+The untrimmed offset's sigma over 20 samples is 3.93 mV, against 5.11 mV in the CI run of 1bceb9f, before the supply-dip detector. The detector adds no DC path to VG. A `signoff run` of the wadtia configuration on 7fe87bf, an earlier version of the detector (extracted core, other blocks schematic), whose DC paths were the same, gave 4.38 mV, so the change most likely comes from the fixed-seed draws, which every added device shifts, rather than from the circuit. A sigma from 20 samples has a standard error of about 16 %, and these runs estimate a spread near the 5 mV stretch limit. The VG follower, its sink and its source, and the bias block's pbias diode and sink, are written as repeated instances, so each draws its own mismatch.
 
 The self-test first searches the trim code as a production tester would, at 27 C with a calibrated current through 100 kOhm, and then runs test mode at the corner's own temperature twice, once entered with the supply up (`bench/selftest.sp`) and once with `test` high through a 1 us supply ramp from 0 V (`bench/selftest_ramp.sp`). The row takes the worst pulse of both. It chose code 1000 at tt, 1011 at slow and 0101 at fast, so every corner keeps spare steps at both ends.
 
@@ -94,7 +94,7 @@ The project needs the `signoff` command installed on the machine (`signoff help`
 
 Each configuration carries planted faults (`tests/faults/`), patches that signoff applies to a copy of the project and that a check must catch: a VG reference without its `vref` park (caught by the power-down current row), a hold timer capacitor typed 62 um square instead of 26 um (caught by the wake-up row, 4.08 us at slow and -20 C in a `signoff sim` run of the wake bench on a patched copy), a layout with one n-well over the whole input pair (caught by LVS), a sequencer whose `ready` passes only one flop (caught by the sequencer's bench), the supply-dip detector's slow copy without its bypass (caught by the wake-up row, 6.1 to 9.6 us in `signoff sim` runs of the wake bench on a patched copy) and the detector's restart left off the start sequence (caught by the `dip_restart` row: `hold` stays low after a dip to 0.8 or 0.9 V at fast in `signoff sim` runs of the dip bench on a patched copy).
 
-The third revision orders the start-up. The bias block's amplifier is damped (72 degrees or more in its own loop), the `hold` timer starts only when the hand-over has ended, and the VG reference ends its filter bypass on a timer of its own, with the bias within 0.03 % of final at every corner and crossing. The wake, ramp, dip and glitch benches run 20 us past their event, and their posts refuse a final value that still moves by more than 0.5 mV over the last 5 us. A two-sided detector compares the loop current with a copy of itself filtered over about 2 us. When the live copy falls below 80 % or rises above 125 % of the slow one, it restarts the start sequence, so the `hold` timer and the VG reference's bypass run again. After a 1 us dip to 0.6, 0.8 or 0.9 V the baseline is within 5 mV 1.42 to 1.91 us after the supply returns, and neither a 50 mV supply step, 20 mV of 10 MHz ripple nor a 0.4 V pulse restarts it. One weakness remains. The hand-over from the start phase to the amplifier still moves the loop current, which sets the wake-up at slow and -20 C at 1.89 us against the project's 1.6 us target. At ff with wcs passives, 1.32 V and 85 C it dips the loop current to a third, and the bias start-up from a ramp takes 2.06 us there, beyond the 2.0 us that the specification sets at the locked corners. It is described in the design failures (`doc/failures.md`).
+The third revision orders the start-up; the figures in this paragraph come from the CI run of 9f781ee, extracted core and other blocks schematic. The bias block's amplifier is damped (72 degrees or more in its own loop), the `hold` timer starts only when the hand-over has ended, and the VG reference ends its filter bypass on a timer of its own, with the bias within 0.03 % of final at every corner and crossing. The wake, ramp, dip and glitch benches run 20 us past their event, and their posts refuse a final value that still moves by more than 0.5 mV over the last 5 us. A two-sided detector compares the loop current with a copy of itself filtered over about 2 us. When the live copy falls below 80 % or rises above 125 % of the slow one, it restarts the start sequence, so the `hold` timer and the VG reference's bypass run again. After a 1 us dip to 0.6, 0.8 or 0.9 V the baseline is within 5 mV 1.42 to 1.91 us after the supply returns, and neither a 50 mV supply step, 20 mV of 10 MHz ripple nor a 0.4 V pulse restarts it. One weakness remains. The hand-over from the start phase to the amplifier still moves the loop current, which sets the wake-up at slow and -20 C at 1.89 us against the project's 1.6 us target. At ff with wcs passives, 1.32 V and 85 C it dips the loop current to a third, and the bias start-up from a ramp takes 2.06 us there, beyond the 2.0 us that the specification sets at the locked corners. It is described in the design failures (`doc/failures.md`).
 
 It also needs ngspice 45 with XSPICE, Icarus Verilog (for the sequencer's testbenches), Verilator (for the sequencer under d_cosim), Yosys, OpenROAD and the OpenROAD flow scripts in `$FLOW_HOME` (for the sequencer's flow), Magic, Netgen and KLayout (for the layout and its checks) and the IHP SG13G2 PDK in `$PDK_ROOT`. Python packages (numpy, scipy, matplotlib, pytest) are installed into `build/venv` by the Makefile.
 

@@ -185,7 +185,7 @@ After a 1 us dip of the running supply the detector restarts the start-up order,
 
 ### Baseline under mismatch
 
-The offset bench prints the baseline on `out` itself. Over 20 fixed-seed samples at tt its sigma is 3.93 mV (CI run, extracted core), of which VG gives 2.54 mV and the OTA (`out` less VG) 3.45 mV (curves run), against the stretch limit of 5 mV. The CI run of 1bceb9f, before the supply-dip detector, gave 5.11 mV. The detector adds no DC path to VG, and a run with an earlier version of it, whose DC paths were the same, gave 4.38 mV, so the change most likely comes from the fixed-seed draws, which every added device shifts. A sigma from 20 samples has a standard error of about 16 %. Every device that sets VG draws its own mismatch, because the VG follower, its sink and its source and the bias block's pbias diode and sink are repeated instances. The beta multiplier's 1:8 pair is 360 and 2880 um^2, and the loop's PMOS units and the two copies into VG's resistor are 100 um^2 each.
+The offset bench prints the baseline on `out` itself. Over 20 fixed-seed samples at tt its sigma is 3.93 mV (CI run, extracted core), of which VG gives 2.54 mV and the OTA (`out` less VG) 3.45 mV (curves run), against the stretch limit of 5 mV. The CI run of 1bceb9f, before the supply-dip detector, gave 5.11 mV. The detector adds no DC path to VG, and a `signoff run` on 7fe87bf, an earlier version of it whose DC paths were the same (extracted core), gave 4.38 mV, so the change most likely comes from the fixed-seed draws, which every added device shifts. A sigma from 20 samples has a standard error of about 16 %. Every device that sets VG draws its own mismatch, because the VG follower, its sink and its source and the bias block's pbias diode and sink are repeated instances. The beta multiplier's 1:8 pair is 360 and 2880 um^2, and the loop's PMOS units and the two copies into VG's resistor are 100 um^2 each.
 
 ### Noise by block
 

@@ -186,7 +186,7 @@ A two-sided detector of the loop current against a slow copy of itself was built
 
 The third attempt's detector was taken up again, with a scratch harness (not part of the project) that reruns the operating point of each of the 195 decks of one `signoff run` of the three model configurations with the bias block swapped. It found three decks falling back to a transient operating point and 35 needing source stepping, against none and 9 without the detector. Removing parts of the detector one by one moved the failures from corner to corner, and the solver's debug output for the `ac` deck at tt and -20 C showed dynamic gmin stepping stalling at a gmin of about 1.2 uS, at the same gmin whether the slow copy's filter resistor was the kit's, an ideal one, or matched by a second resistor in the live copy's gate. The cause was the restart pulse: its node rested at vdd through 200 kOhm, and the solver's gmin, which pulls every node towards vss, held it low while gmin was large. The restart switch was then on and the start sequence in reset, and as gmin fell through about 1/200 kOhm the whole loop had to jump from its start phase to its running point in one step. The pulse now comes from `moved`'s rising edge into a node that rests at vss through 200 kOhm, behind an inverter, so gmin pulls it to the side where it rests. With that, the harness gave no transient fallback in any deck, and 9 decks by source stepping, as without the detector. The body of the 1 MOhm filter resistor, moved from vss to vdd in an earlier try, made no difference once the restart was mended.
 
-The slow copy's 2 pF, which the bypass hangs on `ploop` while the copy tracks, then slowed the bias start-up at slow and -20 C from 1.87 to 1.94 us (a `signoff run` of the targets configuration), and 2.16 us at ff with wcs passives, 1.32 V and 85 C. The slow copy now sits on 2.2 MOhm of high-resistance poly and 0.6 pF, which keep the 2 us filter with the copies' gates, and the start-up at slow is 1.89 us (CI run). After a dip at fast and -20 C, `hold` now falls in every run of the dip bench. The planted fault with the reset left off broke only the `dip_settle` row, and there by a run whose final value still moved (0.508 mV over the last 5 us at slow and -20 C), which signoff counts as no value rather than a failure, so the fault went uncaught. A `dip_restart` row, `hold` high after a dip to 0.8 or 0.9 V at fast, where such a dip leaves the bias near 70 %, now catches it.
+The slow copy's 2 pF, which the bypass hangs on `ploop` while the copy tracks, then slowed the bias start-up at slow and -20 C from 1.87 to 1.94 us (a `signoff run` of the targets configuration on 7fe87bf, extracted core, other blocks schematic), and 2.16 us at ff with wcs passives, 1.32 V and 85 C. The slow copy now sits on 2.2 MOhm of high-resistance poly and 0.6 pF, which keep the 2 us filter with the copies' gates, and the start-up at slow is 1.89 us (CI run of 9f781ee). After a dip at fast and -20 C, `hold` now falls in every run of the dip bench. The planted fault with the reset left off broke only the `dip_settle` row, and there by a run whose final value still moved (0.508 mV over the last 5 us at slow and -20 C), which signoff counts as no value rather than a failure, so the fault went uncaught. A `dip_restart` row, `hold` high after a dip to 0.8 or 0.9 V at fast, where such a dip leaves the bias near 70 %, now catches it.
 
 ## Power-down current target
 
