@@ -73,8 +73,7 @@ spectrum: all
 crossings: all
 	signoff run signoff/crossings.toml
 
-# the self-test with the trim held at its nominal code, to record the miss that the search removes;
-# slow misses the self-test row when untrimmed, so this target ends in an error
+# the self-test with the trim held at its nominal code, to record the error that the search removes
 selftest-nominal: all
 	WADTIA_TRIM_HOLD=1000 signoff sim $(CONFIG) selftest --corner slow,fast -j 2 --out build/signoff/selftest_nominal
 

@@ -15,7 +15,9 @@ rpd pddrv pd 1k
 
 .control
 save v(out) v(in) v(xtop.vg) v(xtop.xcore.cs)
-tran 1n 7.2u 0 0.5n
+* steps of at most 1 ns; against steps of 0.5 ns the forward bias moves by 0.01 mV and the depth by
+* 0.4 mV at slow
+tran 1n 7.2u 0 1n
 write pulse.raw v(out) v(in) v(xtop.vg) v(xtop.xcore.cs)
 .endc
 .end

@@ -21,7 +21,9 @@ rtestmode testdrv test 1k
 
 .control
 save v(out) v(inj) v(vdd) @r.xtop.xinject.xcinj.r1[i]
-tran 0.2n 14u
+* steps of at most 1 ns; the post averages the injected current over its own grid, so a step
+* from 0.1 to 1 ns moves the prediction's error by 0.02 % at tt
+tran 0.2n 14u 0 1n
 write selftest_ramp.raw v(out) v(inj) v(vdd) @r.xtop.xinject.xcinj.r1[i]
 .endc
 .end

@@ -19,26 +19,26 @@ rtester tester in 100k
 .control
 option reltol=1e-6
 op
+let supply = v(vdd)
+set supply = $&supply
 set appendwrite
 
-* codes 0000 to 1111 in order, each at 0.3 V and 0.9 V from the tester
+* codes 0000 to 1111 in order, each a sweep of the tester from 0.3 V to 0.9 V, whose second point
+* starts from the first
 foreach bit3 0 1
   foreach bit2 0 1
     foreach bit1 0 1
       foreach bit0 0 1
-        let level = $bit3 * v(vdd)
+        let level = $bit3 * $supply
         alter vtrim3 dc = $&level
-        let level = $bit2 * v(vdd)
+        let level = $bit2 * $supply
         alter vtrim2 dc = $&level
-        let level = $bit1 * v(vdd)
+        let level = $bit1 * $supply
         alter vtrim1 dc = $&level
-        let level = $bit0 * v(vdd)
+        let level = $bit0 * $supply
         alter vtrim0 dc = $&level
-        foreach source 0.3 0.9
-          alter vtester dc = $source
-          op
-          write trim.raw v(out) v(in) v(tester) i(vtester) v(vdd) v(t3) v(t2) v(t1) v(t0)
-        end
+        dc vtester 0.3 0.9 0.6
+        write trim.raw v(out) v(in) v(tester) i(vtester) v(vdd) v(t3) v(t2) v(t1) v(t0)
       end
     end
   end

@@ -286,6 +286,35 @@ def test_linear_response_long_step_reaches_dc_gain():
     assert v[np.searchsorted(grid, 1e-6)] == pytest.approx(5e-3, rel=1e-3)
 
 
+@pytest.mark.parametrize("offset", [0.0, 0.1e-9, 0.125e-9, 0.2e-9])
+def test_linear_response_keeps_the_charge_of_an_edge_shorter_than_the_step(offset):
+    f = np.logspace(2, 10, 801)
+    slow, fast = 1 / (2 * np.pi * 10e6), 1 / (2 * np.pi * 50e6)
+    transfer = 5e3 / ((1 + 2j * np.pi * f * slow) * (1 + 2j * np.pi * f * fast))
+
+    # a 20 ps triangle of 1 mA, 10 fC, which sampling at the 0.25 ns grid's points misses or inflates
+    start = 100e-9 + offset + 0.02e-9
+    t = np.array([0, start, start + 0.01e-9, start + 0.02e-9, 600e-9])
+    current = np.array([0, 0, 1e-3, 0, 0])
+    grid, v = measure.linear_response(f, transfer, t, current, 0.25e-9)
+
+    # an impulse of charge Q into two poles peaks at Q R / (slow - fast) (exp(-t / slow) - exp(-t / fast))
+    # at t = ln(slow / fast) slow fast / (slow - fast)
+    when = np.log(slow / fast) * slow * fast / (slow - fast)
+    expected = 10e-15 * 5e3 / (slow - fast) * (np.exp(-when / slow) - np.exp(-when / fast))
+    assert np.max(v) == pytest.approx(expected, rel=0.005)
+    assert grid[np.argmax(v)] == pytest.approx(start + 0.01e-9 + when, abs=0.3e-9)
+
+
+def test_linear_response_averages_without_losing_or_adding_charge():
+    t = np.array([0, 13e-9, 13.3e-9, 13.31e-9, 40e-9, 41e-9, 100e-9])
+    current = np.array([0, 0, 2e-3, -1e-3, -1e-3, 0, 0])
+    assert measure._charge(t, current, np.array([t[-1]]))[0] == pytest.approx(np.trapezoid(current, t), rel=1e-12)
+    assert measure._charge(t, current, np.array([-1e-9, 0.0]))[0:2] == pytest.approx([0, 0], abs=1e-30)
+    # halfway along a ramp the charge is the triangle's area so far, not half the segment's
+    assert measure._charge(t, current, np.array([13.15e-9]))[0] == pytest.approx(0.5 * 0.15e-9 * 1e-3, rel=1e-9)
+
+
 def test_linear_response_needs_transfer_to_nyquist():
     f = np.logspace(2, 8, 61)
     with pytest.raises(MeasureError):

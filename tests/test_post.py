@@ -379,19 +379,23 @@ def test_unknown_bench_is_refused():
 
 # trim search
 
-def trim_raw(path, resistance, codes=range(post.TRIM_CODES), tester=post.TESTER_RESISTOR, vdd=1.08):
-    """Operating points as bench/trim.sp writes them, for a channel of DC transimpedance resistance(code)."""
+def trim_raw(path, resistance, codes=range(post.TRIM_CODES), tester=post.TESTER_RESISTOR, vdd=1.08,
+             levels=(0.3, 0.9)):
+    """Tester sweeps as bench/trim.sp writes them, for a channel of DC transimpedance resistance(code)."""
     plots = []
     for code in codes:
-        for source in (0.3, 0.9):
+        vectors = {}
+        for source in levels:
             # virtual ground with a finite loop gain of 1000 and an output offset
             rf = resistance(code)
             current = (source - 0.55) / (tester + rf / 1000)
             ground = 0.55 + current * rf / 1000
-            vectors = {"v(out)": 0.56 - current * rf, "v(in)": ground, "v(tester)": source,
-                       "i(vtester)": -current, "v(vdd)": vdd}
-            vectors.update({f"v(t{bit})": vdd * (code >> bit & 1) for bit in range(4)})
-            plots.append(("Operating Point", {name: np.array([value]) for name, value in vectors.items()}))
+            point = {"v(out)": 0.56 - current * rf, "v(in)": ground, "v(tester)": source,
+                     "i(vtester)": -current, "v(vdd)": vdd}
+            point.update({f"v(t{bit})": vdd * (code >> bit & 1) for bit in range(4)})
+            for name, value in point.items():
+                vectors.setdefault(name, []).append(value)
+        plots.append(("DC transfer characteristic", {name: np.array(value) for name, value in vectors.items()}))
     write_raw(path, plots)
 
 
@@ -433,6 +437,12 @@ def test_trim_missing_or_swapped_code_fails(tmp_path, codes):
 def test_trim_wrong_tester_resistor_fails(tmp_path):
     trim_raw(tmp_path / "trim.raw", slow_rf, tester=50e3)
     with pytest.raises(MeasureError, match="ammeter"):
+        figures(post.trim(tmp_path))
+
+
+def test_trim_sweep_of_one_level_fails(tmp_path):
+    trim_raw(tmp_path / "trim.raw", slow_rf, levels=(0.3,))
+    with pytest.raises(MeasureError, match="tester levels"):
         figures(post.trim(tmp_path))
 
 

@@ -344,12 +344,25 @@ def phase_margin(f, loop_gain_complex):
     return min(margins, key=lambda pair: pair[1])
 
 
+def _charge(t, current, times):
+    """Integral of the piecewise-linear current from t[0] to each of times, held at its end values outside t."""
+    segments = np.diff(t) * (current[1:] + current[:-1]) / 2
+    total = np.concatenate(([0.0], np.cumsum(segments)))
+    inside = np.clip(times, t[0], t[-1])
+    index = np.clip(np.searchsorted(t, inside, "right") - 1, 0, t.size - 2)
+    at = np.interp(inside, t, current)
+    charge = total[index] + (inside - t[index]) * (current[index] + at) / 2
+    return charge + current[0] * np.minimum(times - t[0], 0) + current[-1] * np.maximum(times - t[-1], 0)
+
+
 def linear_response(f, transfer, t, current, step):
     """Response of a linear transfer (V/A on a rising grid f) to the waveform current(t), on a uniform grid of step.
 
     The transfer is interpolated in log-log for its magnitude and in log f for its
     unwrapped phase, held at its first point below f[0], and must reach the Nyquist
-    frequency of the step.
+    frequency of the step. The current is averaged over each step of the grid, from
+    its exact integral between the record's points, so the charge of an edge shorter
+    than the step is kept wherever the simulator's time points fall.
     """
     f = _frequencies(_real("f", f))
     transfer = np.asarray(transfer, dtype=complex)
@@ -365,7 +378,8 @@ def linear_response(f, transfer, t, current, step):
     grid = np.arange(t[0], t[-1], step)
     if grid.size < 4:
         raise MeasureError("the record is shorter than four steps")
-    samples = np.interp(grid, t, current)
+    edges = np.append(grid - step / 2, grid[-1] + step / 2)
+    samples = np.diff(_charge(t, current, edges)) / step
 
     # zero padding to twice the record keeps the circular convolution from wrapping
     size = 1 << int(np.ceil(np.log2(2 * grid.size)))

@@ -476,31 +476,31 @@ def selftest_start(plot, entry):
 
 
 def trim_transimpedances(folder):
-    """DC transimpedance of each trim code, from the two tester levels that bench/trim.sp writes."""
+    """DC transimpedance of each trim code, from the sweep of two tester levels that bench/trim.sp writes."""
     plots = read_raw(os.path.join(folder, "trim.raw"))
-    if len(plots) != 2 * TRIM_CODES:
-        raise MeasureError(f"trim.raw holds {len(plots)} operating points, not {2 * TRIM_CODES}")
+    if len(plots) != TRIM_CODES:
+        raise MeasureError(f"trim.raw holds {len(plots)} sweeps, not {TRIM_CODES}")
 
     values = []
-    for code in range(TRIM_CODES):
-        levels = plots[2 * code: 2 * code + 2]
-        for number, plot in enumerate(levels, 2 * code):
-            supply = real(plot, "v(vdd)")[0]
-            bits = sum(1 << bit for bit in range(4) if real(plot, f"v(t{bit})")[0] > supply / 2)
+    for code, plot in enumerate(plots):
+        supply = real(plot, "v(vdd)")
+        if len(supply) != 2:
+            raise MeasureError(f"sweep {code} holds {len(supply)} tester levels, not 2")
+        for level in range(2):
+            bits = sum(1 << bit for bit in range(4) if real(plot, f"v(t{bit})")[level] > supply[level] / 2)
             if bits != code:
-                raise MeasureError(f"operating point {number} ran code {bits:04b}, not {code:04b}")
+                raise MeasureError(f"sweep {code} ran code {bits:04b}, not {code:04b}")
 
         # the current comes from the source and the resistor; the source's own
         # ammeter only checks that the resistor matches TESTER_RESISTOR
-        current = [(real(plot, "v(tester)")[0] - real(plot, "v(in)")[0]) / TESTER_RESISTOR for plot in levels]
-        for plot, value in zip(levels, current):
-            ammeter = -real(plot, "i(vtester)")[0]
+        current = (real(plot, "v(tester)") - real(plot, "v(in)")) / TESTER_RESISTOR
+        for ammeter, value in zip(-real(plot, "i(vtester)"), current):
             if abs(ammeter - value) > 1e-3 * abs(value):
                 raise MeasureError(f"tester current {value:g} A disagrees with its ammeter {ammeter:g} A")
         change = current[1] - current[0]
         if abs(change) < 1e-6:
             raise MeasureError(f"code {code:04b}: the two tester levels differ by only {change:g} A")
-        out = [real(plot, "v(out)")[0] for plot in levels]
+        out = real(plot, "v(out)")
         values.append(-(out[1] - out[0]) / change)
     return values
 

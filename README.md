@@ -114,7 +114,7 @@ make test     # the tests
 | `make signoff` | `signoff run` on every configuration, one after another (`.ci/run` runs them side by side) |
 | `make crossings` | `signoff run signoff/crossings.toml` alone |
 | `make flow` | the sequencer through the OpenROAD flow into `build/flow`, with its slack and violations |
-| `make selftest-nominal` | the self-test at slow and fast with the trim held at 1000; it ends in an error because slow misses the row untrimmed |
+| `make selftest-nominal` | the self-test at slow and fast with the trim held at 1000, to record the error that the trim search removes |
 | `make curves` | the datasheet's curves at tt, slow and fast (extracted core) into `doc/plots/`, about 9 minutes on 2 cores |
 | `make noise-split` | the output noise by block and by device at fast and 85 C, into `build/noise_split/table.md` |
 | `make spectrum` | the model bench at tt, then a Cs-137 spectrum through the model into `doc/plots/spectrum.png` |
