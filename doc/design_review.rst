@@ -307,7 +307,7 @@ The second revision (regulated beta multiplier, VG reference rebuilt for matchin
    * - R34
      - ``.ci/run`` took 29 min 42 s on a clean clone with 8 cores. The self-test bench took 857 s, ``dip`` 362 s and ``offset`` 214 s, and the longer settle windows of R30 add to that.
      - low
-     - The sign-off configurations run side by side in ``.ci/run``, the self-test runs its three decks side by side, and the long transient benches take a 10 ns step limit, which moved the wake-up's settling time by 3 ns against a 1 ns limit in a run at tt and 85 C. The CI run of 1bceb9f took 20 min 14 s. With the supply-dip detector, its rows and its two faults, ``.ci/run`` alone on a clean clone of main at 5255f76 took 30 min 56 s, against the 25 minutes aimed at, and used 197 minutes of processor time, which 8 cores cannot finish in less than about 25 minutes. The self-test bench, which signoff starts only after the benches of the rows listed before it, ends last (16 min at slow). Not mended in this revision: it needs less simulation, not another order.
+     - The sign-off configurations run side by side in ``.ci/run``, the self-test runs its three decks side by side, and the long transient benches take a 10 ns step limit, which moved the wake-up's settling time by 3 ns against a 1 ns limit in a run at tt and 85 C. The CI run of 1bceb9f took 20 min 14 s. With the supply-dip detector, its rows and its two faults, ``.ci/run`` alone on a clean clone of main at 5255f76 took 30 min 56 s, against the 25 minutes aimed at, and used 197 minutes of processor time, which 8 cores cannot finish in less than about 25 minutes. The self-test bench, which signoff starts only after the benches of the rows listed before it, ended last (16 min at slow). Mended by less simulation. The trim search sweeps the tester from each code's first point, which halves it, and the self-test, pulse and burst benches take a 1 ns step limit in place of 0.2 or 0.5 ns, which the error control still shortens at each edge. Against the old limits the pulse's depth moves by at most 0.4 mV, its forward bias by 0.015 mV and the burst's charge gain by 0.09 % (CI runs of d1e8747 and 467b5c5), and the self-test row by 0.02 % once R41 was mended. ``.ci/run`` alone on a clean clone of 467b5c5 took 17 min 40 s.
      - The time of ``.ci/run`` on a clean clone, given in the README.
 
 Review of the third revision's plan
@@ -354,3 +354,23 @@ The start-up order and the detector of the third revision were reviewed once mor
      - medium
      - The follower, its sink and its source in the VG reference and the pbias diode and sink in the bias block are repeated instances. The offset row was run again on them.
      - ``offset_sigma`` on the baseline (20 samples at tt).
+
+Found while shortening the CI run
+---------------------------------
+
+Runs of the self-test bench with its step limit changed, made to find how far the step could grow, showed that the row's figure followed the step and not the circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R41
+     - The self-test row's prediction read the injected current at the points of a 0.25 ns grid. The current comes in an edge about 1 ns wide with structure of a few picoseconds, so the predicted charge was 2.6 % low to 2.3 % high, depending on where the simulator's time points fell. At tt the row read 2.07 % with steps of at most 0.2 ns, 2.26 % with 0.5 or 1 ns and 2.90 % with 0.1 ns, while the measured peaks and charges agreed to 0.01 % (``signoff sim`` runs of the selftest bench on d1e8747). The CI figures of 2.07, 1.36 and 4.24 % at tt, slow and fast were 0.16, 1.91 and 2.41 % when the same raw files were read again with the fix. A real error of 2 % could have hidden in it, or a good part been refused.
+     - medium
+     - The prediction averages the current over each step of its grid, from the current's exact integral between the simulator's points, so the charge is kept wherever they fall. The same runs then give 0.16 to 0.19 % at tt for step limits from 0.1 to 1 ns. With the trim held at 1000 the row reads 9.39 % at slow and 9.25 % at fast, under its 10 %, where the point reading had put slow above it.
+     - ``selftest``; the tests of the linear response, with a 20 ps edge at four offsets from the grid, which the point reading fails.

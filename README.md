@@ -20,7 +20,7 @@ The amplifier is a two-stage Miller OTA whose input pair is sg13_lv PMOS driven 
 
 The datasheet (`doc/datasheet.md`) gives the pins, the start-up order, operating conditions, every row with its source and run, and the curves.
 
-The tables in this section come from one run, the CI run: `.ci/run` on a clean clone of main at 9f781ee with an empty HOME, on 2026-12-22. It ended with 331 tests passed and took 29 min 35 s on 8 cores, while the runs behind the datasheet's curves shared the machine. A later `.ci/run` alone on a clean clone of main at 5255f76, with the same circuits and figures, took 30 min 56 s, longer than the 25 minutes that the project aims at (design review, R34). Its configurations write their figures to `build/signoff/NAME/spec/values.csv`. In every bench the core is simulated as drawn and extracted (capacitance only), and the bias block, the VG reference and the injector from their schematics. Slow is ss, 1.08 V, wcs passives; fast is ff, 1.32 V, bcs passives. Rows judged at -20 and 85 C give the value nearer the limit, or the span where the row has two limits. Every bench but `selftest` runs with the trim at its nominal code 1000.
+The tables in this section come from one run, the CI run: `.ci/run` on a clean clone of main at 467b5c5 with an empty HOME, alone on the machine, on 2026-12-23. It ended with 337 tests passed and took 17 min 40 s on 8 cores, within the 25 minutes that the project aims at (design review, R34). Its configurations write their figures to `build/signoff/NAME/spec/values.csv`. In every bench the core is simulated as drawn and extracted (capacitance only), and the bias block, the VG reference and the injector from their schematics. Slow is ss, 1.08 V, wcs passives; fast is ff, 1.32 V, bcs passives. Rows judged at -20 and 85 C give the value nearer the limit, or the span where the row has two limits. Every bench but `selftest` runs with the trim at its nominal code 1000.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -36,8 +36,8 @@ The tables in this section come from one run, the CI run: `.ci/run` on a clean c
 | Supply current in power-down, 85 C | at most 2 uA | 0.574 | 0.165 | 1.81 | `pd` |
 | Active power | at most 1.5 mW | 1.405 | | | `power` |
 | 100-cell burst, integral over charge, 27 C | 4.0 to 6.0 kOhm | 4.99 | | | `burst` |
-| 100-cell burst, integral over charge | 4.0 to 6.0 kOhm | 4.96 to 5.03 | 5.46 to 5.53 | 4.45 to 4.53 | `burst` |
-| Self-test, worst of eight pulses in either deck (trimmed) | at most 10 % | 2.07 | 1.36 | 4.24 | `selftest` |
+| 100-cell burst, integral over charge | 4.0 to 6.0 kOhm | 4.97 to 5.04 | 5.46 to 5.53 | 4.46 to 4.53 | `burst` |
+| Self-test, worst of eight pulses in either deck (trimmed) | at most 10 % | 0.186 | 1.89 | 2.41 | `selftest` |
 | Untrimmed offset sigma, 20 samples (stretch) | at most 5 mV | 3.93 | | | `offset` |
 | Model peak against transistors, 100-cell burst | at most 5 % | 0.333 | 0.106 | 0.619 | `model` |
 | Pulse-integral nonlinearity up to 0.4 V, model (stretch) | at most 1 % | 0.026 | 0.012 | 0.053 | `model` |
@@ -49,7 +49,7 @@ The tables in this section come from one run, the CI run: `.ci/run` on a clean c
 
 The untrimmed offset's sigma over 20 samples is 3.93 mV, against 5.11 mV in the CI run of 1bceb9f, before the supply-dip detector. The detector adds no DC path to VG. A `signoff run` of the wadtia configuration on 7fe87bf, an earlier version of the detector (extracted core, other blocks schematic), whose DC paths were the same, gave 4.38 mV, so the change most likely comes from the fixed-seed draws, which every added device shifts, rather than from the circuit. A sigma from 20 samples has a standard error of about 16 %, and these runs estimate a spread near the 5 mV stretch limit. The VG follower, its sink and its source, and the bias block's pbias diode and sink, are written as repeated instances, so each draws its own mismatch.
 
-The self-test first searches the trim code as a production tester would, at 27 C with a calibrated current through 100 kOhm, and then runs test mode at the corner's own temperature twice, once entered with the supply up (`bench/selftest.sp`) and once with `test` high through a 1 us supply ramp from 0 V (`bench/selftest_ramp.sp`). The row takes the worst pulse of both. It chose code 1000 at tt, 1011 at slow and 0101 at fast, so every corner keeps spare steps at both ends.
+The self-test first searches the trim code as a production tester would, at 27 C with a calibrated current through 100 kOhm, and then runs test mode at the corner's own temperature twice, once entered with the supply up (`bench/selftest.sp`) and once with `test` high through a 1 us supply ramp from 0 V (`bench/selftest_ramp.sp`). The row takes the worst pulse of both. It chose code 1000 at tt, 1011 at slow and 0101 at fast, so every corner keeps spare steps at both ends. The prediction that each pulse is judged against averages the injected current over its own time grid; read at points, as before 467b5c5, it moved the row by up to 2 % with the simulator's step limit (design review, R41). With the trim held at 1000 the row reads 9.39 % at slow and 9.25 % at fast (`make selftest-nominal` on 467b5c5's circuits and measurement).
 
 The crossings that the locked corners pair the other way are rows of `signoff/crossings.toml`, with the specification's limits, the drawn core and the project's own targets. In the same run they gave:
 
@@ -83,7 +83,7 @@ The core as drawn by `layout/wadtia_core.tcl` covers 32,144 um^2 (about 181 x 17
 
 The project needs the `signoff` command installed on the machine (`signoff help`). Only a run that ends in SIGNOFF PASS is signed off. CI runs it on every configuration in `signoff/`, side by side:
 
-| Configuration | Kind | Judges | CI run of 9f781ee |
+| Configuration | Kind | Judges | CI run of 467b5c5 |
 |---|---|---|---|
 | `signoff/wadtia.toml` | models | every row of the specification at tt, slow and fast, with the locked limits in `signoff/wadtia.limits.toml`; the core is simulated as extracted from its layout | SIGNOFF PASS, 20 of 20 rows and 4 of 4 faults |
 | `signoff/wadtia_core.toml` | analog | the drawn core alone: DRC, LVS and its transimpedance on the extracted netlist, with the locked limits in `signoff/wadtia_core.limits.toml` | SIGNOFF PASS |
@@ -94,7 +94,7 @@ The project needs the `signoff` command installed on the machine (`signoff help`
 
 Each configuration carries planted faults (`tests/faults/`), patches that signoff applies to a copy of the project and that a check must catch: a VG reference without its `vref` park (caught by the power-down current row), a hold timer capacitor typed 62 um square instead of 26 um (caught by the wake-up row, 4.08 us at slow and -20 C in a `signoff sim` run of the wake bench on a patched copy), a layout with one n-well over the whole input pair (caught by LVS), a sequencer whose `ready` passes only one flop (caught by the sequencer's bench), the supply-dip detector's slow copy without its bypass (caught by the wake-up row, 6.1 to 9.6 us in `signoff sim` runs of the wake bench on a patched copy) and the detector's restart left off the start sequence (caught by the `dip_restart` row: `hold` stays low after a dip to 0.8 or 0.9 V at fast in `signoff sim` runs of the dip bench on a patched copy).
 
-The third revision orders the start-up; the figures in this paragraph come from the CI run of 9f781ee, extracted core and other blocks schematic. The bias block's amplifier is damped (72 degrees or more in its own loop), the `hold` timer starts only when the hand-over has ended, and the VG reference ends its filter bypass on a timer of its own, with the bias within 0.03 % of final at every corner and crossing. The wake, ramp, dip and glitch benches run 20 us past their event, and their posts refuse a final value that still moves by more than 0.5 mV over the last 5 us. A two-sided detector compares the loop current with a copy of itself filtered over about 2 us. When the live copy falls below 80 % or rises above 125 % of the slow one, it restarts the start sequence, so the `hold` timer and the VG reference's bypass run again. After a 1 us dip to 0.6, 0.8 or 0.9 V the baseline is within 5 mV 1.42 to 1.91 us after the supply returns, and neither a 50 mV supply step, 20 mV of 10 MHz ripple nor a 0.4 V pulse restarts it. One weakness remains. The hand-over from the start phase to the amplifier still moves the loop current, which sets the wake-up at slow and -20 C at 1.89 us against the project's 1.6 us target. At ff with wcs passives, 1.32 V and 85 C it dips the loop current to a third, and the bias start-up from a ramp takes 2.06 us there, beyond the 2.0 us that the specification sets at the locked corners. It is described in the design failures (`doc/failures.md`).
+The third revision orders the start-up; the figures in this paragraph come from the CI run of 467b5c5, extracted core and other blocks schematic. The bias block's amplifier is damped (72 degrees or more in its own loop), the `hold` timer starts only when the hand-over has ended, and the VG reference ends its filter bypass on a timer of its own, with the bias within 0.03 % of final at every corner and crossing. The wake, ramp, dip and glitch benches run 20 us past their event, and their posts refuse a final value that still moves by more than 0.5 mV over the last 5 us. A two-sided detector compares the loop current with a copy of itself filtered over about 2 us. When the live copy falls below 80 % or rises above 125 % of the slow one, it restarts the start sequence, so the `hold` timer and the VG reference's bypass run again. After a 1 us dip to 0.6, 0.8 or 0.9 V the baseline is within 5 mV 1.42 to 1.91 us after the supply returns, and neither a 50 mV supply step, 20 mV of 10 MHz ripple nor a 0.4 V pulse restarts it. One weakness remains. The hand-over from the start phase to the amplifier still moves the loop current, which sets the wake-up at slow and -20 C at 1.89 us against the project's 1.6 us target. At ff with wcs passives, 1.32 V and 85 C it dips the loop current to a third, and the bias start-up from a ramp takes 2.06 us there, beyond the 2.0 us that the specification sets at the locked corners. It is described in the design failures (`doc/failures.md`).
 
 It also needs ngspice 45 with XSPICE, Icarus Verilog (for the sequencer's testbenches), Verilator (for the sequencer under d_cosim), Yosys, OpenROAD and the OpenROAD flow scripts in `$FLOW_HOME` (for the sequencer's flow), Magic, Netgen and KLayout (for the layout and its checks) and the IHP SG13G2 PDK in `$PDK_ROOT`. Python packages (numpy, scipy, matplotlib, pytest) are installed into `build/venv` by the Makefile.
 
@@ -157,7 +157,7 @@ While `hold` is high, `out`, `in` and VG are parked at vdd, the pair's gates at 
 
 A fired cell's 50 fC reaches the input in two parts. The share Cq / (Cd + Cq) (10 %) arrives at once, and the rest follows with the micro-cell recovery tau_slow = Rq (Cd + Cq) = 12 ns, with the detector values of `bench/sipm.spice`. The model passes this current through the fitted poles in closed form, maps the result through the DC transfer and adds Gaussian noise shaped by the output density, with fixed seeds. The bench then simulates the same 100-cell burst on the transistors (`bench/model_burst.sp`) and prints the model's peak error against it, which is the `model_agreement` row. The `inl` stretch row is the worst deviation of the model's pulse integrals (16 bursts up to a 0.4 V peak) from their least-squares line through zero, over the integral at full scale. Note that the large-signal transfer is static, so the nonlinearity leaves out anything that only a fast pulse shows. The integral of the 100-cell burst, model against transistors, bounds that at one size.
 
-The figures below come from the `model` bench of the CI run of 9f781ee, with the core extracted. Each corner runs at its own temperature (27, -20 and 85 C).
+The figures below come from the `model` bench of the CI run of 467b5c5, with the core extracted. Each corner runs at its own temperature (27, -20 and 85 C).
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|

@@ -114,7 +114,7 @@ Every figure is marked by where it comes from. "Extracted core" means that `wadt
 
 | Run | Command | Source | Made |
 |---|---|---|---|
-| CI | `.ci/run` on a clean clone of main with an empty HOME: `signoff run` on `signoff/wadtia.toml`, `signoff/wadtia_core.toml`, `signoff/targets.toml` and `signoff/crossings.toml` | extracted core; the model fitted to it | main at 9f781ee, 2026-12-22 |
+| CI | `.ci/run` on a clean clone of main with an empty HOME: `signoff run` on `signoff/wadtia.toml`, `signoff/wadtia_core.toml`, `signoff/targets.toml` and `signoff/crossings.toml` | extracted core; the model fitted to it | main at 467b5c5, 2026-12-23 |
 | curves | `make curves` (`signoff sim`, each corner at its own temperature) | extracted core | 9f781ee, 2026-12-22 |
 | noise split | `make noise-split` | extracted core | 9f781ee, 2026-12-22 |
 
@@ -134,8 +134,8 @@ For a row run at -20 and 85 C, a cell gives the value nearer the limit, or the s
 | Supply current in power-down at 85 C | at most 2 uA | 0.574 | 0.165 | 1.81 | extracted core | CI |
 | Active power | at most 1.5 mW | 1.405 | | | extracted core | CI |
 | 100-cell burst, pulse integral over charge, 27 C | 4.0 to 6.0 kOhm | 4.99 | | | extracted core | CI |
-| 100-cell burst, pulse integral over charge | 4.0 to 6.0 kOhm | 4.96 to 5.03 | 5.46 to 5.53 | 4.45 to 4.53 | extracted core | CI |
-| Self-test in d_cosim, worst of eight pulses in either deck, trimmed | at most 10 % | 2.07 | 1.36 | 4.24 | extracted core, RTL in Verilator under d_cosim | CI |
+| 100-cell burst, pulse integral over charge | 4.0 to 6.0 kOhm | 4.97 to 5.04 | 5.46 to 5.53 | 4.46 to 4.53 | extracted core | CI |
+| Self-test in d_cosim, worst of eight pulses in either deck, trimmed | at most 10 % | 0.186 | 1.89 | 2.41 | extracted core, RTL in Verilator under d_cosim | CI |
 | Model peak for a 100-cell burst against the transistors | at most 5 % | 0.333 | 0.106 | 0.619 | model against extracted core | CI |
 | Untrimmed offset sigma, 20 fixed-seed samples (stretch) | at most 5 mV | 3.93 | | | extracted core | CI |
 | Pulse-integral nonlinearity up to 0.4 V peak (stretch) | at most 1 % | 0.026 | 0.012 | 0.053 | model, fitted to the extracted core | CI |
@@ -146,7 +146,7 @@ For a row run at -20 and 85 C, a cell gives the value nearer the limit, or the s
 | Routing and DRC violations after the stock flow | 0 | 0 | | | routed sequencer | CI |
 | Transimpedance at 100 kHz, drawn core alone | 4.0 to 6.0 kOhm | 4.96 to 5.03 | 5.45 to 5.51 | 4.46 to 4.53 | extracted core alone | CI |
 
-The self-test row first searches the trim code as the tester would, at 27 C. It chose 1000 at tt, 1011 at slow and 0101 at fast, so every corner keeps spare steps at both ends. It then runs test mode twice at the corner's own temperature, once entered with the supply up and once with `test` high through a 1 us supply ramp from 0 V, and the row takes the worst pulse of both. The model rows compare the model, fitted at each corner to that corner's own block simulations, with a 100-cell burst on the transistors of the same run. The sequencer's rows have no analog corner. Its testbenches run once in Icarus (43,646 checks), and the flow times the routed sequencer at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners in one run. In the CI run the drawn core covers 32,144 um^2 (about 181 x 178 um), passes DRC with no error and matches its schematic in LVS.
+The self-test row first searches the trim code as the tester would, at 27 C. It chose 1000 at tt, 1011 at slow and 0101 at fast, so every corner keeps spare steps at both ends. It then runs test mode twice at the corner's own temperature, once entered with the supply up and once with `test` high through a 1 us supply ramp from 0 V, and the row takes the worst pulse of both. Each pulse is judged against the injected current, averaged over the prediction's time grid, through the closed-loop shaping and 5 kOhm; with the trim held at 1000 the row reads 9.39 % at slow and 9.25 % at fast (`make selftest-nominal`, same circuits and measurement as the CI run). The model rows compare the model, fitted at each corner to that corner's own block simulations, with a 100-cell burst on the transistors of the same run. The sequencer's rows have no analog corner. Its testbenches run once in Icarus (43,646 checks), and the flow times the routed sequencer at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners in one run. In the CI run the drawn core covers 32,144 um^2 (about 181 x 178 um), passes DRC with no error and matches its schematic in LVS.
 
 ### Project targets
 
@@ -171,7 +171,7 @@ These rows are the project's own, in `signoff/targets.toml` at the specification
 | Phase margin with the kit's pad cell on `in` | at least 50 deg | | 73.7 | 77.2 | 73.4, 77.3, 78.6 |
 | Depth of the forward-bias bench's pulse, 165 cells | at least 0.40 V | 0.478 | 0.456 | 0.490 | |
 | Same, worst of 10 mismatch samples at slow | at least 0.40 V | | 0.454 | | |
-| Forward bias, worst of the same 10 samples | at most 0.25 V | | 0.145 | | |
+| Forward bias, worst of the same 10 samples | at most 0.25 V | | 0.144 | | |
 | Baseline within 5 mV after a 1 us dip to 0.6 V | at most 4 us | | 1.82 | 1.82 | |
 | Same after a dip to 0.8 or 0.9 V (tt: 0.9 V) | at most 4 us | 1.52 | 1.81 | 1.91 | |
 | `hold` high after a dip to 0.8 or 0.9 V, the order run again | at least 0.3 us | | | 0.65 | |
