@@ -370,7 +370,7 @@ Runs of the self-test bench with its step limit changed, made to find how far th
      - Fix, or reason for none
      - Covered by
    * - R41
-     - The self-test row's prediction read the injected current at the points of a 0.25 ns grid. The current comes in an edge about 1 ns wide with structure of a few picoseconds, so the predicted charge was 2.6 % low to 2.3 % high, depending on where the simulator's time points fell. At tt the row read 2.07 % with steps of at most 0.2 ns, 2.26 % with 0.5 or 1 ns and 2.90 % with 0.1 ns, while the measured peaks and charges agreed to 0.01 % (``signoff sim`` runs of the selftest bench on d1e8747). The CI figures of 2.07, 1.36 and 4.24 % at tt, slow and fast were 0.16, 1.91 and 2.41 % when the same raw files were read again with the fix. A real error of 2 % could have hidden in it, or a good part been refused.
+     - The self-test row's prediction read the injected current at the points of a 0.25 ns grid. The current comes in an edge about 1 ns wide with structure of a few picoseconds, so the predicted charge was 2.6 % low to 2.3 % high, depending on where the simulator's time points fell. At tt the row read 2.07 % with steps of at most 0.2 ns, 2.26 % with 0.5 or 1 ns and 2.90 % with 0.1 ns, while the measured peaks and charges agreed to 0.01 % (``signoff sim`` runs of the selftest bench on d1e8747, extracted core). The CI figures of 2.07, 1.36 and 4.24 % at tt, slow and fast were 0.16, 1.91 and 2.41 % when the same raw files were read again with the fix. A real error of 2 % could have hidden in it, or a good part been refused.
      - medium
      - The prediction averages the current over each step of its grid, from the current's exact integral between the simulator's points, so the charge is kept wherever they fall. The same runs then give 0.16 to 0.19 % at tt for step limits from 0.1 to 1 ns. With the trim held at 1000 the row reads 9.39 % at slow and 9.25 % at fast, under its 10 %, where the point reading had put slow above it.
      - ``selftest``; the tests of the linear response, with a 20 ps edge at four offsets from the grid, which the point reading fails.

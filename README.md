@@ -49,7 +49,7 @@ The tables in this section come from one run, the CI run: `.ci/run` on a clean c
 
 The untrimmed offset's sigma over 20 samples is 3.93 mV, against 5.11 mV in the CI run of 1bceb9f, before the supply-dip detector. The detector adds no DC path to VG. A `signoff run` of the wadtia configuration on 7fe87bf, an earlier version of the detector (extracted core, other blocks schematic), whose DC paths were the same, gave 4.38 mV, so the change most likely comes from the fixed-seed draws, which every added device shifts, rather than from the circuit. A sigma from 20 samples has a standard error of about 16 %, and these runs estimate a spread near the 5 mV stretch limit. The VG follower, its sink and its source, and the bias block's pbias diode and sink, are written as repeated instances, so each draws its own mismatch.
 
-The self-test first searches the trim code as a production tester would, at 27 C with a calibrated current through 100 kOhm, and then runs test mode at the corner's own temperature twice, once entered with the supply up (`bench/selftest.sp`) and once with `test` high through a 1 us supply ramp from 0 V (`bench/selftest_ramp.sp`). The row takes the worst pulse of both. It chose code 1000 at tt, 1011 at slow and 0101 at fast, so every corner keeps spare steps at both ends. The prediction that each pulse is judged against averages the injected current over its own time grid; read at points, as before 467b5c5, it moved the row by up to 2 % with the simulator's step limit (design review, R41). With the trim held at 1000 the row reads 9.39 % at slow and 9.25 % at fast (`make selftest-nominal` on 467b5c5's circuits and measurement).
+The self-test first searches the trim code as a production tester would, at 27 C with a calibrated current through 100 kOhm, and then runs test mode at the corner's own temperature twice, once entered with the supply up (`bench/selftest.sp`) and once with `test` high through a 1 us supply ramp from 0 V (`bench/selftest_ramp.sp`). The row takes the worst pulse of both. It chose code 1000 at tt, 1011 at slow and 0101 at fast, so every corner keeps spare steps at both ends. The prediction that each pulse is judged against averages the injected current over its own time grid; read at points, as before 467b5c5, it moved the row by up to 2 % with the simulator's step limit (design review, R41). With the trim held at 1000 the row reads 9.39 % at slow and 9.25 % at fast (`make selftest-nominal` on 467b5c5's circuits and measurement, extracted core).
 
 The crossings that the locked corners pair the other way are rows of `signoff/crossings.toml`, with the specification's limits, the drawn core and the project's own targets. In the same run they gave:
 

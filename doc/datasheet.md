@@ -146,7 +146,7 @@ For a row run at -20 and 85 C, a cell gives the value nearer the limit, or the s
 | Routing and DRC violations after the stock flow | 0 | 0 | | | routed sequencer | CI |
 | Transimpedance at 100 kHz, drawn core alone | 4.0 to 6.0 kOhm | 4.96 to 5.03 | 5.45 to 5.51 | 4.46 to 4.53 | extracted core alone | CI |
 
-The self-test row first searches the trim code as the tester would, at 27 C. It chose 1000 at tt, 1011 at slow and 0101 at fast, so every corner keeps spare steps at both ends. It then runs test mode twice at the corner's own temperature, once entered with the supply up and once with `test` high through a 1 us supply ramp from 0 V, and the row takes the worst pulse of both. Each pulse is judged against the injected current, averaged over the prediction's time grid, through the closed-loop shaping and 5 kOhm; with the trim held at 1000 the row reads 9.39 % at slow and 9.25 % at fast (`make selftest-nominal`, same circuits and measurement as the CI run). The model rows compare the model, fitted at each corner to that corner's own block simulations, with a 100-cell burst on the transistors of the same run. The sequencer's rows have no analog corner. Its testbenches run once in Icarus (43,646 checks), and the flow times the routed sequencer at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners in one run. In the CI run the drawn core covers 32,144 um^2 (about 181 x 178 um), passes DRC with no error and matches its schematic in LVS.
+The self-test row first searches the trim code as the tester would, at 27 C. It chose 1000 at tt, 1011 at slow and 0101 at fast, so every corner keeps spare steps at both ends. It then runs test mode twice at the corner's own temperature, once entered with the supply up and once with `test` high through a 1 us supply ramp from 0 V, and the row takes the worst pulse of both. Each pulse is judged against the injected current, averaged over the prediction's time grid, through the closed-loop shaping and 5 kOhm; with the trim held at 1000 the row reads 9.39 % at slow and 9.25 % at fast (`make selftest-nominal`, extracted core, same circuits and measurement as the CI run). The model rows compare the model, fitted at each corner to that corner's own block simulations, with a 100-cell burst on the transistors of the same run. The sequencer's rows have no analog corner. Its testbenches run once in Icarus (43,646 checks), and the flow times the routed sequencer at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners in one run. In the CI run the drawn core covers 32,144 um^2 (about 181 x 178 um), passes DRC with no error and matches its schematic in LVS.
 
 ### Project targets
 

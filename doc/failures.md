@@ -214,4 +214,4 @@ The pulse bench fired its 0.4 V pulse 2 us after the release from power-down and
 
 ## Self-test prediction read the injected current at points
 
-The self-test row compares each measured peak with a prediction: the injected current convolved with the closed-loop shaping. The current was read at the points of a 0.25 ns grid, and it comes in an edge about 1 ns wide with structure of a few picoseconds, so the charge on that grid was 2.6 % low to 2.3 % high depending on where the simulator's own time points fell. The row's figure moved with the step limit and not with the circuit: at tt it read 2.07 % with steps of at most 0.2 ns, 2.26 % with 0.5 or 1 ns and 2.90 % with 0.1 ns (`signoff sim signoff/wadtia.toml selftest --corner tt` runs on d1e8747 with the deck's step limit changed), while the measured peaks and charges agreed to 0.01 %. The prediction now averages the current over each step of its grid from the current's exact integral, and the same four runs give 0.16 to 0.19 %. On the raw files of the CI run of d1e8747 the row reads 0.16, 1.91 and 2.41 % at tt, slow and fast, where it had read 2.07, 1.36 and 4.24 %. With the trim held at 1000 (`make selftest-nominal` on the same commit with the new averaging) it reads 9.39 % at slow and 9.25 % at fast, under the row's 10 %, where the old reading had put slow above it.
+The self-test row compares each measured peak with a prediction: the injected current convolved with the closed-loop shaping. The current was read at the points of a 0.25 ns grid, and it comes in an edge about 1 ns wide with structure of a few picoseconds, so the charge on that grid was 2.6 % low to 2.3 % high depending on where the simulator's own time points fell. The row's figure moved with the step limit and not with the circuit: at tt it read 2.07 % with steps of at most 0.2 ns, 2.26 % with 0.5 or 1 ns and 2.90 % with 0.1 ns (`signoff sim signoff/wadtia.toml selftest --corner tt` runs on d1e8747 with the deck's step limit changed, extracted core), while the measured peaks and charges agreed to 0.01 %. The prediction now averages the current over each step of its grid from the current's exact integral, and the same four runs give 0.16 to 0.19 %. On the raw files of the CI run of d1e8747 the row reads 0.16, 1.91 and 2.41 % at tt, slow and fast, where it had read 2.07, 1.36 and 4.24 %. With the trim held at 1000 (`make selftest-nominal` on the same commit with the new averaging, extracted core) it reads 9.39 % at slow and 9.25 % at fast, under the row's 10 %, where the old reading had put slow above it.
