@@ -9,8 +9,8 @@ rpd 0 pd 1k
 rinj 0 inj 1k
 
 .control
-save v(out) @n.xtop.xbias.xmn1.nsg13_lv_nmos[ids]
+save v(vdd) v(out) v(xtop.xbias.settle) @n.xtop.xbias.xmn1.nsg13_lv_nmos[ids]
 tran 10n 21u
-write ramp.raw v(out) @n.xtop.xbias.xmn1.nsg13_lv_nmos[ids]
+write ramp.raw v(vdd) v(out) v(xtop.xbias.settle) @n.xtop.xbias.xmn1.nsg13_lv_nmos[ids]
 .endc
 .end

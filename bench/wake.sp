@@ -10,8 +10,8 @@ rpd pddrv pd 1k
 rinj 0 inj 1k
 
 .control
-save v(vdd) v(out) v(xtop.vg) v(hold) v(xtop.xvgref.bypass) @n.xtop.xbias.xmn1.nsg13_lv_nmos[ids]
+save v(vdd) v(out) v(xtop.vg) v(hold) v(xtop.xvgref.bypass) v(xtop.xbias.settle) @n.xtop.xbias.xmn1.nsg13_lv_nmos[ids]
 tran 10n 22u
-write wake.raw v(vdd) v(out) v(xtop.vg) v(hold) v(xtop.xvgref.bypass) @n.xtop.xbias.xmn1.nsg13_lv_nmos[ids]
+write wake.raw v(vdd) v(out) v(xtop.vg) v(hold) v(xtop.xvgref.bypass) v(xtop.xbias.settle) @n.xtop.xbias.xmn1.nsg13_lv_nmos[ids]
 .endc
 .end

@@ -178,9 +178,19 @@ def edge(t, time, rising):
     return step if rising else 1 - step
 
 
+def settle_level(t, edges):
+    """settle from low through each (time, rising) edge of edges, 10 ns each."""
+    level = np.zeros_like(t)
+    for time, rising in edges:
+        level = np.where(t >= time - 5e-9, edge(t, time, rising), level)
+    return level
+
+
 def wake_raw(path, out_step=0.5, vg_step=0.5, hold_falls=(1.4e-6,), hold_rise=None, bypass_fall=2.6e-6,
-             bias_error=0.004, drift=0.0, ring=0.0, drop=None, full=1.2):
-    """A wake-bench record to 22 us: out and vg settle from release, hold and bypass fall, the bias rings out."""
+             bias_error=0.004, drift=0.0, ring=0.0, drop=None, full=1.2, loop=None, settle=((1.3e-6, True),)):
+    """A wake-bench record to 22 us: out and vg settle from release, hold and bypass fall, the bias rings out.
+
+    loop, a function of time, replaces the bias current's relative error; settle is a list of its edges."""
     t = np.linspace(0, 22e-6, 22001)
     out = settling(t, post.WAKE_RELEASE, 0.7, out_step, 0.2e-6) + drift * t / 22e-6
     out += ring * np.sin(2 * np.pi * t / 0.3e-6)
@@ -197,9 +207,9 @@ def wake_raw(path, out_step=0.5, vg_step=0.5, hold_falls=(1.4e-6,), hold_rise=No
     # the bias current decays linearly from 10 % to bias_error at the bypass fall and is final 1 us later
     final = 10e-6
     error = np.interp(t, [0, bypass_fall, bypass_fall + 1e-6, 22e-6], [0.1, bias_error, 0, 0])
-    current = final * (1 + error)
+    current = final * (1 + (loop(t) if loop else error))
     vectors = {"time": t, "v(out)": out, "v(xtop.vg)": vg, "v(vdd)": np.full_like(t, full), "v(hold)": hold * full,
-               post.BYPASS: bypass * full, post.BIAS_CURRENT: current}
+               post.BYPASS: bypass * full, post.SETTLE: settle_level(t, settle) * full, post.BIAS_CURRENT: current}
     if drop:
         del vectors[drop]
     write_raw(path, [("Transient Analysis", vectors)])
@@ -250,7 +260,7 @@ def test_wake_where_hold_stays_high_fails(tmp_path, capsys, falls, rise):
     assert "hold" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("vector", ["v(vdd)", post.BYPASS, post.BIAS_CURRENT])
+@pytest.mark.parametrize("vector", ["v(vdd)", post.BYPASS, post.BIAS_CURRENT, post.SETTLE])
 def test_wake_without_a_vector_fails(tmp_path, vector):
     wake_raw(tmp_path / "wake.raw", drop=vector)
     with pytest.raises(RawFileError):
@@ -277,11 +287,19 @@ def test_last_fall_interpolates_at_half_supply():
         post.last_fall(t, level[::-1], np.full(5, 1.2), "x")
 
 
-def test_ramp_settling_and_bias_start(tmp_path):
+def ramp_raw(path, current, settle=((1.5e-6, True),), drop=None):
+    """A ramp-bench record to 21 us: the supply ramps from 0 to 1.2 V over 1 us, out settles from 1.5 us."""
     t = np.linspace(0, 21e-6, 21001)
-    out = settling(t, 1.5e-6, 0.7, -0.6, 0.3e-6)
-    current = settling(t, 0.8e-6, -10e-6, 10e-6, 0.1e-6)
-    write_raw(tmp_path / "ramp.raw", [("Transient Analysis", {"time": t, "v(out)": out, post.BIAS_CURRENT: current})])
+    supply = np.interp(t, [0, 1e-6, 21e-6], [0, 1.2, 1.2])
+    vectors = {"time": t, "v(vdd)": supply, "v(out)": settling(t, 1.5e-6, 0.7, -0.6, 0.3e-6),
+               post.SETTLE: settle_level(t, settle) * supply, post.BIAS_CURRENT: current(t)}
+    if drop:
+        del vectors[drop]
+    write_raw(path, [("Transient Analysis", vectors)])
+
+
+def test_ramp_settling_and_bias_start(tmp_path):
+    ramp_raw(tmp_path / "ramp.raw", lambda t: settling(t, 0.8e-6, -10e-6, 10e-6, 0.1e-6))
     result = figures(post.ramp(tmp_path))
     assert result["settle_us"] == pytest.approx(1.5 + 0.3 * np.log(0.6 / 5e-3), rel=1e-3)
     assert result["bias_start_us"] == pytest.approx(0.8 + 0.1 * np.log(10), rel=1e-3)
@@ -289,12 +307,156 @@ def test_ramp_settling_and_bias_start(tmp_path):
 
 def test_ramp_with_a_moving_bias_fails(tmp_path):
     # 0.2 % of current over the last 5 us is more than the 0.1 % allowed
-    t = np.linspace(0, 21e-6, 21001)
-    out = settling(t, 1.5e-6, 0.7, -0.6, 0.3e-6)
-    current = 10e-6 * (1 + 0.002 * np.clip(t - 16e-6, 0, None) / 5e-6)
-    write_raw(tmp_path / "ramp.raw", [("Transient Analysis", {"time": t, "v(out)": out, post.BIAS_CURRENT: current})])
+    ramp_raw(tmp_path / "ramp.raw", lambda t: 10e-6 * (1 + 0.002 * np.clip(t - 16e-6, 0, None) / 5e-6))
     with pytest.raises(MeasureError, match="moves"):
         figures(post.ramp(tmp_path))
+
+
+# the loop current's excursion in the wake and ramp benches
+
+def bumps(t, *pairs):
+    """Sum of 30 ns Gaussian bumps, each given as (time, height)."""
+    return sum(height * gauss(t, time, 30e-9) for time, height in pairs)
+
+
+@pytest.mark.parametrize("first, second", [(0.6, 0.3), (0.3, 0.6)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_wake_loop_peak_is_the_highest_after_release(tmp_path, first, second, sign):
+    # a spike before the release and a dip below final are no peak; ids may come out negative
+    def loop(t):
+        rise = np.clip((t - post.WAKE_RELEASE) / 20e-9, 0, 1)
+        return rise * (1 + bumps(t, (1.1e-6, first), (1.3e-6, -0.7), (1.5e-6, second))) - 1 + bumps(t, (0.5e-6, 3))
+
+    wake_raw(tmp_path / "wake.raw", loop=loop if sign > 0 else lambda t: -2 - loop(t))
+    result = figures(post.wake(tmp_path))
+    assert result["loop_peak"] == pytest.approx(1.6, abs=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(0.04, -0.02), (-0.02, 0.04), (-0.04, 0.02), (0.02, -0.04)])
+def test_wake_loop_band_is_the_worst_side_after_settle(tmp_path, first, second):
+    # the bump of 20 % before settle's rise lies outside the band
+    wake_raw(tmp_path / "wake.raw", loop=lambda t: bumps(t, (1.2e-6, 0.2), (1.8e-6, first), (2.2e-6, second)),
+             settle=((1.5e-6, True),))
+    result = figures(post.wake(tmp_path))
+    assert result["loop_band_pct"] == pytest.approx(4.0, abs=1e-3)
+    assert result["loop_peak"] == pytest.approx(1.2, abs=1e-3)
+
+
+def test_wake_loop_band_starts_at_the_last_rise_of_settle(tmp_path):
+    # settle rises, falls as the detector restarts the order, and rises again; the restart's bump is left out
+    wake_raw(tmp_path / "wake.raw", loop=lambda t: bumps(t, (1.5e-6, 0.25), (1.8e-6, -0.2), (2.5e-6, 0.03)),
+             settle=((1.3e-6, True), (1.6e-6, False), (2.0e-6, True)))
+    assert figures(post.wake(tmp_path))["loop_band_pct"] == pytest.approx(3.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("step", [0.5, -0.5])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_wake_bias_within_10_percent(tmp_path, step, sign):
+    # the current starts from zero 0.2 us after release and decays onto final with 0.1 us
+    def loop(t):
+        after = t >= 1.2e-6
+        decay = np.exp(-np.clip(t - 1.2e-6, 0, None) / 0.1e-6)
+        return np.where(after, step * decay, -1.0)
+
+    wake_raw(tmp_path / "wake.raw", loop=loop if sign > 0 else lambda t: -2 - loop(t))
+    result = figures(post.wake(tmp_path))
+    assert result["bias_within_us"] == pytest.approx(0.2 + 0.1 * np.log(5), rel=1e-3)
+
+
+@pytest.mark.parametrize("settle, match", [((), "never rises"), (((1.3e-6, True), (21e-6, False)), "low at the end"),
+                                           (((0.5e-6, True),), "never rises")])
+def test_wake_where_settle_does_not_end_the_hand_over_fails(tmp_path, capsys, settle, match):
+    # a rise before the release is the last power-down's, not this start-up's
+    wake_raw(tmp_path / "wake.raw", settle=settle)
+    assert post.main(["post", "wake", str(tmp_path)]) == 1
+    assert match in capsys.readouterr().err
+
+
+def test_wake_with_no_loop_current_at_the_end_fails(tmp_path, capsys):
+    wake_raw(tmp_path / "wake.raw", loop=lambda t: np.where(t < 5e-6, 0.0, -1.0))
+    assert post.main(["post", "wake", str(tmp_path)]) == 1
+    assert "zero" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("first, second", [(0.5, -0.04), (-0.04, 0.5)])
+def test_ramp_loop_peak_and_band_from_the_start(tmp_path, first, second):
+    # settle follows the rising supply, so its rise is read against half of that supply
+    def current(t):
+        rise = np.clip(t / 0.3e-6, 0, 1)
+        return -10e-6 * rise * (1 + bumps(t, (0.6e-6, 0.3), (1.0e-6, -0.5), (2.0e-6, first), (2.5e-6, second)))
+
+    ramp_raw(tmp_path / "ramp.raw", current, settle=((0.4e-6, True), (0.9e-6, False), (1.5e-6, True)))
+    result = figures(post.ramp(tmp_path))
+    assert result["loop_peak"] == pytest.approx(1.5, abs=1e-3)
+    assert result["loop_band_pct"] == pytest.approx(50, abs=1e-2)
+
+
+def test_ramp_loop_band_ignores_the_start_phase(tmp_path):
+    ramp_raw(tmp_path / "ramp.raw", lambda t: 10e-6 * (1 + bumps(t, (0.6e-6, 0.8), (2.0e-6, 0.03))))
+    result = figures(post.ramp(tmp_path))
+    assert result["loop_peak"] == pytest.approx(1.8, abs=1e-3)
+    assert result["loop_band_pct"] == pytest.approx(3.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("vector", ["v(vdd)", post.SETTLE])
+def test_ramp_without_a_vector_fails(tmp_path, vector):
+    ramp_raw(tmp_path / "ramp.raw", lambda t: np.full_like(t, 10e-6), drop=vector)
+    with pytest.raises(RawFileError):
+        figures(post.ramp(tmp_path))
+
+
+def test_ramp_where_settle_never_rises_fails(tmp_path):
+    ramp_raw(tmp_path / "ramp.raw", lambda t: np.full_like(t, 10e-6), settle=())
+    with pytest.raises(MeasureError, match="settle never rises"):
+        figures(post.ramp(tmp_path))
+
+
+# short start-up for the faults
+
+def start_raw(path, edges=((1.2e-6, False),), end=2.7e-6, drop=None):
+    """A start-bench record: hold high from t = 0, then through each (time, rising) edge of edges."""
+    t = np.linspace(0, end, int(round(end / 1e-9)) + 1)
+    supply = np.full_like(t, 1.2)
+    hold = 1 - settle_level(t, [(time, not rising) for time, rising in edges])
+    vectors = {"time": t, "v(vdd)": supply, "v(hold)": hold * supply}
+    if drop:
+        del vectors[drop]
+    write_raw(path, [("Transient Analysis", vectors)])
+
+
+@pytest.mark.parametrize("edges, high", [(((1.2e-6, False),), 1.0), (((0.5e-6, False),), 0.3),
+                                         (((0.8e-6, False), (1.5e-6, True), (1.9e-6, False)), 1.0),
+                                         ((), 2.5)])
+def test_start_hold_high_from_release(tmp_path, edges, high):
+    # a hold that never falls reads the whole record, which fails its row
+    start_raw(tmp_path / "start.raw", edges)
+    assert figures(post.start(tmp_path))["hold_high_us"] == pytest.approx(high, abs=2e-3)
+
+
+def test_start_where_hold_is_low_at_release_fails(tmp_path):
+    start_raw(tmp_path / "start.raw", ((0.1e-6, False),))
+    with pytest.raises(MeasureError, match="low at the release"):
+        figures(post.start(tmp_path))
+
+
+def test_start_record_cut_short_fails(tmp_path):
+    start_raw(tmp_path / "start.raw", end=2.0e-6)
+    with pytest.raises(MeasureError, match="short of"):
+        figures(post.start(tmp_path))
+
+
+@pytest.mark.parametrize("vector", ["v(vdd)", "v(hold)"])
+def test_start_without_a_vector_fails(tmp_path, capsys, vector):
+    start_raw(tmp_path / "start.raw", drop=vector)
+    assert post.main(["post", "start", str(tmp_path)]) == 1
+    assert "start" in capsys.readouterr().err
+
+
+def test_start_garbled_raw_fails(tmp_path):
+    start_raw(tmp_path / "start.raw")
+    data = (tmp_path / "start.raw").read_bytes()
+    (tmp_path / "start.raw").write_bytes(data[:len(data) // 2])
+    assert post.main(["post", "start", str(tmp_path)]) == 1
 
 
 def glitch_raw(path, start_offset=0.03, run_offset=-0.02, m1_bump=0.15, m2_bump=0.1, pulses=None, drop=None):

@@ -20,6 +20,13 @@ WAKE_RELEASE = 1e-6
 # the VG reference's bypass control, probed in bench/wake.sp
 BYPASS = "v(xtop.xvgref.bypass)"
 
+# the bias block's hand-over from its start phase, which rises once the amplifier holds the loop
+SETTLE = "v(xtop.xbias.settle)"
+
+# release of power-down in bench/start.sp, and the least record after it
+START_RELEASE = 0.2e-6
+START_RECORD = 2.5e-6
+
 # bench/glitch.sp: release at 1 us, a pd pulse in the bias start phase, then one while running
 GLITCH_RELEASE = 1e-6
 GLITCH_START = (1.13e-6, 1.16e-6)
@@ -102,6 +109,28 @@ def _settled_current(t, current):
     return settled_final(t, current, SETTLED_SPAN, BIAS_DRIFT * level)
 
 
+def _loop_current(t, current):
+    """The loop current in the sense of its final value, and that value."""
+    current = np.asarray(current, dtype=float)
+    final = _settled_current(t, current)
+    return current * np.sign(final), abs(final)
+
+
+def loop_figures(t, current, settle, supply, start):
+    """Peak of the loop current over its final value from start, and its worst distance from final in %
+    from the last rise of settle to the end."""
+    t = np.asarray(t, dtype=float)
+    current, final = _loop_current(t, current)
+    after = t >= start
+    if not np.any(after):
+        raise MeasureError(f"the record ends before {start:g} s")
+    yield "loop_peak", float(np.max(current[after])) / final
+
+    handed = last_rise(t, settle, supply, "settle", start)
+    band = np.concatenate(([np.interp(handed, t, current)], current[t > handed]))
+    yield "loop_band_pct", float(np.max(np.abs(band / final - 1))) * 100
+
+
 def _above_half(t, level, supply):
     """Time and the level's height above half of supply, as checked 1-D records."""
     t = np.asarray(t, dtype=float)
@@ -113,17 +142,27 @@ def _above_half(t, level, supply):
     return t, above
 
 
-def last_fall(t, level, supply, what, after=0.0):
-    """Time of the last fall of level through half of supply, interpolated; level must end low."""
+def _last_edge(t, level, supply, what, after, rising):
     t, above = _above_half(t, level, supply)
-    falls = np.flatnonzero((above[:-1] > 0) & (above[1:] <= 0) & (t[1:] > after))
-    if falls.size == 0:
-        raise MeasureError(f"{what} never falls after {after:g} s")
-    if above[-1] > 0:
-        raise MeasureError(f"{what} is high at the end of the record")
-    index = int(falls[-1])
+    high, low = (above[1:] > 0, above[:-1] <= 0) if rising else (above[:-1] > 0, above[1:] <= 0)
+    edges = np.flatnonzero(high & low & (t[1:] > after))
+    if edges.size == 0:
+        raise MeasureError(f"{what} never {'rises' if rising else 'falls'} after {after:g} s")
+    if (above[-1] > 0) != rising:
+        raise MeasureError(f"{what} is {'low' if rising else 'high'} at the end of the record")
+    index = int(edges[-1])
     fraction = above[index] / (above[index] - above[index + 1])
     return float(t[index] + fraction * (t[index + 1] - t[index]))
+
+
+def last_fall(t, level, supply, what, after=0.0):
+    """Time of the last fall of level through half of supply, interpolated; level must end low."""
+    return _last_edge(t, level, supply, what, after, rising=False)
+
+
+def last_rise(t, level, supply, what, after=0.0):
+    """Time of the last rise of level through half of supply, interpolated; level must end high."""
+    return _last_edge(t, level, supply, what, after, rising=True)
 
 
 def forward_bias(plot):
@@ -310,6 +349,10 @@ def wake(folder):
     final = _settled_current(t, bias)
     yield "bypass_bias_pct", abs(np.interp(bypass_end, t, bias) - final) / final * 100
 
+    yield from loop_figures(t, real(plot, BIAS_CURRENT), real(plot, SETTLE), supply, WAKE_RELEASE)
+    loop, final = _loop_current(t, real(plot, BIAS_CURRENT))
+    yield "bias_within_us", settle_time(t, loop, final, 0.1 * final, WAKE_RELEASE) * 1e6
+
 
 def ramp(folder):
     plot = read_plot(folder, "ramp.raw")
@@ -320,6 +363,9 @@ def ramp(folder):
     bias = np.abs(real(plot, BIAS_CURRENT))
     final = _settled_current(t, bias)
     yield "bias_start_us", settle_time(t, bias, final, 0.1 * final, 0) * 1e6
+
+    # the supply starts at 0 V, so settle is judged against half of the supply as it rises
+    yield from loop_figures(t, real(plot, BIAS_CURRENT), real(plot, SETTLE), real(plot, "v(vdd)"), 0)
 
 
 def _pd_pulse(t, pd, first, last):
@@ -426,6 +472,22 @@ def ripple(folder):
         raise MeasureError(f"out falls by {(base - np.min(out[after])) * 1e3:g} mV after {RIPPLE_FIRE:g} s, not a pulse")
 
     yield "hold_high_us", high_time(t, hold, supply, RIPPLE_CHECK, t[-1]) * 1e6
+
+
+def start(folder):
+    """Time that hold is high from the release of power-down to the end of a short record."""
+    plot = read_plot(folder, "start.raw")
+    t = real(plot, "time")
+    supply = real(plot, "v(vdd)")
+    hold = real(plot, "v(hold)")
+    if t[-1] < START_RELEASE + START_RECORD * (1 - 1e-6):
+        raise MeasureError(f"the record ends {(t[-1] - START_RELEASE) * 1e6:g} us after the release, "
+                           f"short of {START_RECORD * 1e6:g} us")
+
+    # a hold that is already low at the release would pass this row without any start-up
+    if np.interp(START_RELEASE, t, hold - supply / 2) <= 0:
+        raise MeasureError("hold is low at the release of power-down")
+    yield "hold_high_us", high_time(t, hold, supply, START_RELEASE, t[-1]) * 1e6
 
 
 def burst(folder):
@@ -546,7 +608,7 @@ def selftest(folder):
 BENCHES = {"ac": ac, "noise": noise, "loop": loop, "pulse": pulse, "wake": wake, "ramp": ramp, "burst": burst,
            "selftest": selftest, "trim": trim, "psrr": psrr, "ac_pad": ac_pad, "loop_pad": loop,
            "pad_series": pad_series, "dip": dip, "supply": supply, "glitch": glitch, "ripple": ripple,
-           "bias_loop": bias_loop}
+           "bias_loop": bias_loop, "start": start}
 
 
 def main(argv):
