@@ -51,11 +51,15 @@ layout-plot: layout
 test: all
 	$(PY) -m pytest -q tests
 
-# every configuration in signoff/, one after another; CI runs them side by side
+# every configuration in signoff/, one after another, then their logs for a transient operating point;
+# CI runs them side by side
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: all
-	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	for config in $(CONFIGS); do \
 		signoff run -j $$(nproc) $$config || exit 1; \
 	done
+	$(PY) -m wadtia.oplog $(patsubst signoff/%.toml,build/signoff/%/spec,$(CONFIGS))
 
 # main job: a 100-cell burst at the typical corner, and its plot
 burst: all
