@@ -287,6 +287,19 @@ def test_last_fall_interpolates_at_half_supply():
         post.last_fall(t, level[::-1], np.full(5, 1.2), "x")
 
 
+def test_last_rise_interpolates_at_half_supply():
+    t = np.array([0, 1e-6, 2e-6, 3e-6, 4e-6])
+    level = np.array([0, 1.2, 0, 0.3, 0.9])
+    supply = np.full(5, 1.2)
+    assert post.last_rise(t, level, supply, "x") == pytest.approx(3.5e-6, rel=1e-9)
+    with pytest.raises(MeasureError, match="never rises"):
+        post.last_rise(t, level, supply, "x", after=4e-6)
+    with pytest.raises(MeasureError, match="low at the end"):
+        post.last_rise(t, level[::-1], supply, "x")
+    with pytest.raises(MeasureError, match="NaN"):
+        post.last_rise(t, np.array([0, 1.2, np.nan, 0.3, 0.9]), supply, "x")
+
+
 def ramp_raw(path, current, settle=((1.5e-6, True),), drop=None):
     """A ramp-bench record to 21 us: the supply ramps from 0 to 1.2 V over 1 us, out settles from 1.5 us."""
     t = np.linspace(0, 21e-6, 21001)
