@@ -22,7 +22,10 @@ xm3 d1 d1 vss vss sg13_lv_nmos w=60u l=1u ng=12 as=10.8p ad=10.2p ps=84u pd=82u 
 xm4 n1 d1 vss vss sg13_lv_nmos w=60u l=1u ng=12 as=10.8p ad=10.2p ps=84u pd=82u $ matches xm3
 
 * second stage at the mirror's current density, 36 pbias units
-xm6 out n1 vss vss sg13_lv_nmos w=72u l=1u ng=12 as=13p ad=12.2p ps=100u pd=98u $ 1.2 times xm3, gm near 3.7 mS for the output pole
+xm6 out n1 foot vss sg13_lv_nmos w=72u l=1u ng=12 as=13p ad=12.2p ps=100u pd=98u $ 1.2 times xm3, gm near 3.7 mS for the output pole
+* The kit's short NMOS has a higher threshold than the long one, so this switch leaks a sixth of
+* xm6 alone, and the stack under a parked out about a hundredth.
+xmf foot holdb vss vss sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u $ foot switch, 12 mV at 360 uA at slow
 xm7 out pbias vdd vdd sg13_lv_pmos w=144u l=1u ng=36 as=25.9p ad=24.5p ps=223u pd=220u $ 360 uA to match xm6
 
 * Miller compensation with nulling resistor

@@ -27,13 +27,13 @@ set fixed {
     xmt  {cs tailgate vdd vdd}
     xm3  {d1 d1 vss vss}
     xm4  {n1 d1 vss vss}
-    xm6  {out n1 vss vss}
+    xm6  {out n1 foot vss}
     xm7  {out pbias vdd vdd}
 }
 
 # nets that leave their channel; every other net must stay inside one channel
 set bus {vdd vss hold nbias pbias vg trim[3] trim[2] trim[1] trim[0] in fb out cs vgate d1 n1 holdb t0 t1 t2 t3 replica tailgate}
-set wide {vdd 0.8 vss 0.8 cs 0.6 out 0.6}
+set wide {vdd 0.8 vss 0.8 cs 0.6 out 0.6 foot 0.6}
 
 load wadtia_core
 box values 0 0 0 0
@@ -241,11 +241,13 @@ proc striped {name device type w l nf x y channel gate {bulk 1}} {
     return $dev
 }
 
-# NMOS row: second stage, mirror interdigitated with its drains in ABBA order, replica sink
+# NMOS row: second stage and its foot switch, mirror interdigitated with its drains in ABBA
+# order, replica sink
 set y 4.0
 set m6 [striped xm6 xm6 nmos 6 1 12 0 $y ch1 11]
+set foot [small {xmf nmos 24 0.13 4 foot holdb vss vss} [expr {[dict get $m6 right] + 2.4}] $y ch1]
 
-set x [expr {[dict get $m6 right] + 2.4}]
+set x [expr {[dict get $foot right] + 2.4}]
 set mirror [mos xm3 nmos 5 1 24 $x $y]
 set nets {}
 foreach k {3 4 4 3 3 4 4 3 3 4 4 3} {lappend nets [net xm3 s] [net xm$k d]}
