@@ -23,9 +23,9 @@ xm4 n1 d1 vss vss sg13_lv_nmos w=60u l=1u ng=12 as=10.8p ad=10.2p ps=84u pd=82u 
 
 * second stage at the mirror's current density, 36 pbias units
 xm6 out n1 foot vss sg13_lv_nmos w=72u l=1u ng=12 as=13p ad=12.2p ps=100u pd=98u $ 1.2 times xm3, gm near 3.7 mS for the output pole
-* The kit's short NMOS has a higher threshold than the long one, so this switch leaks a sixth of
-* xm6 alone, and the stack under a parked out about a hundredth.
-xmf foot holdb vss vss sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u $ foot switch, 12 mV at 360 uA at slow
+* The foot switch is short on purpose. The kit's short NMOS has a higher threshold than its long
+* one, and at fast and 85 C xm6 on this switch leaks about 55 nA against 1.26 uA for xm6 alone.
+xmf foot holdb vss vss sg13_lv_nmos w=72u l=0.13u ng=12 as=15.5p ad=13.7p ps=89.2u pd=76.6u $ 3 mV at 360 uA at slow; a 12 mV switch's drop follows the supply and cost 2 dB of rejection
 xm7 out pbias vdd vdd sg13_lv_pmos w=144u l=1u ng=36 as=25.9p ad=24.5p ps=223u pd=220u $ 360 uA to match xm6
 
 * Miller compensation with nulling resistor

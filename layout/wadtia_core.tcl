@@ -245,7 +245,7 @@ proc striped {name device type w l nf x y channel gate {bulk 1}} {
 # order, replica sink
 set y 4.0
 set m6 [striped xm6 xm6 nmos 6 1 12 0 $y ch1 11]
-set foot [small {xmf nmos 24 0.13 4 foot holdb vss vss} [expr {[dict get $m6 right] + 2.4}] $y ch1]
+set foot [small {xmf nmos 72 0.13 12 foot holdb vss vss} [expr {[dict get $m6 right] + 2.4}] $y ch1]
 
 set x [expr {[dict get $foot right] + 2.4}]
 set mirror [mos xm3 nmos 5 1 24 $x $y]
