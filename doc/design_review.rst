@@ -374,3 +374,68 @@ Runs of the self-test bench with its step limit changed, made to find how far th
      - medium
      - The prediction averages the current over each step of its grid, from the current's exact integral between the simulator's points, so the charge is kept wherever they fall. The same runs then give 0.16 to 0.19 % at tt for step limits from 0.1 to 1 ns. With the trim held at 1000 the row reads 9.39 % at slow and 9.25 % at fast, under its 10 %, where the point reading had put slow above it.
      - ``selftest``; the tests of the linear response, with a 20 ps edge at four offsets from the grid, which the point reading fails.
+
+Review of the third revision
+----------------------------
+
+The third revision was run and read as a designer would at 8cb9461, with ``.ci/run`` on a clean clone and decks written for the review at slow, fast and three crossings (core extracted, other blocks schematic). The start-up order held, and these findings are what its rows did not see.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R42
+     - After release the loop current peaks at 3.4 times its final value at slow and 5.9 times at ff with wcs passives, 1.32 V and 85 C, because the kick injects tens of uA. At the hand-over ``branch`` moves from the diode level of ``ploop`` to ``mirror`` and the 4 pF Miller capacitor carries that step into ``ploop``, so the current bumps to about 2 times final at slow and dips to 0.73 times at that crossing, and to a third after a 1 us ramp. The bias is within 10 % of final only 1.12 us after release at slow, the bias start-up from a ramp is 2.06 us at that crossing and the wake-up 1.89 us at slow.
+     - high
+     - Not mended in this revision. A hand-over that held the Miller capacitor's far end on a copy of ``mirror`` until ``settle`` met the wake-up and bias start-up targets at every corner and crossing, but with the kick unchanged the shortened timers let the detector restart a normal wake-up, and a deep dip no longer restarted the order, so it was not landed. Seven bounded kicks were tried and none kept the wake-up under 1.6 us (Design failures, "Kick without overshoot" and "Hand-over that moves no charge into ploop").
+     - ``loop_peak``, ``loop_peak_ramp``, ``loop_band``, ``loop_band_ramp``, ``bias_within``, ``start_hold``, ``wake_target`` and ``bias_startup_target`` in the targets and crossings, all open in ``signoff/pending``.
+   * - R43
+     - ``out`` is parked at vdd across the 72 um output NMOS, whose gate is at vss. At fast and 85 C it leaks 1.1 uA of the 1.81 uA power-down current, against 2 uA, before the other blocks are drawn.
+     - medium
+     - A foot switch as wide as ``xm6`` (72 um at 0.13 um), open while ``hold`` is high, stacks the two devices. The core is drawn again with it. The power-down current at fast and 85 C is 0.64 uA in the CI run of the landed design.
+     - ``pd_current`` and ``pd_current_target`` (1.0 uA at 85 C at every corner and crossing).
+   * - R44
+     - A clean clone took 39.5 minutes on a slower machine, against 18.9 where it was built. The four configurations ran side by side with eight workers each, so the self-test, which starts late, ran on about half a core. The fault on the slow copy's bypass reran the 22 us wake bench at every corner, and nothing was printed until every run had ended.
+     - medium
+     - ``.ci/run`` starts the channel's configuration first with half of the cores and shares the rest out, prints each configuration's verdict and log as it ends, and prints the processor time of the whole run beside its wall time. Every run's log is read for an operating point that fell back to a transient one (``wadtia.oplog``). A short ``start`` bench is there for faults on the start sequence; the slow copy's fault stays on the wake-up row until the start bench's row is met.
+     - The wall and processor time of ``.ci/run`` on a clean clone, given in the README.
+
+Review of the fourth revision's plan
+------------------------------------
+
+The fourth revision's plan was read against the circuits and the figures above by hand calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R45
+     - With the slow copy's tracking window ending at ``settle``, a loop current 1.3 times final when tracking ends falls to 0.80 of the slow copy 0.45 us later, trips the low side and restarts a normal wake-up, which lands near 2.5 us.
+     - high
+     - The window still ends when the ``hold`` timer has run. A trial with the window at ``settle`` restarted the wake-up at tt and 85 C in exactly this way, because the kick's overshoot was still decaying (Design failures, "Hand-over that moves no charge into ploop").
+     - ``loop_band`` (the loop current within 5 % of final from ``settle`` onward, open) and ``wake_pd``.
+   * - R46
+     - Removing the hand-over's bump alone leaves the wake-up at slow at about 1.65 us, because the start and ``hold`` timers were sized to outlast the bump and Vref needs about 0.5 us after ``hold`` falls.
+     - high
+     - Not mended, since the bump stays. In the trial of the new hand-over the timers were cut to 0.22 and 0.34 pF, and ``hold`` fell 0.70 us after release at slow with the wake-up at 1.58 us. With the kick unchanged, though, the loop current was still coming back from its undershoot when the tracking window ended, and at tt and -20 C the detector restarted the order (wake-up 1.79 us in a scratch run).
+     - ``start_hold`` and ``wake_target`` (open).
+   * - R47
+     - Without the Miller capacitor across ``xmp2``, ``branch`` is a second pole near 76 kHz behind a gain of about 300, which no on-chip capacitor on ``ploop`` compensates.
+     - medium
+     - The Miller capacitor stays across ``xmp2``. In the trial of the new hand-over its far end sat on a copy of the loop's mirror leg until ``settle``, and the amplifier kept 68.9 to 83.0 degrees.
+     - ``bias_phase_margin`` at every corner and crossing.
+   * - R48
+     - A source switch for the output NMOS sized for a few mV leaks almost as much as ``xm6`` through barrier lowering, so the stack would still leak 0.2 to 0.7 of today's current.
+     - medium
+     - An operating point at ff with wcs passives, 1.32 V and 85 C split ``xm6``'s leakage into 105 nA of channel current a finger, 0.2 pA of gate-induced drain leakage, 41 pA of gate current and 0.4 pA of junction current. The switch is as wide as ``xm6`` at 0.13 um, whose threshold in this kit is higher than a long device's. It drops 2.7 mV at 360 uA at slow, and the foot node sits at 0.10 V in power-down, so ``xm6`` leaks 4.6 nA a finger. A 24 um switch cost the supply rejection (Design failures, "Output stage foot switch").
+     - ``pd_current_target``, ``psrr_band_target`` and ``pulse_depth`` at slow.

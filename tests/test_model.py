@@ -141,6 +141,20 @@ def test_fit_at_the_bench_order_keeps_the_gain():
     assert np.real(-np.sum(residues / poles)) == pytest.approx(-4.5e3, rel=1e-4)
 
 
+def test_pairing_takes_the_dust_off_a_slow_real_pole():
+    # poles as the eigenvalue solver gave them for a fit at fast: 0.015 of dust on a 7.6 kHz real pole
+    poles = np.array([-4.27e8 + 1.7e-3j, 6.74e7 + 0.108j, -2.05e7 - 2.17e7j, -2.05e7 + 2.17e7j, 7.62e3 + 0.0152j])
+    paired = model._paired(poles)
+    assert np.all(paired[:3].imag == 0)
+    assert sorted(paired[:3].real) == pytest.approx([-4.27e8, 7.62e3, 6.74e7])
+    assert paired[3] == pytest.approx(-2.05e7 + 2.17e7j) and paired[4] == np.conj(paired[3])
+
+
+def test_pairing_refuses_an_unpaired_complex_pole():
+    with pytest.raises(MeasureError, match="conjugate pairs"):
+        model._paired(np.array([-1e6 + 2e5j, -1e6 + 3e5j, -5e5 - 2e5j]))
+
+
 def test_fit_refuses_short_or_broken_data():
     f = np.logspace(3, 9, 301)
     with pytest.raises(MeasureError):

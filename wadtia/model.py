@@ -114,7 +114,10 @@ def fit_poles(f, transfer, order, f_max, iterations=30):
 
 def _paired(poles):
     """Poles snapped to exact conjugate pairs, with rounding's imaginary dust taken off the real ones."""
-    real = np.abs(poles.imag) <= 1e-6 * np.abs(poles)
+    # the eigenvalue solver's dust scales with the largest pole, so a slow real pole can carry more of
+    # it than a millionth of its own size
+    dust = 1e-9 * np.max(np.abs(poles))
+    real = (np.abs(poles.imag) <= 1e-6 * np.abs(poles)) | (np.abs(poles.imag) <= dust)
     upper = poles[~real & (poles.imag > 0)]
     lower = poles[~real & (poles.imag < 0)]
     if upper.size != lower.size:

@@ -215,3 +215,32 @@ The pulse bench fired its 0.4 V pulse 2 us after the release from power-down and
 ## Self-test prediction read the injected current at points
 
 The self-test row compares each measured peak with a prediction: the injected current convolved with the closed-loop shaping. The current was read at the points of a 0.25 ns grid, and it comes in an edge about 1 ns wide with structure of a few picoseconds, so the charge on that grid was 2.6 % low to 2.3 % high depending on where the simulator's own time points fell. The row's figure moved with the step limit and not with the circuit: at tt it read 2.07 % with steps of at most 0.2 ns, 2.26 % with 0.5 or 1 ns and 2.90 % with 0.1 ns (`signoff sim signoff/wadtia.toml selftest --corner tt` runs on d1e8747 with the deck's step limit changed, extracted core), while the measured peaks and charges agreed to 0.01 %. The prediction now averages the current over each step of its grid from the current's exact integral, and the same four runs give 0.16 to 0.19 %. On the raw files of the CI run of d1e8747 the row reads 0.16, 1.91 and 2.41 % at tt, slow and fast, where it had read 2.07, 1.36 and 4.24 %. With the trim held at 1000 (`make selftest-nominal` on the same commit with the new averaging, extracted core) it reads 9.39 % at slow and 9.25 % at fast, under the row's 10 %, where the old reading had put slow above it.
+
+## Kick without overshoot
+
+The kick injects tens of uA from `branch` into the core until the nbias diode carries current, so the loop current peaks at 3.4 times its final value at slow and -20 C and 5.9 times at ff with wcs passives, 1.32 V and 85 C. Bounded kicks that end on the loop's own current were tried in six forms, in scratch runs of the wake deck (extracted core, other blocks schematic), and none was kept:
+- A kick device of 0.15 um by 5 um, about 1.2 uA at slow. `ploop` carries about 13 pF while the loop is off, so the loop took about 0.75 us to reach half its current, and the wake-up was 2.70 us.
+- A replica of `xmn2` with its own rppd against a copy of `xmn1`, to end the kick at the loop's equilibrium. The replicas sat 20 to 60 % off until their finger widths matched the loop's. An analog kick then hovered at 76 % for 0.6 us, and a switched one overshot to 1.25 to 1.35 times and dipped to 62 % (2 to 3.6 times at ff with wcs passives).
+- The real loop copies compared (a PMOS copy of `xmp2` against an NMOS copy of `xmn1`). The kick from `branch` into the core inflates `xmn1` itself and ended the kick early, and a kick from vdd into the core ended it at 25 %, because `ploop` lags.
+- A regulated sink on `ploop`. It is positive feedback, and the peak rose to 4.4 times.
+- A kick pair, `branch` into the core and `ploop` to vss. The loop came up in 0.12 us but peaked at 1.6 to 2.1 times at slow and 2.7 to 3.6 times at ff with wcs passives.
+- A comparator on a copy of the core current, with hysteresis. The peak came down to 1.04 to 1.56 times, but the plain loop converges from below with a time constant of 0.3 to 0.5 us, so the wake-up at slow was 1.77 to 2.6 us against 1.6 us.
+
+The kick stays as it was, and the rows on the loop current's peak and its band from `settle` onward stay open in `signoff/pending`.
+
+## Hand-over that moves no charge into `ploop`
+
+A hand-over that keeps the 4 pF Miller capacitor across `xmp2` and holds its far end on a copy of the loop's mirror leg until `settle` was built and run, with the start and `hold` timers cut to 0.22 and 0.34 pF and the tracking window ending at `settle`. The copy is a loop unit, `xml` and `xmn1` repeated in the loop's own finger widths, because a copy with single wide fingers sat 0.12 V off `mirror` (the kit's model depends strongly on finger width). Between `run` and `settle` a second switch also brought `branch` to the copy, so the amplifier started with its inputs balanced. In `signoff run`s of the channel, targets and crossings on that bias block (extracted core, other blocks schematic) the wake-up was at most 1.58 us, the bias start-up from a ramp at most 1.56 us, and the bias amplifier kept 68.9 to 83.0 degrees at every corner and crossing. Three things failed on the way to it. The far end held through a single PMOS switch was driven to -0.4 V by the kick and the plain loop stuck at 69 %. A `settle` made by a weak pull-up inverter let gmin stepping flip every new switch, so the `bias_loop`, `loop`, `loop_pad` and `ac_pad` benches fell back to a transient operating point or failed, until `settle` came from a stiff inverter on a timer that rests at vss. Pre-biasing the amplifier's mirror during the start phase raised the hand-over's peak from 1.18 to 1.24 times.
+
+It was not landed, for three reasons found in those runs and in scratch runs after them:
+- With the loop back within about 0.4 us of a 1 us dip to 0.6 V at slow, the detector no longer tripped, the VG reference's filters closed without their bypass, and the baseline still moved by 2 mV over the last 5 us of the dip bench, so that row gave no value. During the dip the second stage (a quarter of a unit's W/L against its PMOS load) could not pull its output down at a 0.6 V supply. With five units' W/L it tripped, but `moved` then rose too slowly at 0.6 V to fire the restart (0.19 V on the restart node), so a second restart from the detector's clearing, which comes with the returning supply, was added. That mended every dip (baseline within 5 mV 0.98 to 1.43 us after the supply returned, `signoff sim` of the dip bench on the scratch copy).
+- With the kick unchanged the loop current was still falling from its overshoot, or coming back from its undershoot, when a tracking window ending at `settle` or at the shortened `hold` timer closed, and the detector restarted the whole order. At tt and 85 C a window ending at `settle` restarted it once, and at tt and -20 C a window ending at the `hold` timer did, which put the wake-up at 1.79 us. With the third revision's timers (0.6 and 1 pF) and its window, the wake-up at slow and -20 C was 2.02 us, beyond the 2.0 us row, and at fast `hold` fell only 1.23 to 1.25 us after release.
+- Runs of the dip and wake benches stopped now and then with "timestep too small" at the detector model's node `xdet.nf`, at one corner or another depending on the solver's options, which none of the third revision's runs did.
+
+## Output stage foot switch
+
+An operating point at ff with wcs passives, 1.32 V and 85 C in power-down split the output NMOS's leakage into 105 nA of channel current in each of its 12 extracted fingers, 0.2 pA of gate-induced drain leakage, 41 pA of gate current and 0.4 pA of junction current. A foot switch under `xm6`, open while `hold` is high, stacks the two devices. The foot node then rises to 0.10 V, so `xm6` sits at -0.10 V of gate-source voltage and leaks 4.6 nA a finger. A first switch of 24 um at 0.13 um dropped 12 mV at 360 uA, a drop that follows the supply, and the least supply rejection fell to 28.1 dB at slow and -20 C and 27.5 dB with slow transistors and bcs passives, against 29 dB. A sweep of its width at that crossing gave 27.5 dB at 24 um, 30.5 at 48 um, 30.8 at 72 um and 30.4 at 144 um, against 29.9 dB without the switch, so the switch is 72 um wide, as `xm6`, and drops 2.7 mV. A short NMOS in this kit has a higher threshold than a long one, so a 72 um by 1 um switch would leak more (387 nA for the stack against 55 nA). The power-down current at fast and 85 C fell from 1.81 to 0.60 uA (scratch `pd` runs on the drawn core).
+
+## Foot node and the solver
+
+At zero supply the 0.13 um switch conducts about 1e-12 S a finger, so the foot node is almost floating while the supply ramps from 0 V. Two runs fell back to a transient operating point (the `loop` bench with slow transistors and bcs passives, and one mismatch sample of the `pulse` bench at slow), and one `dip` run stopped with "timestep too small"; which decks failed depended on the netlist's order. A keeper from the foot node to vss broke the core's own operating point at slow, and a switch 0.5 um long cleared every deck but would cost about 0.3 uA and 14 mV. Every configuration now sets `rshunt=1e10`, 100 pS from every node to ground, beside `method=gear reltol=1e-4`. The shunts add about 40 nA to the power-down current at fast and 85 C, which the rows carry.
