@@ -243,4 +243,4 @@ An operating point at ff with wcs passives, 1.32 V and 85 C in power-down split 
 
 ## Foot node and the solver
 
-At zero supply the 0.13 um switch conducts about 1e-12 S a finger, so the foot node is almost floating while the supply ramps from 0 V. Two runs fell back to a transient operating point (the `loop` bench with slow transistors and bcs passives, and one mismatch sample of the `pulse` bench at slow), and one `dip` run stopped with "timestep too small"; which decks failed depended on the netlist's order. A keeper from the foot node to vss broke the core's own operating point at slow, and a switch 0.5 um long cleared every deck but would cost about 0.3 uA and 14 mV. Every configuration now sets `rshunt=1e10`, 100 pS from every node to ground, beside `method=gear reltol=1e-4`. The shunts add about 40 nA to the power-down current at fast and 85 C, which the rows carry.
+At zero supply the 0.13 um switch conducts about 1e-12 S a finger, so the foot node is almost floating while the supply ramps from 0 V. Two runs fell back to a transient operating point (the `loop` bench with slow transistors and bcs passives, and one mismatch sample of the `pulse` bench at slow), and one `dip` run stopped with "timestep too small"; which decks failed depended on the netlist's order. A keeper from the foot node to vss broke the core's own operating point at slow, and a switch 0.5 um long cleared every deck but would cost about 0.3 uA and 14 mV. Shunts of 100 pS from every node to ground (`rshunt=1e10`) cleared those decks but moved a figure: in the CI run of 16f11b9 the current in VG's resistor changed by 1.015 %/V of supply at fast and 85 C, against 0.908 %/V without them and the 1 %/V row, because the loop's high-impedance nodes feel a current that follows the supply. Every configuration now sets `rshunt=1e12` (1 pS) beside `method=gear reltol=1e-4`. With it the `loop` bench with slow transistors and bcs passives and every mismatch sample of the `pulse` bench at slow find their operating points without the transient fallback, and the supply bench at fast and 85 C reads 0.909 %/V (`signoff sim` runs on 5f56f43 with the option changed).
