@@ -397,12 +397,12 @@ The third revision was run and read as a designer would at 8cb9461, with ``.ci/r
    * - R43
      - ``out`` is parked at vdd across the 72 um output NMOS, whose gate is at vss. At fast and 85 C it leaks 1.1 uA of the 1.81 uA power-down current, against 2 uA, before the other blocks are drawn.
      - medium
-     - A foot switch as wide as ``xm6`` (72 um at 0.13 um), open while ``hold`` is high, stacks the two devices. The core is drawn again with it. The power-down current at fast and 85 C is 0.64 uA in the CI run of the landed design.
+     - A foot switch as wide as ``xm6`` (72 um at 0.13 um), open while ``hold`` is high, stacks the two devices. The core is drawn again with it. The power-down current at fast and 85 C is 0.602 uA in the CI run of 5700509.
      - ``pd_current`` and ``pd_current_target`` (1.0 uA at 85 C at every corner and crossing).
    * - R44
      - A clean clone took 39.5 minutes on a slower machine, against 18.9 where it was built. The four configurations ran side by side with eight workers each, so the self-test, which starts late, ran on about half a core. The fault on the slow copy's bypass reran the 22 us wake bench at every corner, and nothing was printed until every run had ended.
      - medium
-     - ``.ci/run`` starts the channel's configuration first with half of the cores and shares the rest out, prints each configuration's verdict and log as it ends, and prints the processor time of the whole run beside its wall time. Every run's log is read for an operating point that fell back to a transient one (``wadtia.oplog``). A short ``start`` bench is there for faults on the start sequence; the slow copy's fault stays on the wake-up row until the start bench's row is met.
+     - ``.ci/run`` starts the channel's configuration first with half of the cores and shares the rest out, prints each configuration's verdict and log as it ends, and prints the processor time of the whole run beside its wall time. Every run's log is read for an operating point that fell back to a transient one (``wadtia.oplog``). The slow copy's fault is aimed at the short ``start`` bench, whose ``start_order`` row holds ``hold``'s fall after release to the wake-up row's 2.0 us; on the wake bench two of its six patched runs had stopped with "timestep too small", which signoff counts as no catch. The same circuits and benches alone on the machine took 20 min 6 s of wall time and 120 min 10 s of processor time at a7de615.
      - The wall and processor time of ``.ci/run`` on a clean clone, given in the README.
 
 Review of the fourth revision's plan
