@@ -244,3 +244,11 @@ An operating point at ff with wcs passives, 1.32 V and 85 C in power-down split 
 ## Foot node and the solver
 
 At zero supply the 0.13 um switch conducts about 1e-12 S a finger, so the foot node is almost floating while the supply ramps from 0 V. Two runs fell back to a transient operating point (the `loop` bench with slow transistors and bcs passives, and one mismatch sample of the `pulse` bench at slow), and one `dip` run stopped with "timestep too small"; which decks failed depended on the netlist's order. A keeper from the foot node to vss broke the core's own operating point at slow, and a switch 0.5 um long cleared every deck but would cost about 0.3 uA and 14 mV. Shunts of 100 pS from every node to ground (`rshunt=1e10`) cleared those decks but moved a figure: in the CI run of 16f11b9 the current in VG's resistor changed by 1.015 %/V of supply at fast and 85 C, against 0.908 %/V without them and the 1 %/V row, because the loop's high-impedance nodes feel a current that follows the supply. Every configuration now sets `rshunt=1e12` (1 pS) beside `method=gear reltol=1e-4`. With it the `loop` bench with slow transistors and bcs passives and every mismatch sample of the `pulse` bench at slow find their operating points without the transient fallback, and the supply bench at fast and 85 C reads 0.909 %/V (`signoff sim` runs on 5f56f43 with the option changed).
+
+## Model fit refused a slow real pole at fast
+
+In the CI run of 16f11b9 the model bench at fast stopped with "the fitted poles do not come in conjugate pairs". The fit had found a real pole near 7.6 kHz carrying 0.015 of imaginary rounding, 2e-6 of its own size, which the pairing took for half of a complex pair, because it judged the rounding against each pole's own size. The eigenvalue solver's rounding scales with the largest pole (about 4e8 here), so the pairing now also treats as real any pole whose imaginary part is under 1e-9 of the largest, and a test holds that case and an unpaired complex pole.
+
+## Slow copy's bypass fault gave no catch on the wake bench
+
+With the foot switch and the 1 pS shunts, two of the six patched runs of the wake bench (the bypass of the detector's slow copy left off) stopped with "timestep too small" at the detector model's node `xdet.nf`, while the start sequence restarted over and over, and signoff counts a run without a value as no catch (CI run of a7de615). The cause in the solver was not found. The fault is now aimed at the `start_order` row of the 2.7 us start bench, where all six patched runs give 2.47 to 2.50 us of `hold` high against 2.0 us.
