@@ -12,6 +12,11 @@ rinj 0 inj 1k
 vdd vdd 0 pwl(0 {vdd} 4u {vdd} 4.01u {vdd-0.05} 5.01u {vdd-0.05} 5.02u {vdd}
 + 6u {vdd} 6.1u {vdip} 7.1u {vdip} 7.2u {vdd})
 
+* The detector's trip after the dip switches a chain of fast logic within a few ns. With the default
+* truncation-error tolerance of 7 the solver reached it in 7 ns steps, and 12 of 376 runs at tt and
+* -20 C with dips from 0.80 to 0.96 V ended there in NaN and "timestep too small"; with 1, none of 64.
+.option trtol=1
+
 * 20.3 us after vdd returns, so the post can check that out has stopped moving
 .control
 save v(out) v(in) v(xtop.vg) v(xtop.xcore.cs) v(hold) v(vdd)

@@ -439,3 +439,21 @@ The fourth revision's plan was read against the circuits and the figures above b
      - medium
      - An operating point at ff with wcs passives, 1.32 V and 85 C split ``xm6``'s leakage into 105 nA of channel current a finger, 0.2 pA of gate-induced drain leakage, 41 pA of gate current and 0.4 pA of junction current. The switch is as wide as ``xm6`` at 0.13 um, whose threshold in this kit is higher than a long device's. It drops 2.7 mV at 360 uA at slow, and the foot node sits at 0.10 V in power-down, so ``xm6`` leaks 4.6 nA a finger. A 24 um switch cost the supply rejection (Design failures, "Output stage foot switch").
      - ``pd_current_target``, ``psrr_band_target`` and ``pulse_depth`` at slow.
+
+Review of the restart pulse
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R49
+     - Release's falling ``moved`` coupled the restart node about vdd below vss: 1.99 to 2.49 V on ``xmc18``/``xmc19`` gates, against the kit's 1.65 V.
+     - high
+     - NAND of ``moved`` and its lagged inverse, within the rails.
+     - ``bias_gate_stress``

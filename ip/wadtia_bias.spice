@@ -48,12 +48,20 @@ xmc17 stimer restartb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p
 
 * restart pulse on the detector's trip
 * The reset is coupled from moved's rising edge rather than held by its level: a level reset closes
-* a loop through the tracking window at DC. restart rests at vss through xrr, the side that the
-* solver's gmin also pulls it to; resting at vdd, gmin stepping turned the reset on and stalled.
-xcr restart moved cap_cmim w=18.3u l=18.3u $ 0.5 pF, a pulse of about 70 ns with xrr, far longer than stimer's reset
-xrr restart vss vss rppd w=0.5u l=384u b=0 $ 200 kOhm, holds the reset off at DC
-xmc18 restartb restart vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ inverter, minimum size
-xmc19 restartb restart vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ inverter, minimum size
+* a loop through the tracking window at DC. restartb is the NAND of moved and an inverted copy that
+* lags it through an RC, so it pulses low after moved rises and not when it falls, and every node
+* stays within the rails. The lagging inverter switches near 0.3 to 0.45 V, below the point where
+* the NAND's NMOS on moved could pull its output down, so for every static moved, mid-rail ones
+* included, restartb stays within a few mV of vdd and the reset is off at DC. A balanced inverter
+* would let restartb fall to 0.3 to 0.5 V at a mid-rail moved, where gmin stepping stalls.
+xrr movedl moved vss rppd w=0.5u l=384u b=0 $ 200 kOhm
+xcr movedl vss cap_cmim w=25.8u l=25.8u $ 1 pF to vss, so a supply dip cannot push movedl below vss; with xrr a pulse of about 50 to 100 ns, far longer than stimer's reset
+xmc18 movedlb movedl vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 as=0.05p ad=0.05p ps=0.98u pd=0.98u $ weak, so movedlb falls well below the NAND's threshold
+xmc19 movedlb movedl vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ strong, as xmc18
+xmc20 restartb moved vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ nand of moved and movedlb, minimum size
+xmc21 restartb movedlb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as xmc20
+xmc22 restartb moved restartn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice minimum for the stack
+xmc23 restartn movedlb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xmc22
 xmc4 run stimer vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ inverter, minimum size
 xmc5 run stimer vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ inverter, minimum size
 xmc6 startp run vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ nor of run and pd, twice minimum for the stack

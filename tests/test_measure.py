@@ -146,6 +146,52 @@ def test_crossing_fails_without_an_edge():
         measure.crossing(t, np.zeros(5), 0.5, "up")
 
 
+# level held for a time
+
+def triangle(t, top, center, half):
+    """A triangle of height top, centred at center, half wide at its foot."""
+    return top * np.clip(1 - np.abs(t - center) / half, 0, None)
+
+
+@pytest.mark.parametrize("width, expected", [(20e-9, 2.0), (5e-9, 1.0)])
+def test_held_max_of_a_pulse_on_a_level(width, expected):
+    # a 2 V pulse counts only if it lasts the 10 ns; a 5 ns one leaves the 1 V level
+    t = np.linspace(0, 200e-9, 2001)
+    v = np.where((t >= 100e-9) & (t <= 100e-9 + width), 2.0, 1.0)
+    assert measure.held_max(t, v, 10e-9) == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_held_max_of_a_triangle_on_uneven_steps(sign):
+    # a 10 ns window across the top of a triangle 100 ns wide at its foot keeps 1 - 5/50 of its height,
+    # wherever it is read from and whichever way the record runs
+    rng = np.random.default_rng(3)
+    t = np.sort(np.concatenate(([0.0, 400e-9], rng.uniform(0, 400e-9, 3000))))
+    v = triangle(t, 1.5, 150e-9 if sign > 0 else 250e-9, 50e-9)
+    assert measure.held_max(t, v, 10e-9) == pytest.approx(1.5 * 0.9, abs=2e-3)
+
+
+@pytest.mark.parametrize("first, second, expected", [((30e-9, 1.2), (5e-9, 2.0), 1.2), ((5e-9, 2.0), (30e-9, 1.2), 1.2),
+                                                     ((30e-9, 1.2), (30e-9, 1.4), 1.4), ((30e-9, 1.4), (30e-9, 1.2), 1.4)])
+def test_held_max_of_two_pulses_in_both_orders(first, second, expected):
+    # each pulse is (width, height); the higher of those that last 10 ns wins
+    t = np.linspace(0, 400e-9, 4001)
+    v = sum(np.where((t >= start) & (t <= start + width), height, 0.0)
+            for start, (width, height) in ((50e-9, first), (250e-9, second)))
+    assert measure.held_max(t, v, 10e-9) == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("t, v, hold, match", [
+    (np.linspace(0, 5e-9, 11), np.ones(11), 10e-9, "shorter than the hold"),
+    (np.linspace(0, 50e-9, 11), np.ones(11), 0.0, "must be positive"),
+    (np.linspace(0, 50e-9, 11), np.r_[np.ones(10), np.nan], 10e-9, "NaN"),
+    (np.linspace(0, 50e-9, 11), np.ones(10), 10e-9, "points"),
+])
+def test_held_max_rejects(t, v, hold, match):
+    with pytest.raises(MeasureError, match=match):
+        measure.held_max(t, v, hold)
+
+
 # worst of a set
 
 @pytest.mark.parametrize(

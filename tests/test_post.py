@@ -424,52 +424,120 @@ def test_ramp_where_settle_never_rises_fails(tmp_path):
         figures(post.ramp(tmp_path))
 
 
-# short start-up for the faults
+# short start-up for the faults, and the bias block's gate stress through release and entry
 
-def start_raw(path, edges=((1.2e-6, False),), end=2.7e-6, drop=None):
-    """A start-bench record: hold high from t = 0, then through each (time, rising) edge of edges."""
+START_CELLS = CASES / "start" / "cells.spice"
+
+
+def start_raw(path, edges=((1.2e-6, False),), end=3.0e-6, drop=None, inner=None, pd=None):
+    """A start-bench record: hold high from t = 0, then through each (time, rising) edge of edges until the
+    entry, and high again after it; inner gives the stand-in netlist's inner nets as functions of time."""
     t = np.linspace(0, end, int(round(end / 1e-9)) + 1)
     supply = np.full_like(t, 1.2)
-    hold = 1 - settle_level(t, [(time, not rising) for time, rising in edges])
-    vectors = {"time": t, "v(vdd)": supply, "v(hold)": hold * supply}
+    entry = edge(t, post.START_ENTRY, rising=True)
+    hold = np.maximum(1 - settle_level(t, [(time, not rising) for time, rising in edges]), entry)
+    pd = pd if pd is not None else edge(t, post.START_RELEASE, rising=False) + entry
+    vectors = {"time": t, "v(vdd)": supply, "v(hold)": hold * supply, "v(pd)": pd * supply}
+    for net in ("a", "b", "g2"):
+        vectors[f"v(xtop.xbias.{net})"] = (inner or {}).get(net, lambda t: 0.6 + 0 * t)(t)
     if drop:
         del vectors[drop]
-    write_raw(path, [("Transient Analysis", vectors)])
+    write_raw(path / "start.raw", [("Transient Analysis", vectors)])
+    shutil.copy(START_CELLS, path / "cells.spice")
 
 
 @pytest.mark.parametrize("edges, high", [(((1.2e-6, False),), 1.0), (((0.5e-6, False),), 0.3),
                                          (((0.8e-6, False), (1.5e-6, True), (1.9e-6, False)), 1.0),
                                          ((), 2.5)])
-def test_start_hold_high_from_release(tmp_path, edges, high):
-    # a hold that never falls reads the whole record, which fails its row
-    start_raw(tmp_path / "start.raw", edges)
+def test_start_hold_high_from_release_to_entry(tmp_path, edges, high):
+    # a hold that never falls reads the whole time to the entry, which fails its row
+    start_raw(tmp_path, edges)
     assert figures(post.start(tmp_path))["hold_high_us"] == pytest.approx(high, abs=2e-3)
 
 
 def test_start_where_hold_is_low_at_release_fails(tmp_path):
-    start_raw(tmp_path / "start.raw", ((0.1e-6, False),))
+    start_raw(tmp_path, ((0.1e-6, False),))
     with pytest.raises(MeasureError, match="low at the release"):
         figures(post.start(tmp_path))
 
 
 def test_start_record_cut_short_fails(tmp_path):
-    start_raw(tmp_path / "start.raw", end=2.0e-6)
+    start_raw(tmp_path, end=2.9e-6)
     with pytest.raises(MeasureError, match="short of"):
         figures(post.start(tmp_path))
 
 
-@pytest.mark.parametrize("vector", ["v(vdd)", "v(hold)"])
+@pytest.mark.parametrize("pd", [lambda t: edge(t, post.START_RELEASE, rising=False),
+                                lambda t: edge(t, post.START_RELEASE, rising=True) * edge(t, post.START_ENTRY, False)])
+def test_start_without_the_entry_or_with_pd_inverted_fails(tmp_path, pd):
+    t = np.linspace(0, 3.0e-6, 3001)
+    start_raw(tmp_path, pd=pd(t))
+    with pytest.raises(MeasureError, match="pd is not released"):
+        figures(post.start(tmp_path))
+
+
+@pytest.mark.parametrize("vector", ["v(vdd)", "v(hold)", "v(pd)", "v(xtop.xbias.g2)"])
 def test_start_without_a_vector_fails(tmp_path, capsys, vector):
-    start_raw(tmp_path / "start.raw", drop=vector)
+    start_raw(tmp_path, drop=vector)
     assert post.main(["post", "start", str(tmp_path)]) == 1
     assert "start" in capsys.readouterr().err
 
 
 def test_start_garbled_raw_fails(tmp_path):
-    start_raw(tmp_path / "start.raw")
+    start_raw(tmp_path)
     data = (tmp_path / "start.raw").read_bytes()
     (tmp_path / "start.raw").write_bytes(data[:len(data) // 2])
     assert post.main(["post", "start", str(tmp_path)]) == 1
+
+
+def test_start_without_the_runs_netlist_fails(tmp_path):
+    start_raw(tmp_path)
+    (tmp_path / "cells.spice").unlink()
+    with pytest.raises(MeasureError, match="netlist"):
+        figures(post.start(tmp_path))
+
+
+def pulse_at(time, width, height, level=0.6):
+    return lambda t: np.where((t >= time) & (t <= time + width), height, level)
+
+
+@pytest.mark.parametrize("a_dip, g2_dip, worst", [(-0.8, -0.6, (2.0, "xm1", "drain")),
+                                                   (-0.6, -0.8, (2.0, "xm2", "source")),
+                                                   (-1.5, 0.6, (1.2, "xm1", "source"))])
+def test_start_gate_stress_is_the_worst_device_and_terminal(tmp_path, a_dip, g2_dip, worst):
+    # xm1's drain a dips for 40 ns in power-down, with 1.2 V on its gate pd; xm2's gate g2 dips for 40 ns
+    # while running, 1.2 V below its source at vdd. A dip of 5 ns does not last the 10 ns, which leaves
+    # pd's 1.2 V against xm1's source at vss through power-down.
+    a = pulse_at(0.1e-6, 40e-9 if a_dip > -1 else 5e-9, a_dip)
+    start_raw(tmp_path, inner={"a": a, "g2": pulse_at(1.0e-6, 40e-9, g2_dip)})
+    assert figures(post.start(tmp_path))["gate_stress_v"] == pytest.approx(worst[0], abs=1e-3)
+    stress = post.gate_stress(post.read_plot(tmp_path, "start.raw"), START_CELLS.read_text())
+    assert stress[0] == pytest.approx(worst[0], abs=1e-3)
+    assert stress[1:] == worst[1:]
+
+
+def test_start_gate_stress_counts_a_gate_above_its_source(tmp_path):
+    start_raw(tmp_path, inner={"g2": pulse_at(1.0e-6, 40e-9, 3.0)})
+    assert figures(post.start(tmp_path))["gate_stress_v"] == pytest.approx(2.4, abs=1e-3)
+
+
+@pytest.mark.parametrize("old, new, match", [
+    ("vss pd nbias", "vss nbias pd", "ports"),
+    ("sg13_lv_pmos w", "sg13_lv_pmosx w", "unknown model"),
+    ("xm1 a pd vss vss", "xm1 a pd vss", "terminals"),
+    (".subckt wadtia_bias", ".subckt wadtia_bias2", "no subcircuit wadtia_bias"),
+    (".ends wadtia_bias", "", "no subcircuit wadtia_bias that ends"),
+    ("xm1 a pd vss vss sg13_lv_nmos", "xr2 a pd vss rppd", None),
+])
+def test_gate_stress_netlist_that_cannot_be_read_fails(tmp_path, old, new, match):
+    start_raw(tmp_path)
+    text = START_CELLS.read_text().replace(old, new)
+    if match is None:
+        # with xm1 gone and xm2 made a resistor too, the block holds no MOS device
+        text = text.replace("xm2 b g2 vdd\n+ vdd sg13_lv_pmos", "xr3 b g2 vdd rppd")
+        match = "no MOS device"
+    with pytest.raises(MeasureError, match=match):
+        post.gate_stress(post.read_plot(tmp_path, "start.raw"), text)
 
 
 def glitch_raw(path, start_offset=0.03, run_offset=-0.02, m1_bump=0.15, m2_bump=0.1, pulses=None, drop=None):

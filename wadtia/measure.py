@@ -194,6 +194,27 @@ def crossing(t, v, level, edge, after=0):
     return float(times[index] + fraction * (times[index + 1] - times[index]))
 
 
+def held_max(t, v, hold, resolution=50):
+    """Largest value that v stays at or above for at least `hold` seconds.
+
+    v is read between its samples by linear interpolation, on a grid of hold / resolution, and
+    the figure is the highest of the lowest values that v takes over any window of width hold.
+    """
+    t, v = _waveform(t, v)
+    hold = _scalar("hold", hold)
+    if hold <= 0:
+        raise MeasureError(f"hold must be positive, got {hold:g}")
+    if not (isinstance(resolution, int) and resolution >= 1):
+        raise MeasureError(f"resolution must be a positive whole number, got {resolution!r}")
+    if t[-1] - t[0] < hold:
+        raise MeasureError(f"the record lasts {t[-1] - t[0]:g} s, shorter than the hold {hold:g} s")
+    step = hold / resolution
+    grid = t[0] + step * np.arange(int(np.floor((t[-1] - t[0]) / step * (1 + 1e-12))) + 1)
+    values = np.interp(grid, t, v)
+    windows = np.lib.stride_tricks.sliding_window_view(values, resolution + 1)
+    return float(np.max(np.min(windows, axis=1)))
+
+
 def worst(values, sense):
     """Largest ('max') or smallest ('min') of values, as (value, index)."""
     if sense not in ("max", "min"):

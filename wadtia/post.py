@@ -1,12 +1,13 @@
 """Figures of the wadtia benches from the raw files that their decks write."""
 
 import os
+import re
 import sys
 
 import numpy as np
 
-from wadtia.measure import (MeasureError, baseline, crossing, f3db, linear_response, nearest, noise_rms, peak,
-                            phase_margin, pulse_integral, rejection_db, settle_time, settled_final, worst)
+from wadtia.measure import (MeasureError, baseline, crossing, f3db, held_max, linear_response, nearest, noise_rms,
+                            peak, phase_margin, pulse_integral, rejection_db, settle_time, settled_final, worst)
 from wadtia.rawfile import RawFileError, last_plot, read_raw
 
 # fired cells, charge a cell and fire time, as in bench/burst.sp and bench/sipm.spice
@@ -23,9 +24,21 @@ BYPASS = "v(xtop.xvgref.bypass)"
 # the bias block's hand-over from its start phase, which rises once the amplifier holds the loop
 SETTLE = "v(xtop.xbias.settle)"
 
-# release of power-down in bench/start.sp, and the least record after it
+# bench/start.sp: release of power-down, entry again once hold has fallen, and the least record after entry
 START_RELEASE = 0.2e-6
-START_RECORD = 2.5e-6
+START_ENTRY = 2.7e-6
+START_AFTER = 0.3e-6
+
+# the bias block's MOS devices, judged in bench/start.sp against the kit's rating for the thin-oxide
+# devices; the bench wires the block's ports through wadtia_top to these vectors, and vss is ground
+BIAS_CELL = "wadtia_bias"
+BIAS_PORTS = {"vdd": "v(vdd)", "vss": None, "pd": "v(pd)", "nbias": "v(xtop.nbias)", "pbias": "v(xtop.pbias)",
+              "hold": "v(hold)", "ploop": "v(xtop.ploop)"}
+BIAS_NODE = "v(xtop.xbias.{})"
+MOS_MODEL = re.compile(r"sg13_(lv|hv)_(nmos|pmos)")
+
+# a voltage across an oxide counts once it has lasted this long
+STRESS_HOLD = 10e-9
 
 # bench/glitch.sp: release at 1 us, a pd pulse in the bias start phase, then one while running
 GLITCH_RELEASE = 1e-6
@@ -474,20 +487,102 @@ def ripple(folder):
     yield "hold_high_us", high_time(t, hold, supply, RIPPLE_CHECK, t[-1]) * 1e6
 
 
+def subckt_mos(text, cell):
+    """Ports of subcircuit cell in a SPICE text, and its MOS devices as (name, drain, gate, source, body)."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise MeasureError(f"a continuation line opens the netlist: {raw!r}")
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    ports, devices = None, []
+    for line in lines:
+        tokens = line.lower().split()
+        if ports is None:
+            if tokens[0] == ".subckt" and len(tokens) > 1 and tokens[1] == cell:
+                ports = [token for token in tokens[2:] if "=" not in token]
+            continue
+        if tokens[0] == ".ends":
+            break
+        if tokens[0] == ".subckt":
+            raise MeasureError(f"{cell} holds a nested subcircuit, {tokens[1:2]}")
+        if tokens[0][0] not in "xm":
+            continue
+        nets = [token for token in tokens[1:] if "=" not in token]
+        model, nets = (nets[-1], nets[:-1]) if nets else ("", [])
+        if not MOS_MODEL.fullmatch(model):
+            if tokens[0][0] == "m" or "mos" in model:
+                raise MeasureError(f"{tokens[0]} in {cell} is a MOS device of unknown model {model!r}")
+            continue
+        if len(nets) != 4:
+            raise MeasureError(f"{tokens[0]} in {cell} has {len(nets)} terminals, not drain, gate, source and body")
+        devices.append((tokens[0], *nets))
+    else:
+        raise MeasureError(f"no subcircuit {cell} that ends" if ports is not None else f"no subcircuit {cell}")
+    if not devices:
+        raise MeasureError(f"{cell} holds no MOS device")
+    return ports, devices
+
+
+def gate_stress(plot, text):
+    """Largest gate-source, gate-drain or gate-body voltage of the bias block's MOS devices that lasts
+    STRESS_HOLD, as (volts, device, terminal)."""
+    ports, devices = subckt_mos(text, BIAS_CELL)
+    if ports != list(BIAS_PORTS):
+        raise MeasureError(f"{BIAS_CELL}'s ports {ports} are not the {list(BIAS_PORTS)} that the bench wires")
+    t = real(plot, "time")
+
+    def node(net):
+        if net in BIAS_PORTS:
+            return np.zeros_like(t) if BIAS_PORTS[net] is None else real(plot, BIAS_PORTS[net])
+        return real(plot, BIAS_NODE.format(net))
+
+    stress = []
+    for name, drain, gate, source, body in devices:
+        for terminal, net in (("source", source), ("drain", drain), ("body", body)):
+            volts = held_max(t, np.abs(node(gate) - node(net)), STRESS_HOLD)
+            stress.append((volts, name, terminal))
+    return max(stress, key=lambda item: item[0])
+
+
 def start(folder):
-    """Time that hold is high from the release of power-down to the end of a short record."""
+    """Time that hold is high from the release of power-down to the next entry, and the bias block's
+    gate stress through both."""
     plot = read_plot(folder, "start.raw")
     t = real(plot, "time")
     supply = real(plot, "v(vdd)")
     hold = real(plot, "v(hold)")
-    if t[-1] < START_RELEASE + START_RECORD * (1 - 1e-6):
-        raise MeasureError(f"the record ends {(t[-1] - START_RELEASE) * 1e6:g} us after the release, "
-                           f"short of {START_RECORD * 1e6:g} us")
+    pd = real(plot, "v(pd)")
+    if t[-1] < (START_ENTRY + START_AFTER) * (1 - 1e-6):
+        raise MeasureError(f"the record ends {(t[-1] - START_ENTRY) * 1e6:g} us after the entry, "
+                           f"short of {START_AFTER * 1e6:g} us")
+
+    # pd must be high before the release and after the entry, and low between them
+    high = pd - supply / 2 > 0
+    checks = ((t < START_RELEASE - 5e-9, True), ((t > START_RELEASE + 30e-9) & (t < START_ENTRY - 5e-9), False),
+              (t > START_ENTRY + 30e-9, True))
+    if not all(np.any(where) and np.all(high[where] == level) for where, level in checks):
+        raise MeasureError(f"pd is not released at {START_RELEASE:g} s and entered again at {START_ENTRY:g} s")
 
     # a hold that is already low at the release would pass this row without any start-up
     if np.interp(START_RELEASE, t, hold - supply / 2) <= 0:
         raise MeasureError("hold is low at the release of power-down")
-    yield "hold_high_us", high_time(t, hold, supply, START_RELEASE, t[-1]) * 1e6
+    yield "hold_high_us", high_time(t, hold, supply, START_RELEASE, START_ENTRY) * 1e6
+
+    # the netlist that the run simulated, which a fault's patch has also reached
+    path = os.path.join(folder, "cells.spice")
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read the run's netlist {path}: {error.strerror}") from error
+    yield "gate_stress_v", gate_stress(plot, text)[0]
 
 
 def burst(folder):

@@ -252,3 +252,13 @@ In the CI run of 16f11b9 the model bench at fast stopped with "the fitted poles 
 ## Slow copy's bypass fault gave no catch on the wake bench
 
 With the foot switch and the 1 pS shunts, two of the six patched runs of the wake bench (the bypass of the detector's slow copy left off) stopped with "timestep too small" at the detector model's node `xdet.nf`, while the start sequence restarted over and over, and signoff counts a run without a value as no catch (CI run of a7de615). The cause in the solver was not found. The fault is now aimed at the `start_order` row of the 2.7 us start bench, where all six patched runs give 2.47 to 2.50 us of `hold` high against 2.0 us.
+
+## Restart pulse coupled below vss
+
+The detector's restart pulse was coupled from `moved` through 0.5 pF onto a node held at vss by 200 kOhm, whose only loads were the gates of the inverter `xmc18` and `xmc19`. Nothing with a junction clamped it. `moved` falls within a few ns at every power-down release, so the node went about vdd below vss and the inverter's gates saw 1.99 to 2.49 V for longer than 10 ns, against the kit's 1.65 V (SG13G2 Process Specification, sections 2.1 and 2.2), at every corner and crossing of the start bench (`signoff sim` runs of the new `bias_gate_stress` row on the bias block of 98b8cfd). No row read a voltage across a device, and the pulse's wrong edge did nothing to the logic.
+
+The pulse is now the NAND of `moved` and an inverted copy that lags it through 200 kOhm and a capacitor to vss, so it fires on `moved`'s rise alone and every node stays between the rails. The first version used a balanced inverter and 0.5 pF. Its DC transfer let the NAND's output fall to 0.31 to 0.49 V with `moved` near mid-rail (scratch DC sweeps at ss with wcs resistors, 1.08 V and -20 C, tt, and ff with bcs resistors, 1.32 V and 85 C), so the reset closed a loop through the tracking window at DC, and the `ac`, `loop`, `ac_pad`, `loop_pad`, `psrr` and `bias_loop` benches fell back to a transient operating point at -20 C in the targets and at slow transistors with bcs passives (`signoff run` of the targets and crossings). The inverter is now skewed (0.15/2 um PMOS, 2/0.13 um NMOS), so it switches at 0.29 to 0.44 V, below the point where the NAND's NMOS on `moved` could pull its output down, and the NAND's output stays within 5 mV of vdd for every static `moved` at seven corners from ss to ff and 1.08 to 1.32 V. The lag capacitor is 1 pF, so the lag to that lower threshold stays near the old pulse's 70 ns.
+
+## Dip runs that end in NaN
+
+With the new restart pulse one dip run of the targets (tt, -20 C, 0.9 V) stopped with "timestep too small" at the detector model's node `xdet.nf`, 0.11 us after the supply returned, as the detector tripped. Under ngspice's debug output the node is NaN: some evaluation in the step across the trip gives NaN, which then survives every cut of the step down to 1e-20 s, and `xdet.nf` is only the first node that the convergence test reads. The failure comes and goes with any small change, so it was counted over runs of the dip deck at tt and -20 C with dips from 0.80 to 0.96 V, up to 8.5 us: with the third revision's coupled pulse 3 of 108 runs failed, with the new pulse 6 of 108, with the new pulse on 0.5 pF 2 of 96, and with 24 fF more on the second stages' outputs 1 of 64. Without the 1 pS shunts 1 of 64 failed. All stop at the same trip, where the solver had reached a second stage falling by 0.24 V in 6.6 ns in steps of several ns. With a truncation-error tolerance of 1 in place of 7, none of 64 runs failed, at about twice the time points. The dip bench now sets it for itself. The device whose evaluation gives NaN was not found.
