@@ -29,16 +29,16 @@ The tables in this section come from one run, the CI run: `.ci/run` on a clean c
 | Output noise, 1 kHz to 20 MHz | at most 0.6 mV rms | 0.387 | 0.372 | 0.394 | `noise` |
 | Phase margin, detector and 10 nH | at least 50 deg | 75.3 | 73.7 | 77.1 | `loop` |
 | Bulk-source forward bias, ramp, release and 0.4 V pulse | at most 0.25 V | 0.122 | 0.141 | 0.103 | `pulse` |
-| Forward bias under mismatch, 10 samples | at most 0.25 V | 0.0146 | | | `offset` |
+| Forward bias under mismatch, 10 samples | at most 0.25 V | 0.0178 | | | `offset` |
 | Baseline within 5 mV after pd release | at most 2.0 us | 1.31 | 1.89 | 1.24 | `wake` |
 | Baseline within 5 mV from a 1 us ramp | at most 4.0 us | 2.31 | 2.72 | 2.58 | `ramp` |
 | Bias current within 10 % from the ramp | at most 2.0 us | 1.50 | 1.89 | 1.80 | `ramp` |
-| Supply current in power-down, 85 C | at most 2 uA | 0.180 | 0.053 | 0.602 | `pd` |
+| Supply current in power-down, 85 C | at most 2 uA | 0.180 | 0.053 | 0.604 | `pd` |
 | Active power | at most 1.5 mW | 1.405 | | | `power` |
 | 100-cell burst, integral over charge, 27 C | 4.0 to 6.0 kOhm | 4.99 | | | `burst` |
 | 100-cell burst, integral over charge | 4.0 to 6.0 kOhm | 4.96 to 5.03 | 5.46 to 5.53 | 4.45 to 4.53 | `burst` |
 | Self-test, worst of eight pulses in either deck (trimmed) | at most 10 % | 0.102 | 1.64 | 2.33 | `selftest` |
-| Untrimmed offset sigma, 20 samples (stretch) | at most 5 mV | 3.91 | | | `offset` |
+| Untrimmed offset sigma, 20 samples (stretch) | at most 5 mV | 4.13 | | | `offset` |
 | Model peak against transistors, 100-cell burst | at most 5 % | 0.350 | 0.109 | 0.669 | `model` |
 | Pulse-integral nonlinearity up to 0.4 V, model (stretch) | at most 1 % | 0.027 | 0.012 | 0.058 | `model` |
 | Sequencer bench failures, Icarus | 0 | 0 | | | `logic` |
@@ -47,7 +47,7 @@ The tables in this section come from one run, the CI run: `.ci/run` on a clean c
 | Worst hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.117 | | | `flow` |
 | Routing and DRC violations after the flow | 0 | 0 | | | `flow` |
 
-The untrimmed offset's sigma over 20 samples is 3.91 mV. A sigma from 20 samples has a standard error of about 16 %, so this run estimates a spread near the 5 mV stretch limit. The VG follower, its sink and its source, and the bias block's pbias diode and sink, are written as repeated instances, so each draws its own mismatch.
+The untrimmed offset's sigma over 20 samples is 4.13 mV. A sigma from 20 samples has a standard error of about 16 %, so this run estimates a spread near the 5 mV stretch limit. The VG follower, its sink and its source, and the bias block's pbias diode and sink, are written as repeated instances, so each draws its own mismatch.
 
 The self-test first searches the trim code as a production tester would, at 27 C with a calibrated current through 100 kOhm, and then runs test mode at the corner's own temperature twice, once entered with the supply up (`bench/selftest.sp`) and once with `test` high through a 1 us supply ramp from 0 V (`bench/selftest_ramp.sp`). The row takes the worst pulse of both. It chose code 1000 at tt, 1010 at slow and 0101 at fast, so every corner keeps spare steps at both ends. The prediction that each pulse is judged against averages the injected current over its own time grid; read at points, as before 467b5c5, it moved the row by up to 2 % with the simulator's step limit (design review, R41). With the trim held at 1000 the row reads 9.39 % at slow and 9.25 % at fast (`make selftest-nominal` on 467b5c5, before the output stage's foot switch, extracted core).
 
@@ -66,11 +66,12 @@ The crossings that the locked corners pair the other way are rows of `signoff/cr
 | Bias off its final value when the VG bypass ends | at most 0.3 % | 0.031 | 0.011 | 0.008 |
 | Least supply rejection, 100 Hz to 20 MHz | at least 29 dB | 30.7 | 31.2 | 30.6 |
 | Bias amplifier's phase margin | at least 60 deg | 74.4 | 76.9 | 87.4 |
-| Power-down current at 85 C, target | at most 1.0 uA | 0.053 | 0.554 | 0.602 |
+| Power-down current at 85 C, target | at most 1.0 uA | 0.053 | 0.555 | 0.604 |
 | `hold`'s fall after release, target | at most 1.0 us | 0.80 | 0.55 | 0.86 |
+| Largest voltage on a bias-block gate oxide, held 10 ns, release and entry | at most 1.65 V | 1.35 | 1.23 | 1.48 |
 | Bias start-up from a ramp, target | at most 1.6 us | 1.63 (missed) | 1.29 | 2.06 (missed) |
 | Bias within 10 % of final after release, target | at most 0.8 us | 0.82 (missed) | 0.30 | 0.64 |
-| Loop current's peak over final after release, target | at most 1.3 | 2.74 (missed) | 2.95 (missed) | 5.88 (missed) |
+| Loop current's peak over final after release, target | at most 1.3 | 2.75 (missed) | 2.95 (missed) | 5.88 (missed) |
 | Loop current's worst distance from final after `settle`, target | at most 5 % | 102 (missed) | 6.0 (missed) | 27.7 (missed) |
 
 The loop keeps 73.7 degrees at the locked slow corner, against the design target of 60 that holds the slow-bcs crossing above 50. `signoff/wadtia_core.toml` holds the drawn core alone: zero DRC errors, an LVS match, and 4.45 to 5.50 kOhm of transimpedance at 100 kHz over the three corners at -20 and 85 C.
@@ -91,16 +92,16 @@ The project needs the `signoff` command installed on the machine (`signoff help`
 |---|---|---|---|
 | `signoff/wadtia.toml` | models | every row of the specification at tt, slow and fast, with the locked limits in `signoff/wadtia.limits.toml`; the core is simulated as extracted from its layout | SIGNOFF PASS, 20 of 20 rows and 3 of 3 faults |
 | `signoff/wadtia_core.toml` | analog | the drawn core alone: DRC, LVS and its transimpedance on the extracted netlist, with the locked limits in `signoff/wadtia_core.limits.toml` | SIGNOFF PASS |
-| `signoff/crossings.toml` | models | the project's own rows at the crossings of transistor and passive corners, with the specification's limits and the project's targets | SIGNOFF OPEN, 18 of 24 rows, the six misses listed |
-| `signoff/targets.toml` | models | the project's own targets: supply rejection, the start-up order, the loop current's excursion and the glitches, recovery from supply dips, the pad cell on `in`, the pulse's depth, the bias amplifier's margin and the margins kept for drawing the other blocks | SIGNOFF OPEN, 25 of 33 rows, the eight misses listed, and 2 of 2 faults |
+| `signoff/crossings.toml` | models | the project's own rows at the crossings of transistor and passive corners, with the specification's limits and the project's targets | SIGNOFF OPEN, 19 of 25 rows, the six misses listed |
+| `signoff/targets.toml` | models | the project's own targets: supply rejection, the start-up order, the loop current's excursion and the glitches, recovery from supply dips, the pad cell on `in`, the pulse's depth, the bias amplifier's margin, the voltage across the bias block's gate oxides and the margins kept for drawing the other blocks | SIGNOFF OPEN, 26 of 34 rows, the eight misses listed, and 3 of 3 faults |
 
 `signoff/pending`, which CI prints, lists what is still open: the three blocks not yet drawn, and the start-up targets that the bias block still misses (the loop current's peak and band, the bias within 10 % and `hold`'s fall after release, the wake-up and the bias start-up). Note that signoff's own table marks every row "met on the schematic", although the core in every run is the netlist that Magic extracted from the layout (`build/signoff/wadtia/netlists/wadtia_core.spice`), and the run's notes name only the other three blocks as schematic.
 
-Each configuration carries planted faults (`tests/faults/`), patches that signoff applies to a copy of the project and that a check must catch: a VG reference without its `vref` park (caught by the power-down current row), a hold timer capacitor typed 62 um square instead of 26 um (caught by the wake-up row, 4.08 us at slow and -20 C in a `signoff sim` run of the wake bench on a patched copy), a layout with one n-well over the whole input pair (caught by LVS), a sequencer whose `ready` passes only one flop (caught by the sequencer's bench), the supply-dip detector's slow copy without its bypass (caught by the `start_order` row of the short start bench: `hold` stays high for 2.47 to 2.50 us of the 2.5 us recorded after release, against 2.0 us, in `signoff sim` runs on a patched copy; aimed at the wake-up row, two of its six patched runs stopped with "timestep too small", which signoff counts as no catch) and the detector's restart left off the start sequence (caught by the `dip_restart` row: `hold` stays low after a dip to 0.8 or 0.9 V at fast in `signoff sim` runs of the dip bench on a patched copy).
+Each configuration carries planted faults (`tests/faults/`), patches that signoff applies to a copy of the project and that a check must catch: a VG reference without its `vref` park (caught by the power-down current row), a hold timer capacitor typed 62 um square instead of 26 um (caught by the wake-up row, 4.08 us at slow and -20 C in a `signoff sim` run of the wake bench on a patched copy), a layout with one n-well over the whole input pair (caught by LVS), a sequencer whose `ready` passes only one flop (caught by the sequencer's bench), the supply-dip detector's slow copy without its bypass (caught by the `start_order` row of the short start bench: `hold` stays high for 2.47 to 2.50 us of the 2.5 us from release to the next entry, against 2.0 us, in `signoff sim` runs on a patched copy; aimed at the wake-up row, two of its six patched runs stopped with "timestep too small", which signoff counts as no catch) the detector's restart left off the start sequence (caught by the `dip_restart` row: `hold` stays low after a dip to 0.8 or 0.9 V at fast in `signoff sim` runs of the dip bench on a patched copy) and the restart pulse's lag resistor and capacitor swapped, which couples the node below vss again (caught by the `bias_gate_stress` row of the start bench, 2.08 to 2.52 V against 1.65 V in the fault run of the targets).
 
 The third revision orders the start-up; the figures in this paragraph come from the CI run of 5700509, extracted core and other blocks schematic. The bias block's amplifier is damped (72.5 degrees or more in its own loop), the `hold` timer starts only when the hand-over has ended, and the VG reference ends its filter bypass on a timer of its own, with the bias within 0.031 % of final at every corner and crossing. The wake, ramp, dip and glitch benches run 20 us past their event, and their posts refuse a final value that still moves by more than 0.5 mV over the last 5 us. A two-sided detector compares the loop current with a copy of itself filtered over about 2 us. When the live copy falls below 80 % or rises above 125 % of the slow one, it restarts the start sequence, so the `hold` timer and the VG reference's bypass run again. After a 1 us dip to 0.6, 0.8 or 0.9 V the baseline is within 5 mV 1.42 to 1.91 us after the supply returns, and neither a 50 mV supply step, 20 mV of 10 MHz ripple nor a 0.4 V pulse restarts it.
 
-The start-up still has two weaknesses, and the rows that measure them are open in `signoff/pending`. The kick carries the loop current (`xmn1`) to 2.5 to 8.7 times its final value, against the project's 1.3, and the hand-over from the start phase to the amplifier bumps it again, so it is still 6 to 107 % off its final value when `settle` rises. The bump sets the wake-up at slow and -20 C at 1.89 us against the 1.6 us target, and at ff with wcs passives, 1.32 V and 85 C it dips the loop current to a third, so the bias start-up from a ramp takes 2.06 us there, beyond the 2.0 us that the specification sets at the locked corners, where it is met (1.89 us worst). A hand-over that moves no charge into `ploop` was built and met the wake-up and bias start-up targets everywhere, but with the kick unchanged it lost the recovery from deep dips and restarted normal wake-ups, so it was not landed, and no bounded kick kept the wake-up under 1.6 us. Both are described in the design failures (`doc/failures.md`). In power-down the output NMOS now stands on a foot switch as wide as itself, which cut the power-down current at fast and 85 C from 1.81 to 0.602 uA, against the project's 1.0 uA target, at a drop of 2.7 mV while running.
+The start-up still has two weaknesses, and the rows that measure them are open in `signoff/pending`. The kick carries the loop current (`xmn1`) to 2.5 to 8.7 times its final value, against the project's 1.3, and the hand-over from the start phase to the amplifier bumps it again, so it is still 6 to 107 % off its final value when `settle` rises. The bump sets the wake-up at slow and -20 C at 1.89 us against the 1.6 us target, and at ff with wcs passives, 1.32 V and 85 C it dips the loop current to a third, so the bias start-up from a ramp takes 2.06 us there, beyond the 2.0 us that the specification sets at the locked corners, where it is met (1.89 us worst). A hand-over that moves no charge into `ploop` was built and met the wake-up and bias start-up targets everywhere, but with the kick unchanged it lost the recovery from deep dips and restarted normal wake-ups, so it was not landed, and no bounded kick kept the wake-up under 1.6 us. Both are described in the design failures (`doc/failures.md`). In power-down the output NMOS now stands on a foot switch as wide as itself, which cut the power-down current at fast and 85 C from 1.81 to 0.604 uA, against the project's 1.0 uA target, at a drop of 2.7 mV while running.
 
 It also needs ngspice 45 with XSPICE, Icarus Verilog (for the sequencer's testbenches), Verilator (for the sequencer under d_cosim), Yosys, OpenROAD and the OpenROAD flow scripts in `$FLOW_HOME` (for the sequencer's flow), Magic, Netgen and KLayout (for the layout and its checks) and the IHP SG13G2 PDK in `$PDK_ROOT`. Python packages (numpy, scipy, matplotlib, pytest) are installed into `build/venv` by the Makefile.
 

@@ -86,7 +86,7 @@ When `pd` falls, or once the supply is up, the bias block starts in a fixed orde
 5. `hold` falls, 0.59 to 1.07 us after the release over the corners (start bench of the CI run). The VG reference and the core leave their parks, and the loop pulls `out` and `in` down to VG.
 6. The VG reference keeps its filters bypassed on a timer of its own, which starts once its parked mirror gate has come down and ends 1.34 to 2.10 us after `hold` falls (wake runs of the CI run of 467b5c5). By then the bias is within 0.03 % of its final value (CI run), so closing the filters moves the baseline by much less than 1 mV.
 
-Once the order has run, a detector compares the loop current with a copy of itself filtered over about 2 us (2.2 MOhm and 0.6 pF on a second mirror gate). The copy follows the live current from power-down until the `hold` timer has run, and the detector's trips are masked in that window. After it, a live current below 80 % or above 125 % of the slow copy restarts the start sequence by a pulse, so the `hold` timer and the VG reference's bypass run again, as after a release. In power-down the detector's output sits at its tripped state. A `pd` pulse of any length, even 30 ns in the start phase, runs the whole order again, and so does a dip of the running supply (table below).
+Once the order has run, a detector compares the loop current with a copy of itself filtered over about 2 us (2.2 MOhm and 0.6 pF on a second mirror gate). The copy follows the live current from power-down until the `hold` timer has run, and the detector's trips are masked in that window. After it, a live current below 80 % or above 125 % of the slow copy restarts the start sequence by a pulse, so the `hold` timer and the VG reference's bypass run again, as after a release. The pulse is the NAND of the detector's output and a lagging copy of it, so it fires on the trip alone and every node of the bias block stays between the rails: through a release and an entry of power-down, no MOS device of the block holds more than 1.56 V across its gate oxide for 10 ns (fast, -20 C, start bench of the CI run), against the kit's 1.65 V. In power-down the detector's output sits at its tripped state. A `pd` pulse of any length, even 30 ns in the start phase, runs the whole order again, and so does a dip of the running supply (table below).
 
 ## Operating conditions
 
@@ -115,7 +115,7 @@ Every figure is marked by where it comes from. "Extracted core" means that `wadt
 | Run | Command | Source | Made |
 |---|---|---|---|
 | CI | `.ci/run` on a clean clone of main with an empty HOME: `signoff run` on `signoff/wadtia.toml`, `signoff/wadtia_core.toml`, `signoff/targets.toml` and `signoff/crossings.toml` | extracted core; the model fitted to it | main at 5700509, 2026-12-23 |
-| curves | `make curves` (`signoff sim`, each corner at its own temperature) | extracted core | 5700509, 2026-12-23 |
+| curves | `make curves` (`signoff sim`, each corner at its own temperature) | extracted core | 7552e00, 2026-12-23 |
 | noise split | `make noise-split` | extracted core | 9f781ee, 2026-12-22 |
 
 For a row run at -20 and 85 C, a cell gives the value nearer the limit, or the span of both where the row has two limits. A row that the specification sets at one corner leaves the others blank. Every bench except `selftest` runs with the trim at 1000.
@@ -127,17 +127,17 @@ For a row run at -20 and 85 C, a cell gives the value nearer the limit, or the s
 | Output noise, 1 kHz to 20 MHz, by .noise | at most 0.6 mV rms | 0.387 | 0.372 | 0.394 | extracted core | CI |
 | Loop phase margin, detector and 10 nH included | at least 50 deg | 75.3 | 73.7 | 77.1 | extracted core | CI |
 | Bulk-source forward bias of the pair, ramp, release and 0.4 V pulse | at most 0.25 V | 0.122 | 0.141 | 0.103 | extracted core | CI |
-| Bulk-source forward bias under mismatch, worst of 10 samples | at most 0.25 V | 0.0146 | | | extracted core | CI |
+| Bulk-source forward bias under mismatch, worst of 10 samples | at most 0.25 V | 0.0178 | | | extracted core | CI |
 | Baseline within 5 mV of final after `pd` release | at most 2.0 us | 1.31 | 1.89 | 1.24 | extracted core | CI |
 | Baseline within 5 mV from the start of a 1 us supply ramp | at most 4.0 us | 2.31 | 2.72 | 2.58 | extracted core | CI |
 | Bias current within 10 % of final from the start of the ramp | at most 2.0 us | 1.50 | 1.89 | 1.80 | extracted core | CI |
-| Supply current in power-down at 85 C | at most 2 uA | 0.180 | 0.053 | 0.602 | extracted core | CI |
+| Supply current in power-down at 85 C | at most 2 uA | 0.180 | 0.053 | 0.604 | extracted core | CI |
 | Active power | at most 1.5 mW | 1.405 | | | extracted core | CI |
 | 100-cell burst, pulse integral over charge, 27 C | 4.0 to 6.0 kOhm | 4.99 | | | extracted core | CI |
 | 100-cell burst, pulse integral over charge | 4.0 to 6.0 kOhm | 4.96 to 5.03 | 5.46 to 5.53 | 4.45 to 4.53 | extracted core | CI |
 | Self-test in d_cosim, worst of eight pulses in either deck, trimmed | at most 10 % | 0.102 | 1.64 | 2.33 | extracted core, RTL in Verilator under d_cosim | CI |
 | Model peak for a 100-cell burst against the transistors | at most 5 % | 0.350 | 0.109 | 0.669 | model against extracted core | CI |
-| Untrimmed offset sigma, 20 fixed-seed samples (stretch) | at most 5 mV | 3.91 | | | extracted core | CI |
+| Untrimmed offset sigma, 20 fixed-seed samples (stretch) | at most 5 mV | 4.13 | | | extracted core | CI |
 | Pulse-integral nonlinearity up to 0.4 V peak (stretch) | at most 1 % | 0.027 | 0.012 | 0.058 | model, fitted to the extracted core | CI |
 | Sequencer self-checking bench, failures | 0 | 0 | | | RTL in Icarus | CI |
 | Sequencer outputs unknown after reset | 0 | 0 | | | RTL in Icarus | CI |
@@ -154,45 +154,46 @@ These rows are the project's own, in `signoff/targets.toml` at the specification
 
 | Row | Target | tt | slow | fast | Crossings (ss bcs cold, ff bcs low, ff wcs hot) |
 |---|---|---|---|---|---|
-| Bias off its final value when the VG bypass ends | at most 0.3 % | 0.028 | 0.025 | 0.030 | 0.031, 0.011, 0.008 |
+| Bias off its final value when the VG bypass ends | at most 0.3 % | 0.026 | 0.025 | 0.030 | 0.031, 0.011, 0.008 |
 | Wake-up after `pd` release | at most 1.6 us | 1.31 | 1.89 (missed) | 1.24 | 1.39, 1.06, 1.598 |
 | Bias start-up from a 1 us ramp | at most 1.6 us | 1.50 | 1.89 (missed) | 1.80 (missed) | 1.63 (missed), 1.29, 2.06 (missed) |
 | `hold` high after release, start bench | at most 1.0 us | 0.72 | 1.07 (missed) | 0.63 | 0.80, 0.55, 0.86 |
 | Same, against the wake-up row's 2.0 us | at most 2.0 us | 0.72 | 1.07 | 0.63 | |
+| Largest gate-source, gate-drain or gate-body voltage of a bias-block MOS device held 10 ns, release and entry | at most 1.65 V | 1.46 | 1.35 | 1.56 | 1.35, 1.23, 1.48 |
 | Bias within 10 % of final after release | at most 0.8 us | 0.69 | 1.12 (missed) | 0.58 | 0.82 (missed), 0.30, 0.64 |
-| Loop current's peak over its final value after release | at most 1.3 | 6.01 (missed) | 3.37 (missed) | 8.67 (missed) | 2.74, 2.95, 5.88 (all missed) |
-| Same after the start of a 1 us ramp | at most 1.3 | 2.40 (missed) | 2.84 (missed) | 1.91 (missed) | 1.96 (missed), 1.03, 1.15 |
+| Loop current's peak over its final value after release | at most 1.3 | 6.02 (missed) | 3.37 (missed) | 8.68 (missed) | 2.75, 2.95, 5.88 (all missed) |
+| Same after the start of a 1 us ramp | at most 1.3 | 2.40 (missed) | 2.84 (missed) | 1.91 (missed) | 1.95 (missed), 1.03, 1.15 |
 | Loop current's worst distance from final from `settle` on, after release | at most 5 % | 56.5 (missed) | 107 (missed) | 27.1 (missed) | 102, 6.0, 27.7 (all missed) |
-| Same after a ramp | at most 5 % | 38.8 (missed) | 74.8 (missed) | 55.4 (missed) | 74.8, 24.1, 67.3 (all missed) |
-| Power-down current at 85 C | at most 1.0 uA | 0.180 | 0.053 | 0.602 | 0.053, 0.554, 0.602 |
+| Same after a ramp | at most 5 % | 38.8 (missed) | 74.7 (missed) | 55.4 (missed) | 74.8, 24.1, 67.3 (all missed) |
+| Power-down current at 85 C | at most 1.0 uA | 0.180 | 0.053 | 0.604 | 0.053, 0.555, 0.604 |
 | Baseline within 5 mV after a 30 ns `pd` pulse in the start phase | at most 2.0 us | 1.38 | 1.86 | 1.40 | 1.36, 1.12, 1.75 |
 | Same after a 100 ns `pd` pulse while running | at most 2.0 us | 1.53 | 1.90 | 1.75 | 1.40, 1.26, 1.83 |
 | Forward bias through both pulses | at most 0.25 V | 0.037 | 0.055 | 0.027 | 0.055, 0.029, 0.020 |
 | Bias amplifier's phase margin, its loop broken at its output | at least 60 deg | 78.7 | 84.1 | 72.5 | 74.4, 76.9, 87.4 |
-| Wake-up after release, worst of 10 mismatch samples | at most 2.0 us | 1.34 | | | |
-| `hold`'s fall after release, worst of the same 10 samples | at most 2.0 us | 0.757 | | | |
+| Wake-up after release, worst of 10 mismatch samples | at most 2.0 us | 1.32 | | | |
+| `hold`'s fall after release, worst of the same 10 samples | at most 2.0 us | 0.733 | | | |
 | Supply rejection at 1 kHz | at least 40 dB | 58.8 | 55.0 | 59.8 | |
 | Least supply rejection, 100 Hz to 20 MHz | at least 29 dB | 30.3 | 30.4 | 30.3 | 30.7, 31.2, 30.6 |
 | Current in VG's resistor per volt of supply, 1.08 to 1.32 V | at most 1 %/V | 0.83 | 0.78 | 0.91 | |
 | Bandwidth with the kit's pad cell on `in` | at least 3 MHz | | 3.66 | 5.20 | 5.04, 5.08, 3.81 |
 | Phase margin with the kit's pad cell on `in` | at least 50 deg | | 73.5 | 77.0 | 73.3, 77.1, 78.3 |
 | Depth of the forward-bias bench's pulse, 165 cells | at least 0.40 V | 0.476 | 0.454 | 0.488 | |
-| Same, worst of 10 mismatch samples at slow | at least 0.40 V | | 0.451 | | |
-| Forward bias, worst of the same 10 samples | at most 0.25 V | | 0.146 | | |
-| Baseline within 5 mV after a 1 us dip to 0.6 V | at most 4 us | | 1.82 | 1.82 | |
+| Same, worst of 10 mismatch samples at slow | at least 0.40 V | | 0.450 | | |
+| Forward bias, worst of the same 10 samples | at most 0.25 V | | 0.144 | | |
+| Baseline within 5 mV after a 1 us dip to 0.6 V | at most 4 us | | 1.83 | 1.83 | |
 | Same after a dip to 0.8 or 0.9 V (tt: 0.9 V) | at most 4 us | 1.52 | 1.81 | 1.91 | |
 | `hold` high after a dip to 0.8 or 0.9 V, the order run again | at least 0.3 us | | | 0.65 | |
 | Forward bias through the dips | at most 0.25 V | | 0.018 | 0.028 | |
 | `hold` high during a 50 mV supply step | 0 us | 0 | 0 | 0 | |
 | `hold` high under 20 mV of 10 MHz ripple and a 0.4 V pulse | 0 us | 0 | 0 | 0 | 0, 0, 0 |
 
-The targets that are missed stand in `signoff/pending`. The kick overshoots, and the bias block's hand-over bumps the loop current up at slow and dips it to a third at ff with wcs passives, 1.32 V and 85 C, so the loop current's peak and band, the bias within 10 % and `hold`'s fall at slow, the wake-up and the bias start-up miss. At that crossing the bias start-up from a ramp takes 2.06 us, beyond the 2.0 us that the specification sets at the locked corners, where it holds (1.89 us worst). The attempts on the kick and the hand-over are described in the design failures. The power-down current target is met since the output NMOS stands on a foot switch in power-down; the rest of the 0.602 uA at fast and 85 C is mostly the VG reference's stacked switches (about 0.38 uA) and the bias block (about 0.1 uA), as an operating point in power-down at ff with wcs passives, 1.32 V and 85 C splits it.
+The targets that are missed stand in `signoff/pending`. The kick overshoots, and the bias block's hand-over bumps the loop current up at slow and dips it to a third at ff with wcs passives, 1.32 V and 85 C, so the loop current's peak and band, the bias within 10 % and `hold`'s fall at slow, the wake-up and the bias start-up miss. At that crossing the bias start-up from a ramp takes 2.06 us, beyond the 2.0 us that the specification sets at the locked corners, where it holds (1.89 us worst). The attempts on the kick and the hand-over are described in the design failures. The power-down current target is met since the output NMOS stands on a foot switch in power-down; the rest of the 0.604 uA at fast and 85 C is mostly the VG reference's stacked switches (about 0.38 uA) and the bias block (about 0.1 uA), as an operating point in power-down at ff with wcs passives, 1.32 V and 85 C splits it.
 
-After a 1 us dip of the running supply the detector restarts the start-up order, and the baseline is back within 5 mV 1.42 to 1.91 us after the supply returns (CI run, extracted core). `hold` rises after every dip of the bench at fast, for 0.65 to 1.57 us, so the whole order runs again. With the restart left off (the planted fault `dip_reset_open`), a dip to 0.8 or 0.9 V at fast leaves `hold` low and the baseline takes 3.9 to 6.2 us (`signoff sim` runs of the dip bench on a patched copy). Neither the 50 mV step, nor 20 mV of 10 MHz ripple with a 0.4 V pulse on top, raises `hold` at any corner or crossing.
+After a 1 us dip of the running supply the detector restarts the start-up order, and the baseline is back within 5 mV 1.42 to 1.91 us after the supply returns (CI run, extracted core). `hold` rises after every dip of the bench at fast, for 0.65 to 1.58 us, so the whole order runs again. With the restart left off (the planted fault `dip_reset_open`), a dip to 0.8 or 0.9 V at fast leaves `hold` low and the baseline takes 3.9 to 6.2 us (`signoff sim` runs of the dip bench on a patched copy). Neither the 50 mV step, nor 20 mV of 10 MHz ripple with a 0.4 V pulse on top, raises `hold` at any corner or crossing.
 
 ### Baseline under mismatch
 
-The offset bench prints the baseline on `out` itself. Over 20 fixed-seed samples at tt its sigma is 3.91 mV (CI run, extracted core), of which VG gives 2.53 mV and the OTA (`out` less VG) 2.94 mV (curves run), against the stretch limit of 5 mV. A sigma from 20 samples has a standard error of about 16 %. Every device that sets VG draws its own mismatch, because the VG follower, its sink and its source and the bias block's pbias diode and sink are repeated instances. The beta multiplier's 1:8 pair is 360 and 2880 um^2, and the loop's PMOS units and the two copies into VG's resistor are 100 um^2 each.
+The offset bench prints the baseline on `out` itself. Over 20 fixed-seed samples at tt its sigma is 4.13 mV (CI run, extracted core), of which VG gives 2.74 mV and the OTA (`out` less VG) 2.91 mV (curves run), against the stretch limit of 5 mV. A sigma from 20 samples has a standard error of about 16 %. Every device that sets VG draws its own mismatch, because the VG follower, its sink and its source and the bias block's pbias diode and sink are repeated instances. The beta multiplier's 1:8 pair is 360 and 2880 um^2, and the loop's PMOS units and the two copies into VG's resistor are 100 um^2 each.
 
 ### Noise by block
 
@@ -213,7 +214,7 @@ The VG follower's eight units (`xmp8a` to `xmp8h` of `wadtia_vgref`) give 1.5 % 
 
 ## Curves
 
-Every curve is made by `make curves` (extracted core) on 5700509, each corner at its own temperature. The figures beside the curves come from the same run.
+Every curve is made by `make curves` (extracted core) on 7552e00, each corner at its own temperature. The figures beside the curves come from the same run.
 
 | Figure | tt, 27 C | slow, -20 C | fast, 85 C | Unit |
 |---|---|---|---|---|
