@@ -20,7 +20,7 @@ The amplifier is a two-stage Miller OTA whose input pair is sg13_lv PMOS driven 
 
 The datasheet (`doc/datasheet.md`) gives the pins, the start-up order, operating conditions, every row with its source and run, and the curves.
 
-The tables in this section come from one run, the CI run: `.ci/run` on a clean clone of main at 5700509 with an empty HOME, on 2026-12-23. It ended with 381 tests passed and took 18 min 47 s of wall time and 103 min 59 s of processor time on 8 cores; the datasheet's curves and the burst plot were remade on the same machine during its first five minutes. Alone on the machine, the same circuits at a7de615, with the slow copy's fault still aimed at the wake bench, took 20 min 6 s and 120 min 10 s of processor time. Both are within the 30 minutes that the project aims at (design review, R44). Its configurations write their figures to `build/signoff/NAME/spec/values.csv`. In every bench the core is simulated as drawn and extracted (capacitance only), and the bias block, the VG reference and the injector from their schematics. Slow is ss, 1.08 V, wcs passives; fast is ff, 1.32 V, bcs passives. Rows judged at -20 and 85 C give the value nearer the limit, or the span where the row has two limits. Every bench but `selftest` runs with the trim at its nominal code 1000.
+The tables in this section come from one run, the CI run: `.ci/run` on a clean clone of main at 847ea59 with an empty HOME, alone on the machine, on 2026-12-23. It ended with 408 tests passed and took 21 min 54 s of wall time and 117 min 43 s of processor time on 8 cores, within the 30 minutes that the project aims at (design review, R44). The targets' rows took longest (1109 s), since the dip bench now steps through the detector's trip with a tighter truncation-error tolerance (49 % more time points than at 98b8cfd). The same circuits, run by `signoff run` outside CI before the run, gave the same `values.csv` in every configuration. Its configurations write their figures to `build/signoff/NAME/spec/values.csv`. In every bench the core is simulated as drawn and extracted (capacitance only), and the bias block, the VG reference and the injector from their schematics. Slow is ss, 1.08 V, wcs passives; fast is ff, 1.32 V, bcs passives. Rows judged at -20 and 85 C give the value nearer the limit, or the span where the row has two limits. Every bench but `selftest` runs with the trim at its nominal code 1000.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -88,7 +88,7 @@ The core as drawn by `layout/wadtia_core.tcl` covers 32,727 um^2 (about 181 x 18
 
 The project needs the `signoff` command installed on the machine (`signoff help`). Only a run that ends in SIGNOFF PASS is signed off. CI runs it on every configuration in `signoff/`, side by side. The channel's configuration holds the self-test, the longest bench, so it starts first with half of the cores, and the others share the rest. Each verdict and log is printed as soon as its run ends. Every run's ngspice log is then read for an operating point that fell back to a transient one (`python3 -m wadtia.oplog`), which fails CI, and the run ends by printing its wall time beside its processor time (user and system), since processor time compares across machines:
 
-| Configuration | Kind | Judges | CI run of 5700509 |
+| Configuration | Kind | Judges | CI run of 847ea59 |
 |---|---|---|---|
 | `signoff/wadtia.toml` | models | every row of the specification at tt, slow and fast, with the locked limits in `signoff/wadtia.limits.toml`; the core is simulated as extracted from its layout | SIGNOFF PASS, 20 of 20 rows and 3 of 3 faults |
 | `signoff/wadtia_core.toml` | analog | the drawn core alone: DRC, LVS and its transimpedance on the extracted netlist, with the locked limits in `signoff/wadtia_core.limits.toml` | SIGNOFF PASS |
@@ -99,7 +99,7 @@ The project needs the `signoff` command installed on the machine (`signoff help`
 
 Each configuration carries planted faults (`tests/faults/`), patches that signoff applies to a copy of the project and that a check must catch: a VG reference without its `vref` park (caught by the power-down current row), a hold timer capacitor typed 62 um square instead of 26 um (caught by the wake-up row, 4.08 us at slow and -20 C in a `signoff sim` run of the wake bench on a patched copy), a layout with one n-well over the whole input pair (caught by LVS), a sequencer whose `ready` passes only one flop (caught by the sequencer's bench), the supply-dip detector's slow copy without its bypass (caught by the `start_order` row of the short start bench: `hold` stays high for 2.47 to 2.50 us of the 2.5 us from release to the next entry, against 2.0 us, in `signoff sim` runs on a patched copy; aimed at the wake-up row, two of its six patched runs stopped with "timestep too small", which signoff counts as no catch) the detector's restart left off the start sequence (caught by the `dip_restart` row: `hold` stays low after a dip to 0.8 or 0.9 V at fast in `signoff sim` runs of the dip bench on a patched copy) and the restart pulse's lag resistor and capacitor swapped, which couples the node below vss again (caught by the `bias_gate_stress` row of the start bench, 2.08 to 2.52 V against 1.65 V in the fault run of the targets).
 
-The third revision orders the start-up; the figures in this paragraph come from the CI run of 5700509, extracted core and other blocks schematic. The bias block's amplifier is damped (72.5 degrees or more in its own loop), the `hold` timer starts only when the hand-over has ended, and the VG reference ends its filter bypass on a timer of its own, with the bias within 0.031 % of final at every corner and crossing. The wake, ramp, dip and glitch benches run 20 us past their event, and their posts refuse a final value that still moves by more than 0.5 mV over the last 5 us. A two-sided detector compares the loop current with a copy of itself filtered over about 2 us. When the live copy falls below 80 % or rises above 125 % of the slow one, it restarts the start sequence, so the `hold` timer and the VG reference's bypass run again. After a 1 us dip to 0.6, 0.8 or 0.9 V the baseline is within 5 mV 1.42 to 1.91 us after the supply returns, and neither a 50 mV supply step, 20 mV of 10 MHz ripple nor a 0.4 V pulse restarts it.
+The third revision orders the start-up; the figures in this paragraph come from the CI run of 847ea59, extracted core and other blocks schematic. The bias block's amplifier is damped (72.5 degrees or more in its own loop), the `hold` timer starts only when the hand-over has ended, and the VG reference ends its filter bypass on a timer of its own, with the bias within 0.031 % of final at every corner and crossing. The wake, ramp, dip and glitch benches run 20 us past their event, and their posts refuse a final value that still moves by more than 0.5 mV over the last 5 us. A two-sided detector compares the loop current with a copy of itself filtered over about 2 us. When the live copy falls below 80 % or rises above 125 % of the slow one, it restarts the start sequence, so the `hold` timer and the VG reference's bypass run again. After a 1 us dip to 0.6, 0.8 or 0.9 V the baseline is within 5 mV 1.42 to 1.91 us after the supply returns, and neither a 50 mV supply step, 20 mV of 10 MHz ripple nor a 0.4 V pulse restarts it.
 
 The start-up still has two weaknesses, and the rows that measure them are open in `signoff/pending`. The kick carries the loop current (`xmn1`) to 2.5 to 8.7 times its final value, against the project's 1.3, and the hand-over from the start phase to the amplifier bumps it again, so it is still 6 to 107 % off its final value when `settle` rises. The bump sets the wake-up at slow and -20 C at 1.89 us against the 1.6 us target, and at ff with wcs passives, 1.32 V and 85 C it dips the loop current to a third, so the bias start-up from a ramp takes 2.06 us there, beyond the 2.0 us that the specification sets at the locked corners, where it is met (1.89 us worst). A hand-over that moves no charge into `ploop` was built and met the wake-up and bias start-up targets everywhere, but with the kick unchanged it lost the recovery from deep dips and restarted normal wake-ups, so it was not landed, and no bounded kick kept the wake-up under 1.6 us. Both are described in the design failures (`doc/failures.md`). In power-down the output NMOS now stands on a foot switch as wide as itself, which cut the power-down current at fast and 85 C from 1.81 to 0.604 uA, against the project's 1.0 uA target, at a drop of 2.7 mV while running.
 
@@ -164,7 +164,7 @@ While `hold` is high, `out`, `in` and VG are parked at vdd, the pair's gates at 
 
 A fired cell's 50 fC reaches the input in two parts. The share Cq / (Cd + Cq) (10 %) arrives at once, and the rest follows with the micro-cell recovery tau_slow = Rq (Cd + Cq) = 12 ns, with the detector values of `bench/sipm.spice`. The model passes this current through the fitted poles in closed form, maps the result through the DC transfer and adds Gaussian noise shaped by the output density, with fixed seeds. The bench then simulates the same 100-cell burst on the transistors (`bench/model_burst.sp`) and prints the model's peak error against it, which is the `model_agreement` row. The `inl` stretch row is the worst deviation of the model's pulse integrals (16 bursts up to a 0.4 V peak) from their least-squares line through zero, over the integral at full scale. Note that the large-signal transfer is static, so the nonlinearity leaves out anything that only a fast pulse shows. The integral of the 100-cell burst, model against transistors, bounds that at one size.
 
-The figures below come from the `model` bench of the CI run of 5700509, with the core extracted. Each corner runs at its own temperature (27, -20 and 85 C).
+The figures below come from the `model` bench of the CI run of 847ea59, with the core extracted. Each corner runs at its own temperature (27, -20 and 85 C).
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|

@@ -114,7 +114,7 @@ Every figure is marked by where it comes from. "Extracted core" means that `wadt
 
 | Run | Command | Source | Made |
 |---|---|---|---|
-| CI | `.ci/run` on a clean clone of main with an empty HOME: `signoff run` on `signoff/wadtia.toml`, `signoff/wadtia_core.toml`, `signoff/targets.toml` and `signoff/crossings.toml` | extracted core; the model fitted to it | main at 5700509, 2026-12-23 |
+| CI | `.ci/run` on a clean clone of main with an empty HOME: `signoff run` on `signoff/wadtia.toml`, `signoff/wadtia_core.toml`, `signoff/targets.toml` and `signoff/crossings.toml` | extracted core; the model fitted to it | main at 847ea59, 2026-12-23 |
 | curves | `make curves` (`signoff sim`, each corner at its own temperature) | extracted core | 7552e00, 2026-12-23 |
 | noise split | `make noise-split` | extracted core | 9f781ee, 2026-12-22 |
 
