@@ -472,7 +472,7 @@ def test_start_record_cut_short_fails(tmp_path):
 def test_start_without_the_entry_or_with_pd_inverted_fails(tmp_path, pd):
     t = np.linspace(0, 3.0e-6, 3001)
     start_raw(tmp_path, pd=pd(t))
-    with pytest.raises(MeasureError, match="pd is not released"):
+    with pytest.raises(MeasureError, match="pd is not low from"):
         figures(post.start(tmp_path))
 
 

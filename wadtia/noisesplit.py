@@ -7,7 +7,7 @@ import tempfile
 
 import numpy as np
 
-from wadtia import post
+from wadtia import netlist, post
 from wadtia.measure import MeasureError, noise_rms
 from wadtia.rawfile import RawFileError, last_plot
 
@@ -89,26 +89,10 @@ def device_densities(plot):
 def core_netlist(path):
     """Instances of wadtia_core in a run's cells.spice, as name: (nodes, model)."""
     try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise NoiseSplitError(f"{path}: cannot read the run's cells ({error.strerror})") from error
-    text = re.sub(r"\n\+", " ", text)
-    match = re.search(r"^\.subckt\s+wadtia_core\s.*?^\.ends", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    if not match:
-        raise NoiseSplitError(f"{path}: holds no subcircuit wadtia_core")
-
-    instances = {}
-    for line in match.group(0).lower().splitlines()[1:-1]:
-        fields = line.split("$")[0].split()
-        if not fields or fields[0][0] not in "xrmc":
-            continue
-        if fields[0][0] == "x":
-            words = [field for field in fields[1:] if "=" not in field]
-            instances[fields[0]] = (words[:-1], words[-1])
-        else:
-            instances[fields[0]] = (fields[1:3], fields[0][0])
-    return instances
+        _, instances = netlist.subckt(netlist.read(path), "wadtia_core")
+    except netlist.NetlistError as error:
+        raise NoiseSplitError(str(error)) from error
+    return {name: (nodes, model) for name, nodes, model in instances if name[0] in "xrmc"}
 
 
 # grouping

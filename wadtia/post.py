@@ -6,6 +6,7 @@ import sys
 
 import numpy as np
 
+from wadtia import netlist
 from wadtia.measure import (MeasureError, baseline, crossing, f3db, held_max, linear_response, nearest, noise_rms,
                             peak, phase_margin, pulse_integral, rejection_db, settle_time, settled_final, worst)
 from wadtia.rawfile import RawFileError, last_plot, read_raw
@@ -381,16 +382,19 @@ def ramp(folder):
     yield from loop_figures(t, real(plot, BIAS_CURRENT), real(plot, SETTLE), real(plot, "v(vdd)"), 0)
 
 
-def _pd_pulse(t, pd, first, last):
-    """Refuse a record whose pd pin is not high between first and last and low on either side."""
-    high = np.max(pd)
+def _pd_pulse(t, pd, first, last, low=False):
+    """Refuse a record whose pd pin is not high between first and last and low on either side, or the
+    other way round with low."""
+    level = np.max(pd) - pd if low else pd
+    high = np.max(level)
     quarter = (last - first) / 4
     inside = (t > first + quarter) & (t < last - quarter)
     around = ((t > first - 30e-9) & (t < first - 5e-9)) | ((t > last + 10e-9) & (t < last + 30e-9))
     if not (np.any(inside) and np.any(around)):
         raise MeasureError(f"the record holds no samples around the pd pulse at {first:g} s")
-    if np.min(pd[inside]) < 0.8 * high or np.max(pd[around]) > 0.2 * high:
-        raise MeasureError(f"pd is not a pulse from {first:g} to {last:g} s")
+    if np.min(level[inside]) < 0.8 * high or np.max(level[around]) > 0.2 * high:
+        raise MeasureError(f"pd is not {'low' if low else 'high'} from {first:g} to {last:g} s "
+                           f"and {'high' if low else 'low'} on either side")
 
 
 def glitch(folder):
@@ -487,53 +491,30 @@ def ripple(folder):
     yield "hold_high_us", high_time(t, hold, supply, RIPPLE_CHECK, t[-1]) * 1e6
 
 
-def subckt_mos(text, cell):
-    """Ports of subcircuit cell in a SPICE text, and its MOS devices as (name, drain, gate, source, body)."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise MeasureError(f"a continuation line opens the netlist: {raw!r}")
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-
-    ports, devices = None, []
-    for line in lines:
-        tokens = line.lower().split()
-        if ports is None:
-            if tokens[0] == ".subckt" and len(tokens) > 1 and tokens[1] == cell:
-                ports = [token for token in tokens[2:] if "=" not in token]
-            continue
-        if tokens[0] == ".ends":
-            break
-        if tokens[0] == ".subckt":
-            raise MeasureError(f"{cell} holds a nested subcircuit, {tokens[1:2]}")
-        if tokens[0][0] not in "xm":
-            continue
-        nets = [token for token in tokens[1:] if "=" not in token]
-        model, nets = (nets[-1], nets[:-1]) if nets else ("", [])
+def bias_mos(text):
+    """Ports of the bias block in a run's netlist, and its MOS devices as (name, drain, gate, source, body)."""
+    try:
+        ports, instances = netlist.subckt(text, BIAS_CELL)
+    except netlist.NetlistError as error:
+        raise MeasureError(str(error)) from error
+    devices = []
+    for name, nets, model in instances:
         if not MOS_MODEL.fullmatch(model):
-            if tokens[0][0] == "m" or "mos" in model:
-                raise MeasureError(f"{tokens[0]} in {cell} is a MOS device of unknown model {model!r}")
+            if name.startswith("m") or "mos" in model:
+                raise MeasureError(f"{name} in {BIAS_CELL} is a MOS device of unknown model {model!r}")
             continue
         if len(nets) != 4:
-            raise MeasureError(f"{tokens[0]} in {cell} has {len(nets)} terminals, not drain, gate, source and body")
-        devices.append((tokens[0], *nets))
-    else:
-        raise MeasureError(f"no subcircuit {cell} that ends" if ports is not None else f"no subcircuit {cell}")
+            raise MeasureError(f"{name} in {BIAS_CELL} has {len(nets)} terminals, not drain, gate, source and body")
+        devices.append((name, *nets))
     if not devices:
-        raise MeasureError(f"{cell} holds no MOS device")
+        raise MeasureError(f"{BIAS_CELL} holds no MOS device")
     return ports, devices
 
 
 def gate_stress(plot, text):
     """Largest gate-source, gate-drain or gate-body voltage of the bias block's MOS devices that lasts
     STRESS_HOLD, as (volts, device, terminal)."""
-    ports, devices = subckt_mos(text, BIAS_CELL)
+    ports, devices = bias_mos(text)
     if ports != list(BIAS_PORTS):
         raise MeasureError(f"{BIAS_CELL}'s ports {ports} are not the {list(BIAS_PORTS)} that the bench wires")
     t = real(plot, "time")
@@ -564,11 +545,7 @@ def start(folder):
                            f"short of {START_AFTER * 1e6:g} us")
 
     # pd must be high before the release and after the entry, and low between them
-    high = pd - supply / 2 > 0
-    checks = ((t < START_RELEASE - 5e-9, True), ((t > START_RELEASE + 30e-9) & (t < START_ENTRY - 5e-9), False),
-              (t > START_ENTRY + 30e-9, True))
-    if not all(np.any(where) and np.all(high[where] == level) for where, level in checks):
-        raise MeasureError(f"pd is not released at {START_RELEASE:g} s and entered again at {START_ENTRY:g} s")
+    _pd_pulse(t, pd, START_RELEASE, START_ENTRY, low=True)
 
     # a hold that is already low at the release would pass this row without any start-up
     if np.interp(START_RELEASE, t, hold - supply / 2) <= 0:
@@ -576,12 +553,10 @@ def start(folder):
     yield "hold_high_us", high_time(t, hold, supply, START_RELEASE, START_ENTRY) * 1e6
 
     # the netlist that the run simulated, which a fault's patch has also reached
-    path = os.path.join(folder, "cells.spice")
     try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise MeasureError(f"cannot read the run's netlist {path}: {error.strerror}") from error
+        text = netlist.read(os.path.join(folder, "cells.spice"))
+    except netlist.NetlistError as error:
+        raise MeasureError(str(error)) from error
     yield "gate_stress_v", gate_stress(plot, text)[0]
 
 

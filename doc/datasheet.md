@@ -86,7 +86,7 @@ When `pd` falls, or once the supply is up, the bias block starts in a fixed orde
 5. `hold` falls, 0.59 to 1.07 us after the release over the corners (start bench of the CI run). The VG reference and the core leave their parks, and the loop pulls `out` and `in` down to VG.
 6. The VG reference keeps its filters bypassed on a timer of its own, which starts once its parked mirror gate has come down and ends 1.34 to 2.10 us after `hold` falls (wake runs of the CI run of 467b5c5). By then the bias is within 0.03 % of its final value (CI run), so closing the filters moves the baseline by much less than 1 mV.
 
-Once the order has run, a detector compares the loop current with a copy of itself filtered over about 2 us (2.2 MOhm and 0.6 pF on a second mirror gate). The copy follows the live current from power-down until the `hold` timer has run, and the detector's trips are masked in that window. After it, a live current below 80 % or above 125 % of the slow copy restarts the start sequence by a pulse, so the `hold` timer and the VG reference's bypass run again, as after a release. The pulse is the NAND of the detector's output and a lagging copy of it, so it fires on the trip alone and every node of the bias block stays between the rails: through a release and an entry of power-down, no MOS device of the block holds more than 1.56 V across its gate oxide for 10 ns (fast, -20 C, start bench of the CI run), against the kit's 1.65 V. In power-down the detector's output sits at its tripped state. A `pd` pulse of any length, even 30 ns in the start phase, runs the whole order again, and so does a dip of the running supply (table below).
+Once the order has run, a detector compares the loop current with a copy of itself filtered over about 2 us (2.2 MOhm and 0.6 pF on a second mirror gate). The copy follows the live current from power-down until the `hold` timer has run, and the detector's trips are masked in that window. After it, a live current below 80 % or above 125 % of the slow copy restarts the start sequence by a pulse, so the `hold` timer and the VG reference's bypass run again, as after a release. The pulse is the NAND of the detector's output and a lagging copy of it, so it fires on the trip alone and every node of the bias block stays between the rails: through a release and an entry of power-down, no MOS device of the block holds more than 1.56 V across its gate oxide for 10 ns (fast, -20 C, start bench of the CI run, extracted core, bias block schematic), against the kit's 1.65 V. In power-down the detector's output sits at its tripped state. A `pd` pulse of any length, even 30 ns in the start phase, runs the whole order again, and so does a dip of the running supply (table below).
 
 ## Operating conditions
 
