@@ -20,7 +20,7 @@ The amplifier is a two-stage Miller OTA whose input pair is sg13_lv PMOS driven 
 
 The datasheet (`doc/datasheet.md`) gives the pins, the start-up order, operating conditions, every row with its source and run, and the curves.
 
-The tables in this section come from one run, the CI run: `.ci/run` on a clean clone of main at 847ea59 with an empty HOME, alone on the machine, on 2026-12-23. It ended with 408 tests passed and took 21 min 54 s of wall time and 117 min 43 s of processor time (user 116 min 48 s, system 55 s) on 8 cores, within the 30 minutes that the project aims at (design review, R44). The targets' rows took longest (1109 s), since the dip bench now steps through the detector's trip with a tighter truncation-error tolerance (49 % more time points than at 98b8cfd). The same circuits, run by `signoff run` outside CI before the run, gave the same `values.csv` in every configuration. Its configurations write their figures to `build/signoff/NAME/spec/values.csv`. In every bench the core is simulated as drawn and extracted (capacitance only), and the bias block, the VG reference and the injector from their schematics. Slow is ss, 1.08 V, wcs passives; fast is ff, 1.32 V, bcs passives. Rows judged at -20 and 85 C give the value nearer the limit, or the span where the row has two limits. Every bench but `selftest` runs with the trim at its nominal code 1000.
+The tables in this section come from one run, the CI run: `.ci/run` on a clean clone of main at 847ea59 with an empty HOME, alone on the machine, on 2026-12-23. It ended with 408 tests passed and took 21 min 54 s of wall time and 117 min 43 s of processor time (user 116 min 48 s, system 55 s) on 8 cores, within the 30 minutes that the project aims at (design review, R44). The last CI run, on 8422810 (the same circuits, benches and figures, with the netlist reader shared), ended with 414 tests passed and gave the same `values.csv` in every configuration; it took 24 min 47 s of wall time and 131 min 2 s of processor time (user 130 min 0 s, system 1 min 2 s). The targets' rows took longest (1109 s), since the dip bench now steps through the detector's trip with a tighter truncation-error tolerance (49 % more time points than at 98b8cfd). The same circuits, run by `signoff run` outside CI before the run, gave the same `values.csv` in every configuration. Its configurations write their figures to `build/signoff/NAME/spec/values.csv`. In every bench the core is simulated as drawn and extracted (capacitance only), and the bias block, the VG reference and the injector from their schematics. Slow is ss, 1.08 V, wcs passives; fast is ff, 1.32 V, bcs passives. Rows judged at -20 and 85 C give the value nearer the limit, or the span where the row has two limits. Every bench but `selftest` runs with the trim at its nominal code 1000.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
